@@ -1,0 +1,71 @@
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+.DELETE_ON_ERROR:
+
+PYTHON_BASE ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+TOOL := $(PY) -m plumbguard
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := esd_dp esd_dn
+VARIANTS := esd_dp_n25 esd_dp_n75 esd_dn_n25 esd_dn_n75
+SOURCES := $(wildcard plumbguard/*.py)
+
+.PHONY: lna_a test layouts netlists esd-table fixtures lock clean
+
+lna_a: layouts netlists esd-table
+	signoff run signoff/lna_a.toml
+
+test: $(VENV)/.done netlists
+	$(PY) -m pytest
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]' --config-settings editable_mode=compat
+	touch $@
+
+layouts: $(CELLS:%=build/gds/%.gds) build/variants.done
+
+netlists: $(CELLS:%=build/netlist/%.spice) $(VARIANTS:%=build/netlist/%.spice)
+
+build/gds/%.gds: specs/%.toml $(SOURCES) $(VENV)/.done
+	$(TOOL) draw $< -o $@
+
+# the table's other finger counts are drawn with their schematics from the cells' specs
+build/variants.done: specs/esd_table.toml $(CELLS:%=specs/%.toml) $(SOURCES) $(VENV)/.done
+	$(TOOL) variants $< --gds build/gds --schematics build/xschem
+	touch $@
+
+build/xschem/%.sch: build/variants.done
+	test -f $@
+
+# xschem wants ~/.xschem, and parallel runs need the undo buffer in memory
+define netlist
+	mkdir -p "$(HOME)/.xschem" $(dir $@)
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(dir $@)) --netlist_filename $(notdir $@) $< > /dev/null 2>&1
+	grep -q '^\.subckt $*' $@
+endef
+
+build/netlist/%.spice: xschem/%.sch
+	$(netlist)
+
+build/netlist/%.spice: build/xschem/%.sch
+	$(netlist)
+
+esd-table: layouts netlists
+	signoff extract signoff/lna_a.toml $(CELLS) $(VARIANTS)
+	$(TOOL) esd-table specs/esd_table.toml --netlists build/netlist --extracted build/extracted --output build/esd
+
+# copies from outside the project, run by hand: make fixtures SEEDS=<folder of the reference paper>
+fixtures:
+	@test -n "$(SEEDS)" || { echo "give the folder of the reference paper: make fixtures SEEDS=<folder>"; exit 1; }
+	$(PYTHON_BASE) scripts/copy_reference_table.py "$(SEEDS)" tests/fixtures/reference_table_1.txt
+
+lock:
+	@test -n "$(LOCK)" || { echo "give the folder of the locked files: make lock LOCK=<folder>"; exit 1; }
+	cp "$(LOCK)/signoff/lna_a.limits.toml" signoff/lna_a.limits.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+# plumb-guard
+
+plumb-guard sizes inductively degenerated cascode LNAs on IHP SG13G2 whose input ESD diodes are part of the input match, and proves the method by drawing and signing off real blocks. The first block is `lna_a`, a 24 GHz LNA with a dual-diode input (JV_T from RFIN to VDD, JV_B from VSS to RFIN), an RC-triggered power clamp and an enable. The diode cells `esd_dp` and `esd_dn` are drawn and signed off; the rest of `lna_a` is listed in `signoff/pending`.
+
+## Set-up
+
+On a fresh machine, from the root of a clone:
+
+    make lna_a    # builds every layout and netlist from source, then runs signoff run signoff/lna_a.toml
+    make test     # the tests
+
+Both commands make the Python environment in `.venv` (Python 3.11, with the pinned packages of `pyproject.toml`) when it is missing. `.ci/run` installs what CI uses and runs both.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC and LVS with the kit's decks, extraction, the specification's rows and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. |
+| IHP SG13G2 PDK in `$PDK_ROOT` | models, symbols, layout rules and decks |
+| ngspice 45 | benches |
+| xschem | schematics and their netlists |
+| KLayout (klayout.db) | layout generators |
+| Magic and netgen | extraction and LVS, run by `signoff` |
+
+numpy, scipy, sympy, scikit-rf, klayout and pytest come from PyPI at the versions pinned in `pyproject.toml`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `plumbguard/` | the tool: diode generator, junction capacitance, diode table, ngspice runner, reference table |
+| `specs/` | design intent: diode geometry and the table's finger counts |
+| `xschem/` | schematics |
+| `benches/` | ngspice decks |
+| `signoff/` | the sign-off configuration, the locked specification `lna_a.limits.toml` and `pending` |
+| `doc/` | reference manual |
+| `tests/` | tests, `cases/` (own inputs), `fixtures/` (copied from elsewhere), `faults/` (planted test bugs), `misses.toml` (failing cases that stay in) |
+
+The locked specification is copied by `make lock LOCK=<folder of the locked files>` and the reference table by `make fixtures SEEDS=<folder of the reference paper>`. CI reads only the committed copies.

@@ -9,7 +9,7 @@ TOOL := $(PY) -m plumbguard
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := esd_dp esd_dn
-VARIANTS := esd_dp_n25 esd_dp_n75 esd_dn_n25 esd_dn_n75
+VARIANTS := esd_dp_n25 esd_dp_n75 esd_dp_comb5 esd_dn_n25 esd_dn_n75 esd_dn_comb5
 SOURCES := $(wildcard plumbguard/*.py)
 
 .PHONY: lna_a test layouts netlists esd-table fixtures lock clean
@@ -17,7 +17,7 @@ SOURCES := $(wildcard plumbguard/*.py)
 lna_a: layouts netlists esd-table
 	signoff run signoff/lna_a.toml
 
-test: $(VENV)/.done netlists
+test: $(VENV)/.done
 	$(PY) -m pytest
 
 $(VENV)/.done: pyproject.toml

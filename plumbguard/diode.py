@@ -2,7 +2,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import DIODE_MIN_SIDE_NM, DIODE_RECOG_OVERLAP_NM, RULES, check_kit
+import klayout.db as db
+
+from .kit import DIODE_MIN_SIDE_NM, DIODE_RECOG_OVERLAP_NM, LAYERS, RULES, check_kit
 
 # device: anode and cathode ports of the cell
 DEVICES = {
@@ -16,7 +18,6 @@ GAP_NM = 600
 BUS_LOW_NM = 1000
 BUS_HIGH_NM = 2100
 RING_CLEARANCE_NM = 1000
-COMB_METALS = 1
 
 
 class DiodeError(Exception):
@@ -30,6 +31,7 @@ class Diode:
     width_nm: int
     length_nm: int
     fingers: int
+    comb: int
     kit: str = "ihp-sg13g2"
 
     @property
@@ -52,9 +54,11 @@ class Diode:
     def ports(self):
         return ("RFIN", self.tie_port)
 
-    def resized(self, fingers):
-        return make(f"{self.cell}_n{fingers}", self.device, self.width_nm / 1000, self.length_nm / 1000,
-                    fingers, self.kit)
+    def resized(self, fingers=None, comb=None):
+        fingers = fingers or self.fingers
+        comb = comb or self.comb
+        name = self.cell + (f"_n{fingers}" if fingers != self.fingers else "") + (f"_comb{comb}" if comb != self.comb else "")
+        return make(name, self.device, self.width_nm / 1000, self.length_nm / 1000, fingers, comb, self.kit)
 
     @property
     def area_um2(self):
@@ -74,7 +78,7 @@ def _nm(value, name):
     return nm
 
 
-def make(cell, device, width_um, length_um, fingers, kit="ihp-sg13g2"):
+def make(cell, device, width_um, length_um, fingers, comb, kit="ihp-sg13g2"):
     check_kit(kit)
     if device not in DEVICES:
         raise DiodeError(f"device must be one of {', '.join(DEVICES)}, got {device!r}")
@@ -88,10 +92,12 @@ def make(cell, device, width_um, length_um, fingers, kit="ihp-sg13g2"):
         raise DiodeError(f"fingers must be a whole number, got {fingers!r}")
     if not 1 <= fingers <= MAX_FINGERS:
         raise DiodeError(f"fingers = {fingers} is outside 1 to {MAX_FINGERS}")
-    return Diode(cell, device, width, length, fingers, kit)
+    if isinstance(comb, bool) or comb not in range(1, 6):
+        raise DiodeError(f"comb_metals = {comb!r}: the finger strips run on Metal1 up to one of Metal1 to Metal5")
+    return Diode(cell, device, width, length, fingers, comb, kit)
 
 
-FIELDS = ("kit", "cell", "device", "finger_width_um", "finger_length_um", "fingers")
+FIELDS = ("kit", "cell", "device", "finger_width_um", "finger_length_um", "fingers", "comb_metals")
 
 
 def load(path):
@@ -111,7 +117,7 @@ def load(path):
     if not isinstance(data["cell"], str) or not data["cell"].isidentifier():
         raise DiodeError(f"{path}: cell must be a plain name, got {data['cell']!r}")
     return make(data["cell"], data["device"], data["finger_width_um"], data["finger_length_um"],
-                data["fingers"], data["kit"])
+                data["fingers"], data["comb_metals"], data["kit"])
 
 
 def _snap_down(value):
@@ -148,19 +154,18 @@ def _via_array(box, size, space, array_space, enclosure):
     return _array(x0, y0, x1, y1, size, space, enclosure, enclosure)
 
 
-def shapes(diode, comb=COMB_METALS, strip=None, gap=GAP_NM, space=DIFFUSION_SPACE_NM):
+def shapes(diode):
     """Every rectangle of the cell as (layer, (x0, y0, x1, y1)) in nm, and the port labels.
 
     The fingers run in y between a bus of the junction net above and a bus of the tie
-    net below. Each finger carries its strip on the lowest `comb` metals; every metal
+    net below. Each finger carries its strip on the lowest `diode.comb` metals; every metal
     from Metal1 to TopMetal1 is stacked over both buses with full via arrays.
     """
     r = RULES
     w, l, n = diode.width_nm, diode.length_nm, diode.fingers
-    if not 1 <= comb <= 5:
-        raise DiodeError(f"comb = {comb}: the finger strips run on Metal1 up to Metal1 to Metal5")
+    comb = diode.comb
+    gap, space = GAP_NM, DIFFUSION_SPACE_NM
     tie = l
-    strip = strip or l
     pitch = 2 * (l + space)
     low = BUS_LOW_NM
     high = BUS_HIGH_NM
@@ -210,14 +215,9 @@ def shapes(diode, comb=COMB_METALS, strip=None, gap=GAP_NM, space=DIFFUSION_SPAC
         for rect in _array(x0 + clear, y0, x1 - clear, y1, c, cs, 0, ce):
             out.append(("cont", rect))
 
-    def narrow(x0, x1):
-        middle = (x0 + x1) // 2
-        middle -= middle % r["grid"]
-        return middle - strip // 2, middle - strip // 2 + strip
-
     # finger strips: junction fingers rise to the upper bus, ties fall to the lower one
-    upper = [(narrow(x0, x1)[0], 0, narrow(x0, x1)[1], w + gap) for x0, _, x1, _ in fingers]
-    lower = [(narrow(x0, x1)[0], -gap, narrow(x0, x1)[1], w) for x0, _, x1, _ in ties]
+    upper = [(x0, 0, x1, w + gap) for x0, _, x1, _ in fingers]
+    lower = [(x0, -gap, x1, w) for x0, _, x1, _ in ties]
     metals = ["metal1", "metal2", "metal3", "metal4", "metal5"]
     for index, metal in enumerate(metals):
         if index < comb:
@@ -261,17 +261,14 @@ def shapes(diode, comb=COMB_METALS, strip=None, gap=GAP_NM, space=DIFFUSION_SPAC
     return out, labels
 
 
-def draw(diode, path, **options):
-    import klayout.db as db
-
-    rects, labels = shapes(diode, **options)
+def draw(diode, path):
+    rects, labels = shapes(diode)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(diode.cell)
     regions = {}
     for layer, box in rects:
         regions.setdefault(layer, db.Region()).insert(db.Box(*box))
-    from .kit import LAYERS
     for layer, region in regions.items():
         index = layout.layer(*LAYERS[layer])
         if layer in ("cont", "via1", "via2", "via3", "via4", "topvia1"):

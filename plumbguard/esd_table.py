@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import diode, junction, reference, spice
 
-KEYS = {"cells", "fingers", "pad_dc_v", "limits", "corner", "reference"}
+KEYS = {"cells", "fingers", "comb_metals", "pad_dc_v", "limits", "corner", "reference"}
 MATCH_TOLERANCE = 0.02
 BENCH_SECONDS = 120
 
@@ -19,6 +19,7 @@ class DiodeTableError(Exception):
 class TableSpec:
     bases: list
     fingers: list
+    combs: list
     pad_dc_v: float
     vdd_v: float
     corner: str
@@ -30,6 +31,7 @@ class Row:
     cell: str
     device: str
     fingers: int
+    comb: int
     width_um: float
     length_um: float
     area_um2: float
@@ -73,14 +75,15 @@ def read_table_spec(path, root=None):
     data = _toml(path, "table file")
     if set(data) != KEYS:
         raise DiodeTableError(f"{path}: needs exactly the keys {', '.join(sorted(KEYS))}")
-    cells, fingers = data["cells"], data["fingers"]
+    cells, fingers, combs = data["cells"], data["fingers"], data["comb_metals"]
     if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
         raise DiodeTableError(f"{path}: cells must be a list of cell names")
-    if not isinstance(fingers, list) or not fingers or \
-            not all(isinstance(count, int) and not isinstance(count, bool) for count in fingers):
-        raise DiodeTableError(f"{path}: fingers must be a list of whole numbers")
-    if len(set(fingers)) != len(fingers):
-        raise DiodeTableError(f"{path}: a finger count is listed twice")
+    for name, counts in (("fingers", fingers), ("comb_metals", combs)):
+        if not isinstance(counts, list) or not counts or \
+                not all(isinstance(count, int) and not isinstance(count, bool) for count in counts):
+            raise DiodeTableError(f"{path}: {name} must be a list of whole numbers")
+        if len(set(counts)) != len(counts):
+            raise DiodeTableError(f"{path}: a count of {name} is listed twice")
     pad = data["pad_dc_v"]
     if isinstance(pad, bool) or not isinstance(pad, (int, float)) or not math.isfinite(pad):
         raise DiodeTableError(f"{path}: pad_dc_v must be a number of volts")
@@ -88,12 +91,21 @@ def read_table_spec(path, root=None):
     for base in bases:
         if base.fingers not in fingers:
             raise DiodeTableError(f"{path}: {base.cell} has {base.fingers} fingers, which the table does not list")
+        if base.comb not in combs:
+            raise DiodeTableError(f"{path}: {base.cell} has its comb on {base.comb} metals, which the table does "
+                                  "not list")
     vdd = _corner_vdd(root / data["limits"], data["corner"])
-    return TableSpec(bases, sorted(fingers), float(pad), vdd, data["corner"], root / data["reference"])
+    return TableSpec(bases, sorted(fingers), sorted(combs), float(pad), vdd, data["corner"],
+                     root / data["reference"])
 
 
 def table_cells(spec):
-    return [base if count == base.fingers else base.resized(count) for base in spec.bases for count in spec.fingers]
+    """Each cell at every finger count, and at its own count with each comb."""
+    cells = []
+    for base in spec.bases:
+        cells += [base.resized(fingers=count) for count in spec.fingers]
+        cells += [base.resized(comb=comb) for comb in spec.combs if comb != base.comb]
+    return cells
 
 
 def table_variants(path):
@@ -171,7 +183,7 @@ def measure(cell, spec, netlists, extracted, runs, rows):
         raise DiodeTableError(f"{cell.cell}: extracted cell at 1 MHz against junction and wiring: {error}") from None
     it2, row = reference.scaled_failure_current(cell.perimeter_um, cell.width_nm / 1000, cell.fingers, rows)
     return Row(
-        cell=cell.cell, device=cell.device, fingers=cell.fingers,
+        cell=cell.cell, device=cell.device, fingers=cell.fingers, comb=cell.comb,
         width_um=cell.width_nm / 1000, length_um=cell.length_nm / 1000,
         area_um2=cell.area_um2, perimeter_um=cell.perimeter_um, reverse_v=reverse_v,
         junction_ff=computed.farads * 1e15, model_1meg_ff=model["c_1meg"] * 1e15,
@@ -184,6 +196,7 @@ def measure(cell, spec, netlists, extracted, runs, rows):
 COLUMNS = [
     ("Cell", lambda row: row.cell),
     ("Fingers", lambda row: f"{row.fingers}"),
+    ("Comb metals", lambda row: f"{row.comb}"),
     ("Area (um2)", lambda row: f"{row.area_um2:.1f}"),
     ("Perimeter (um)", lambda row: f"{row.perimeter_um:.0f}"),
     ("Reverse bias (V)", lambda row: f"{row.reverse_v:.2f}"),

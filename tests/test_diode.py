@@ -10,6 +10,7 @@ device = "dantenna"
 finger_width_um = 1.0
 finger_length_um = 0.48
 fingers = 50
+comb_metals = 1
 """
 
 
@@ -26,41 +27,51 @@ def run_draw(tmp_path, path):
 
 
 def test_reference_choice_junction():
-    cell = diode.make("esd_dn", "dantenna", 1.0, 0.48, 50)
+    cell = diode.make("esd_dn", "dantenna", 1.0, 0.48, 50, 1)
     assert cell.area_um2 == pytest.approx(50 * 1.0 * 0.48)
     assert cell.perimeter_um == pytest.approx(50 * 2 * (1.0 + 0.48))
 
 
 def test_minimum_finger_passes():
-    diode.make("esd_dn", "dantenna", 0.48, 0.48, 1)
+    diode.make("esd_dn", "dantenna", 0.48, 0.48, 1, 1)
 
 
 @pytest.mark.parametrize("width, length", [(0.475, 0.48), (1.0, 0.475)])
 def test_finger_below_minimum_fails(width, length):
     with pytest.raises(diode.DiodeError, match="below the kit's dantenna minimum"):
-        diode.make("esd_dn", "dantenna", width, length, 50)
+        diode.make("esd_dn", "dantenna", width, length, 50, 1)
 
 
 @pytest.mark.parametrize("fingers", [0, -1, diode.MAX_FINGERS + 1])
 def test_finger_count_outside_range_fails(fingers):
     with pytest.raises(diode.DiodeError, match="outside 1 to"):
-        diode.make("esd_dn", "dantenna", 1.0, 0.48, fingers)
+        diode.make("esd_dn", "dantenna", 1.0, 0.48, fingers, 1)
 
 
 @pytest.mark.parametrize("fingers", [True, 50.0, "50"])
 def test_finger_count_not_whole_fails(fingers):
     with pytest.raises(diode.DiodeError, match="whole number"):
-        diode.make("esd_dn", "dantenna", 1.0, 0.48, fingers)
+        diode.make("esd_dn", "dantenna", 1.0, 0.48, fingers, 1)
+
+
+@pytest.mark.parametrize("comb", [0, 6, True])
+def test_comb_outside_the_metals_fails(comb):
+    with pytest.raises(diode.DiodeError, match="comb_metals"):
+        diode.make("esd_dn", "dantenna", 1.0, 0.48, 50, comb)
+
+
+def test_comb_to_metal5_passes():
+    diode.make("esd_dn", "dantenna", 1.0, 0.48, 50, 5)
 
 
 def test_off_grid_finger_fails():
     with pytest.raises(diode.DiodeError, match="grid"):
-        diode.make("esd_dn", "dantenna", 1.0, 0.483, 50)
+        diode.make("esd_dn", "dantenna", 1.0, 0.483, 50, 1)
 
 
 def test_unknown_device_fails():
     with pytest.raises(diode.DiodeError, match="device must be one of"):
-        diode.make("esd_dn", "nantenna", 1.0, 0.48, 50)
+        diode.make("esd_dn", "nantenna", 1.0, 0.48, 50, 1)
 
 
 def test_wrong_kit_writes_nothing(tmp_path, capsys):
@@ -69,7 +80,7 @@ def test_wrong_kit_writes_nothing(tmp_path, capsys):
     assert "unknown kit 'nokit'" in capsys.readouterr().err
     assert not output.parent.exists()
     with pytest.raises(KitError):
-        diode.make("esd_dn", "dantenna", 1.0, 0.48, 50, kit="nokit")
+        diode.make("esd_dn", "dantenna", 1.0, 0.48, 50, 1, kit="nokit")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -112,7 +123,7 @@ def region(rects, layer):
 
 @pytest.mark.parametrize("device", ["dantenna", "dpantenna"])
 def test_guard_ring_is_closed_around_the_fingers(device):
-    cell = diode.make("cell", device, 1.0, 0.48, 4)
+    cell = diode.make("cell", device, 1.0, 0.48, 4, 1)
     rects, _ = diode.shapes(cell)
     activ = region(rects, "activ")
     junctions = region(rects, "diode") & activ
@@ -125,7 +136,7 @@ def test_guard_ring_is_closed_around_the_fingers(device):
 
 def test_contacts_at_the_rule_limit():
     # cnt.a 0.16, cnt.b 0.18, cnt.c 0.07: (1.0 - 2 * 0.07 + 0.18) / 0.34 gives 3 a finger
-    cell = diode.make("cell", "dantenna", 1.0, 0.48, 2)
+    cell = diode.make("cell", "dantenna", 1.0, 0.48, 2, 1)
     rects, _ = diode.shapes(cell)
     contacts = region(rects, "cont")
     fingers = region(rects, "diode")
@@ -133,7 +144,7 @@ def test_contacts_at_the_rule_limit():
 
 
 def test_every_metal_reaches_top_metal_on_both_buses():
-    cell = diode.make("cell", "dantenna", 1.0, 0.48, 3)
+    cell = diode.make("cell", "dantenna", 1.0, 0.48, 3, 1)
     rects, labels = diode.shapes(cell)
     top = region(rects, "topmetal1")
     for _, (x, y) in labels:

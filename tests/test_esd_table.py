@@ -8,6 +8,7 @@ from plumbguard.esd_table import DiodeTableError, read_table_spec, rfin_wiring_f
 
 TABLE = """cells = ["esd_dn"]
 fingers = [25, 50, 75]
+comb_metals = [1, 5]
 pad_dc_v = 0.0
 limits = "signoff/lna_a.limits.toml"
 corner = "tt"
@@ -28,18 +29,19 @@ def project(tmp_path, text=TABLE):
 
 def test_table_variants_of_the_project():
     names = [cell.cell for cell in table_variants("specs/esd_table.toml")]
-    assert names == ["esd_dp_n25", "esd_dp_n75", "esd_dn_n25", "esd_dn_n75"]
+    assert names == ["esd_dp_n25", "esd_dp_n75", "esd_dp_comb5", "esd_dn_n25", "esd_dn_n75", "esd_dn_comb5"]
 
 
 def test_supply_comes_from_the_typical_corner(tmp_path):
     spec = read_table_spec(project(tmp_path))
     assert spec.vdd_v == 1.2
-    assert [cell.cell for cell in esd_table.table_cells(spec)] == ["esd_dn_n25", "esd_dn", "esd_dn_n75"]
+    assert [cell.cell for cell in esd_table.table_cells(spec)] == ["esd_dn_n25", "esd_dn", "esd_dn_n75", "esd_dn_comb5"]
 
 
 @pytest.mark.parametrize("change, message", [
     (("fingers = [25, 50, 75]", "fingers = [25, 75]"), "which the table does not list"),
     (("fingers = [25, 50, 75]", "fingers = [25, 50, 25]"), "listed twice"),
+    (("comb_metals = [1, 5]", "comb_metals = [5]"), "which the table does not list"),
     (("pad_dc_v = 0.0\n", ""), "needs exactly the keys"),
     (("cells = [\"esd_dn\"]", "cells = [\"esd_dn\""), "not readable as TOML"),
     (('corner = "tt"', 'corner = "typical"'), "no single corner 'typical'"),

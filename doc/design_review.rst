@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan of ``lna_a`` was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below has the case that failed, its severity, the fix taken or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet says so, and the part stands in ``signoff/pending``. Findings S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Every binding row was sampled and signoff runs a sampled row at the typical corner only, so a clamp leaking about 13 uA at ff_hot would read about 0.1 uA at tt and pass.
+     - serious
+     - Each binding row is held at the four corners of the limits file, and a twin with the suffix ``_mc`` holds the same limit under 20 fixed-seed samples at tt.
+     - ``signoff run signoff/lna_a.toml`` of 2026-12-21: the spec check lists the seven binding rows and their seven ``_mc`` twins, and its corners item passes for tt, ss_hot, ff_cold and ff_hot. The rows stay open until the benches of ``lna_a`` exist.
+   * - R2
+     - The kit's ``dantenna`` and ``dpantenna`` put an area-scaled rs in series with the junction, so at 24 GHz they show almost no capacitance, and a match sized for the junction is not the one that signoff simulates.
+     - serious
+     - C1 is the junction capacitance at bias from the kit's cj0, m and vj plus the extraction of the drawn cells. The match is sized for both inputs, and an own junction-only simulation reports beside signoff's figures.
+     - The diode table (``make esd-table`` of 2026-12-21): the kit model at 1 MHz agrees with the junction formula within 2 % or the table is not written, and at 24 GHz reads 0.14 fF and 4.3 kohm for ``esd_dp`` against 18.8 fF of junction. ``tests/test_junction.py`` holds the 2 % agreement for ``esd_dp`` at 1.2 V and fails it on a doubled value and on swapped anode and cathode. The junction-only S11 and NF runs are not built yet.
+   * - R3
+     - With no capacitor between the M2 drain and the M3 gate, LD1 puts M3's gate at VDD, stage 2 draws about 6.6 mA and EN low cannot turn it off.
+     - serious
+     - A cap_cmim CC couples the stages and RB3 biases M3 from the mirror.
+     - not built yet
+   * - R4
+     - A reference of (VDD - V_SD - V_GS)/R follows supply, threshold and rppd, so the power row fails at ff with rppd bcs and the currents fall to about 0.63 of tt at ss_hot.
+     - serious
+     - A self-biased reference with start-up, gated by EN, chosen between V_GS/R and constant-gm by the spread over the four corners.
+     - not built yet
+   * - R5
+     - gm at ss_hot falls to 0.58 to 0.65 of tt, and with TopMetal2 at 125 C the two-stage S21 is 5.7 to 9.6 dB while the tool checked tt only.
+     - serious
+     - The fixed reference, and the tool's check and loop at four corners with 125 C metal at ss_hot.
+     - not built yet
+   * - R6
+     - The disabled budget gave all 2 uA to the clamp, while the core, inverter, switches and timer leak 2.0 to 2.2 uA at ff_hot.
+     - serious
+     - EN low also opens the cascode gate feeds, every leaker is tabulated at ff_hot with 30 % margin, and the clamp is sized from what remains.
+     - not built yet
+   * - R7
+     - Cancelling Im(Zs) with Re(Zin) = 50 ohm leaves Re(Zs) = (R^2 + X^2)/R, 91 ohm at C1 = 66 fF, and the larger root gives hundreds of ohms.
+     - serious
+     - The smaller root is taken, and a second pass solves LS and LG together for Zs = 50 ohm with the losses included. The guard is a predicted S11, not a root.
+     - not built yet
+   * - R8
+     - A layout-only LS short turns ``spec:s11_db`` into an error, because signoff simulates an own extraction only when it matches the schematic.
+     - serious
+     - Faults aimed at a spec row are planted in schematic and layout, the LVS short is drawn outside the IND marker, and an own command fault stands in for the layout-only S11 case.
+     - not built yet
+   * - R9
+     - ``m1_half_width`` can pass every row when CGS is large against Cgs1.
+     - serious
+     - The tool predicts each fault's catch at four corners, one item an entry, with the Zs = 50 ohm target of R7.
+     - not built yet
+   * - R10
+     - The CI budget did not close on 2 cores.
+     - serious
+     - Each CI step is timed on 2 cores and kept, fault copies rebuild only what their patch touches, and decks are kept short.
+     - ``.ci/run`` prints the time of each step; the figures are in the CI time page.
+   * - M1
+     - The kit's xschem ``inductor`` symbol writes ``m=1`` on the call of the own ``inductor`` subcircuit.
+     - minor
+     - An own symbol without ``m``.
+     - not built yet
+   * - M2
+     - The kit's LVS deck compares w, s and d of a spiral but never nr_r.
+     - minor
+     - An own check of each extracted spiral against design.json.
+     - not built yet
+   * - M3
+     - The KLayout LVS netlist writes diodes as D lines and the inductor by device id, which ngspice cannot run.
+     - minor
+     - The merge writes X calls with the kit's parameters, and a test runs the merged netlist.
+     - not built yet
+   * - M4
+     - ``.noise`` with the source resistor at the circuit temperature reads F - 1 low by 290/398 at 125 C.
+     - minor
+     - The source resistor is held at 290 K at every corner.
+     - not built yet
+   * - M5
+     - The spiral model had no metal temperature coefficient and a skin term fixed at 24 GHz.
+     - minor
+     - TopMetal2 tc1 and a frequency ladder in ``models/spiral.spice``.
+     - not built yet
+   * - M6
+     - The one-face and whole-perimeter skin formulas differ by a factor of about 2.5 at 24 GHz.
+     - minor
+     - A filament solve of the TopMetal2 cross-section as a second method.
+     - not built yet
+   * - M7
+     - Nothing bounded RB1 against CI, and 10 kohm with 2 pF is 120 ns even at tt.
+     - minor
+     - RB1 (CI + CGS + Cgs1) below about 14 ns at ss_hot, as a sizing step.
+     - not built yet
+   * - M8
+     - The clamp that the leakage row allows conducts 0.15 to 0.3 A, so It2 x 1.5 kohm overstates the PS and ND modes.
+     - minor
+     - The datasheet states the clamp-limited level beside the diodes' estimate.
+     - not built yet
+   * - M9
+     - NF at ss_hot is about 4.6 to 4.9 dB even with the fixed reference.
+     - minor
+     - The 4 dB stretch row is expected unmet at ss_hot.
+     - not built yet
+   * - M10
+     - The finger combs of the diode cells add metal at the pad that the kit model does not hold.
+     - minor
+     - C1 includes the extraction of the drawn cells. The finger strips run on Metal1 only, and every metal is stacked on the buses.
+     - The diode table of 2026-12-21: 54.8 fF at RFIN for each 50-finger cell (144.1 fF with strips on every metal up to Metal5), from ``signoff extract``. This is about twice the estimate of 10 to 30 fF. The sizing that takes it in is not built yet.
+   * - S1
+     - With kit diodes, an extracted input at 1 + j0.62 reads S11 = -10.6 dB and passes. The real junctions add about 7.5 mS (j0.38), which gives 1 + j1.0 and -7.0 dB, and no gate sees it because the junction-only check runs before layout. The case holds for the plan: the diode table shows that each 50-finger diode keeps 0.14 fF of its 18.8 to 25.2 fF at 24 GHz in the kit model, so about 44 fF is missing from an extracted netlist.
+     - serious
+     - The junction-only runs on the extracted netlist gate CI, holding S11, NF, S21 and mu to the specification's limits at all four corners.
+     - not built yet; the rule stands in the pending row ``plumb:junction_runs``
+   * - S2
+     - The enable row can pass when the reference stays in its zero-current state (the final current is leakage) or settles slowly after a fast 90 %, because settle_ns is measured against the last value of a short window.
+     - serious
+     - The final current comes from a separate EN-high operating point that is checked to be the working state, and the transient must enter and stay within 2 % of it.
+     - not built yet; the rule stands in the pending row ``plumb:enable``

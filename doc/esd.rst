@@ -1,0 +1,102 @@
+ESD diodes
+==========
+
+The RF pad of ``lna_a`` carries two diodes. JV_T (cell ``esd_dp``) is a p+/n-well diode from RFIN to VDD on the kit's ``dpantenna`` model, and JV_B (cell ``esd_dn``) is an n+/p-substrate diode from VSS to RFIN on the kit's ``dantenna`` model. In normal operation the pad rests at its external DC level of 0 V behind the DC block, so JV_B is held at 0 V and JV_T at VDD of reverse bias. Both are then capacitances that the input match absorbs. Under a positive pulse JV_T conducts to VDD, and under a negative one JV_B conducts from VSS.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Layer
+     - Connects
+   * - ``esd_dp``
+     - RFIN
+     - TopMetal1, upper bus
+     - anode, the p+ fingers
+   * - ``esd_dp``
+     - VDD
+     - TopMetal1, lower bus
+     - cathode, the n-well through the n+ ties and the n+ guard ring
+   * - ``esd_dn``
+     - RFIN
+     - TopMetal1, upper bus
+     - cathode, the n+ fingers
+   * - ``esd_dn``
+     - VSS
+     - TopMetal1, lower bus
+     - anode, the substrate through the p+ ties and the p+ guard ring
+
+Layout
+------
+
+Each cell is drawn by ``plumb-guard draw`` (``plumbguard/diode.py``, klayout.db) from its parameter file in ``specs/``. No kit macro or PCell is placed. The schematics ``xschem/esd_dp.sch`` and ``xschem/esd_dn.sch`` place the kit's ``dpantenna`` or ``dantenna`` symbol once with an instance name of 50 bits (``D[49:0]``), which xschem writes as 50 instances, one a finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Key
+     - ``esd_dp``, ``esd_dn``
+     - Limit
+   * - finger width W, along the finger
+     - ``finger_width_um``
+     - 1.0 um
+     - 0.48 um or more, on the 5 nm grid
+   * - finger length L, across the finger
+     - ``finger_length_um``
+     - 0.48 um
+     - 0.48 um or more, on the 5 nm grid
+   * - fingers N
+     - ``fingers``
+     - 50
+     - 1 to 400
+   * - metals that carry the finger strips
+     - ``comb_metals``
+     - 1 (Metal1)
+     - 1 to 5
+
+The reference chose 50 fingers of W = 1 um at L = 0.15 um, its design rule minimum ("ESD-Protected K-Band Low-Noise Amplifiers Using RF Junction Varactors in 65-nm CMOS", Section II, Table I). The kit defines ``dantenna`` and ``dpantenna`` down to 0.48 um on a side, so L = 0.48 um is the translation, and the drawn junction of each 50-finger cell is 24.0 um2 of area and 148 um of perimeter.
+
+The junction fingers alternate with tie strips of the same width at 0.24 um spacing, so every finger has a tie on both sides. Each junction finger lies under its own diode recognition shape (Recog, 99/31), which is how the kit's decks and Magic find the device. The closed guard ring (n+ on VDD inside the n-well of ``esd_dp``, p+ on VSS around ``esd_dn``) forms the outer ties beside the first and last fingers and encloses both buses. Every strip and the ring carry one column of contacts at the rule pitch, which is the most that fits (three a finger at W = 1 um).
+
+The Metal1 strips of the junction fingers run 0.6 um past the fingers into the junction bus above, and the tie strips into the tie bus below. On each bus every metal from Metal1 to Metal5 is stacked with full Via1 to Via4 arrays at the array spacing, and TopVia1 arrays lead to the TopMetal1 bus, where the port is labelled.
+
+The finger strips run on Metal1 only. Strips on every metal up to Metal5 were drawn as ``esd_dp_comb5`` and ``esd_dn_comb5`` and are signed off with the others; in the table below their wiring at RFIN is 144.1 fF against 54.8 fF, because the two interleaved combs then couple on five layers instead of one. The junction, the contacts and the bus via arrays are the same in both. The Metal1 strip of a finger is 3.3 squares long, which adds at most about 0.4 ohm a finger at the kit's 0.11 ohm per square.
+
+Capacitance and the diode table
+-------------------------------
+
+``make esd-table`` writes the table below for 25, 50 and 75 fingers and for the two combs (``specs/esd_table.toml``). Each row is a drawn cell that ``signoff run`` checks for DRC, LVS and extraction.
+
+.. include:: esd_table.rst
+
+The columns are found as follows.
+
+- Junction: the depletion capacitance C = Cj0 / (1 + V/vj)^m of the kit's area card times the drawn area plus its perimeter card times the drawn perimeter (``darea`` and ``dperim`` for ``dantenna``, ``dparea`` and ``dpperim`` for ``dpantenna``), read from the kit's ``diodes.lib`` at 27 C. The corner cards have no capacitance.
+- Kit model: the testbench ``benches/diode_cap.spice`` drives RFIN of the cell's schematic netlist with the other port at AC ground and its DC level, and takes C = Im(Y)/omega and R = 1/Re(Y) at 1 MHz and 24 GHz. At 1 MHz the model must agree with the junction column within 2 %, or the table is not written.
+- At 24 GHz the kit cards put their area-scaled rs (2.19e5 ohm um2 in ``darea``, 1.73e5 ohm um2 in ``dparea``) in series with the junction, so a 50-finger diode reads about 0.14 fF and about 0.2 mS (4 to 5 kohm). This is a limit of the kit's models, which are fitted for reverse-biased DC use, and not of the drawn diode.
+- Wiring at RFIN: the sum of every capacitor with one end on RFIN in the Magic extraction that ``signoff extract`` writes. Extracted cell: the same testbench run on that extracted netlist at 1 MHz, which must read the kit model and the wiring again within 2 %.
+- It2 is transferred from the reference's Table I by junction perimeter. The row of the same finger width and the nearest finger count is taken, and its It2 is scaled by the drawn perimeter over the row's own N x 2 x (W + L). All three 1 um rows give 12.2 mA per um of perimeter. This is a transfer from the reference's 65 nm process, not a measurement of a diode on this kit. The HBM level is It2 x 1.5 kohm.
+
+The table was made by ``make esd-table`` on 2026-12-21 with ngspice 45 and Magic 8.3.629 (through ``signoff extract`` of signoff 1.6c). The copy here is ``doc/esd_table.rst``, and the ``rebuilt`` check of every ``signoff run`` compares it with the table just built.
+
+Shunt capacitance at the pad
+----------------------------
+
+With 50 fingers each, the pad sees 18.8 fF (JV_T at 1.2 V) and 25.2 fF (JV_B at 0 V) of junction and 2 x 54.8 fF of drawn wiring, 153.6 fF in all. The plan's budget held 40 to 60 fF of junction plus the drawn metal, and its review (M10) estimated 10 to 30 fF of metal a diode, so the drawn wiring is about twice that estimate. Note that an extracted netlist with the kit's diode models carries the wiring but almost none of the junction at 24 GHz, so signoff's runs of ``lna_a`` will see about 110 fF where silicon has about 154 fF. The sizing must hold S11 for both, and the 25-finger rows (40.4 fF and 37.2 fF a diode, 0.90 A transferred) show the trade against ESD level.
+
+Sign-off
+--------
+
+``signoff run signoff/lna_a.toml`` on 2026-12-21 passed drc, lvs, pex, lock, rebuilt and faults for all eight diode cells, with ``lna_a`` itself open under its pending rows. The planted fault ``esd_dn_finger_deleted`` (``tests/faults/esd_dn_finger_deleted.patch``) draws ``esd_dn`` with 49 fingers against its schematic's 50, and lvs catches it.
+
+Not covered
+-----------
+
+- No TLP or HBM pulse is simulated. The kit's diode models are fitted for reverse bias, and the It2 column is the transfer above.
+- The guard ring of each cell is drawn closed and tested as such by the generator's tests, but the project's own guard-ring check for RF and clamp devices is not written yet (``plumb:guard_ring_check``).
+- The current density in the Metal1 strips during a pulse is not computed.

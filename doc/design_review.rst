@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``lna_a`` was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below has the case that failed, its severity, the fix taken or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet says so, and the part stands in ``signoff/pending``. Findings S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated.
+Before any design work, the plan of ``lna_a`` went to reviewers who had only the requirements and the plan. Each finding below has the case that failed, its severity, the fix taken or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet says so, and the part stands in ``signoff/pending``. Findings S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # plumb-guard
 
-plumb-guard sizes inductively degenerated cascode LNAs on IHP SG13G2 whose input ESD diodes are part of the input match, and proves the method by drawing and signing off real blocks. The first block is `lna_a`, a 24 GHz LNA with a dual-diode input (JV_T from RFIN to VDD, JV_B from VSS to RFIN), an RC-triggered power clamp and an enable. The diode cells `esd_dp` and `esd_dn` are drawn and signed off; the rest of `lna_a` is listed in `signoff/pending`.
+plumb-guard sizes inductively degenerated cascode LNAs on IHP SG13G2 whose input ESD diodes are part of the input match, and proves the method by drawing and signing off real blocks. The first block is `lna_a`, a 24 GHz LNA with a dual-diode input (JV_T from RFIN to VDD, JV_B from VSS to RFIN), an RC-triggered power clamp and an enable. The diode cells `esd_dp` and `esd_dn` are drawn and pass signoff's drc, lvs and pex. The rest of `lna_a` stands in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN until the block is built.
 
 ## Set-up
 

@@ -50,14 +50,12 @@ class Diode:
     def tie_port(self):
         return self.cathode if self.device == "dpantenna" else self.anode
 
-    @property
-    def ports(self):
-        return ("RFIN", self.tie_port)
-
     def resized(self, fingers=None, comb=None):
-        fingers = fingers or self.fingers
-        comb = comb or self.comb
-        name = self.cell + (f"_n{fingers}" if fingers != self.fingers else "") + (f"_comb{comb}" if comb != self.comb else "")
+        fingers = self.fingers if fingers is None else fingers
+        comb = self.comb if comb is None else comb
+        name = self.cell
+        name += f"_n{fingers}" if fingers != self.fingers else ""
+        name += f"_comb{comb}" if comb != self.comb else ""
         return make(name, self.device, self.width_nm / 1000, self.length_nm / 1000, fingers, comb, self.kit)
 
     @property

@@ -140,7 +140,7 @@ def rfin_wiring_farads(path, cell):
         if head[0] != "c" or len(words) != 4:
             raise DiodeTableError(f"{where}: cannot read {line.strip()!r}")
         try:
-            value = junction._number(words[3], where)
+            value = junction.number(words[3], where)
         except junction.JunctionError as error:
             raise DiodeTableError(str(error)) from None
         if "RFIN" in (words[1].upper(), words[2].upper()):

@@ -72,7 +72,7 @@ class Junction:
         return self.area_farads + self.perimeter_farads
 
 
-def _number(text, where):
+def number(text, where):
     match = NUMBER.fullmatch(text)
     if not match:
         raise JunctionError(f"{where}: {text!r} is not a number")
@@ -96,7 +96,7 @@ def _pairs(text, where):
         key = ALIASES.get(key, key)
         if key in values:
             raise JunctionError(f"{where}: {key} is given twice")
-        values[key] = raw if raw.startswith("'") else _number(raw, where)
+        values[key] = raw if raw.startswith("'") else number(raw, where)
     return values
 
 

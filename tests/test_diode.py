@@ -60,6 +60,12 @@ def test_comb_outside_the_metals_fails(comb):
         diode.make("esd_dn", "dantenna", 1.0, 0.48, 50, comb)
 
 
+def test_resized_to_zero_fingers_fails():
+    cell = diode.make("esd_dn", "dantenna", 1.0, 0.48, 50, 1)
+    with pytest.raises(diode.DiodeError, match="outside 1 to"):
+        cell.resized(fingers=0)
+
+
 def test_comb_to_metal5_passes():
     diode.make("esd_dn", "dantenna", 1.0, 0.48, 50, 5)
 

@@ -12,9 +12,9 @@ CELLS := esd_dp esd_dn
 VARIANTS := esd_dp_n25 esd_dp_n75 esd_dp_comb5 esd_dn_n25 esd_dn_n75 esd_dn_comb5
 SOURCES := $(wildcard plumbguard/*.py)
 
-.PHONY: lna_a test layouts netlists esd-table fixtures lock clean
+.PHONY: lna_a test layouts netlists esd-table spiral-table fixtures lock clean
 
-lna_a: layouts netlists esd-table
+lna_a: layouts netlists esd-table spiral-table
 	signoff run signoff/lna_a.toml
 
 test: $(VENV)/.done
@@ -58,6 +58,12 @@ esd-table: layouts netlists
 	signoff extract signoff/lna_a.toml $(CELLS) $(VARIANTS)
 	$(TOOL) esd-table specs/esd_table.toml --netlists build/netlist --extracted build/extracted --output build/esd
 
+# the spiral model against its second methods, for the reference manual
+spiral-table: build/spiral/table.rst
+
+build/spiral/table.rst: specs/spiral_table.toml models/spiral.spice $(SOURCES) $(VENV)/.done
+	$(TOOL) spiral-table $< --output $(dir $@)
+
 # copies from outside the project, run by hand: make fixtures SEEDS=<folder of the reference paper>
 fixtures:
 	@test -n "$(SEEDS)" || { echo "give the folder of the reference paper: make fixtures SEEDS=<folder>"; exit 1; }
@@ -66,6 +72,33 @@ fixtures:
 lock:
 	@test -n "$(LOCK)" || { echo "give the folder of the locked files: make lock LOCK=<folder>"; exit 1; }
 	cp "$(LOCK)/signoff/lna_a.limits.toml" signoff/lna_a.limits.toml
+
+# the spiral test cell, one inductor2 checked by the kit's KLayout LVS and by the own check of its parameters
+.PHONY: spiral-cell spiral-netlists spiral-lvs
+
+spiral-cell: build/gds/spiral_test.gds build/xschem/spiral_test.sch
+
+spiral-netlists: build/netlist/spiral_test.spice build/lvs/spiral_test.cdl
+
+build/gds/spiral_test.gds build/xschem/spiral_test.sch &: specs/spiral_test.toml xschem/spiral.sym $(SOURCES) $(VENV)/.done
+	$(TOOL) spiral-cell $< --gds build/gds/spiral_test.gds --schematic build/xschem/spiral_test.sch
+
+# the kit's xschemrc reads PDK, which names another kit on this machine, and lvs_netlist 1 writes each lvs_format
+define spiral_netlist
+	mkdir -p "$(HOME)/.xschem" $(dir $@)
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_netlist $(1)' \
+	  -o $(abspath $(dir $@)) --netlist_filename $(notdir $@) $< > /dev/null 2>&1
+	grep -q '^\.subckt spiral_test LA LB SUB$$' $@
+endef
+
+build/netlist/spiral_test.spice: build/xschem/spiral_test.sch xschem/spiral.sym
+	$(call spiral_netlist,0)
+
+build/lvs/spiral_test.cdl: build/xschem/spiral_test.sch xschem/spiral.sym
+	$(call spiral_netlist,1)
+
+spiral-lvs: build/gds/spiral_test.gds build/lvs/spiral_test.cdl
+	$(TOOL) spiral-lvs specs/spiral_test.toml --gds build/gds/spiral_test.gds --netlist build/lvs/spiral_test.cdl --runs build/lvs
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan of ``lna_a`` went to reviewers who had only the requirements and the plan. Each finding below has the case that failed, its severity, the fix taken or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet says so, and the part stands in ``signoff/pending``. Findings S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated.
+Before any design work, the plan of ``lna_a`` went to reviewers who had only the requirements and the plan. Each finding below has the case that failed, its severity, the fix taken or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet says so, and the part stands in ``signoff/pending``. Findings S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated. S3 to S15 come from probes run after the diode cells were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -65,13 +65,13 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
    * - M1
      - The kit's xschem ``inductor`` symbol writes ``m=1`` on the call of the own ``inductor`` subcircuit.
      - minor
-     - An own symbol without ``m``.
-     - not built yet
+     - An own symbol without ``m``, ``xschem/spiral.sym``, whose ``lvs_format`` writes the L line that the kit's LVS reader takes.
+     - ``tests/test_spiral_cell.py`` netlists the spiral test cell through the symbol and finds no ``m=`` on the spiral's call (2026-12-21).
    * - M2
      - The kit's LVS deck compares w, s and d of a spiral but never nr_r.
      - minor
-     - An own check of each extracted spiral against design.json.
-     - not built yet
+     - An own check of each extracted spiral's w, s and d within 0.5 % and its nr_r exactly, against the parameters asked for. The runs here found the failing case does not hold as written: KLayout compares every primary device parameter, so the deck fails a wrong nr_r too, with the 5 % bar on w, s and d alone. The own check stands for its tighter bar and its message.
+     - ``make spiral-lvs`` on the cell ``spiral_test``, and the fault ``spiral_turns_wrong``, caught by that command in ``signoff run signoff/lna_a.toml`` of 2026-12-21. The comparison with ``design.json`` waits for the sizing tool.
    * - M3
      - The KLayout LVS netlist writes diodes as D lines and the inductor by device id, which ngspice cannot run.
      - minor
@@ -85,13 +85,13 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
    * - M5
      - The spiral model had no metal temperature coefficient and a skin term fixed at 24 GHz.
      - minor
-     - TopMetal2 tc1 and a frequency ladder in ``models/spiral.spice``.
-     - not built yet
+     - TopMetal2's 3800 ppm/K and TopMetal1's 3700 ppm/K on every resistor of a seven-shell ladder in ``models/spiral.spice``, whose resistance follows frequency.
+     - ``tests/test_spiral.py`` of 2026-12-21: DC resistance +37.2 % at 125 C; the ladder within 3 % of the exact round-wire solution from 1 to 50 GHz at -40, 27 and 125 C; Python and ngspice within 1 % at 1, 24 and 50 GHz at 27 and 125 C.
    * - M6
-     - The one-face and whole-perimeter skin formulas differ by a factor of about 2.5 at 24 GHz.
+     - The one-face and whole-perimeter skin formulas give R_ac/R_dc of 5.1 and 2.0 at 24 GHz, LD's Q 10.7 or 27.4.
      - minor
-     - A filament solve of the TopMetal2 cross-section as a second method.
-     - not built yet
+     - Neither formula is used. The strip is an equivalent round wire with a proximity term, and its resistance is compared with a filament solve of the spiral's TopMetal2 cross-section.
+     - The spiral table of 2026-12-21 (``make spiral-table``): the model within 10 % of the filament solve at 24 GHz for nine geometries (-9.6 to +6.6 %), where the one-face and whole-perimeter formulas miss the single 10 um turn by +86 % and -29 %.
    * - M7
      - Nothing bounded RB1 against CI, and 10 kohm with 2 pF is 120 ns even at tt.
      - minor
@@ -122,3 +122,68 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - serious
      - The final current comes from a separate EN-high operating point that is checked to be the working state, and the transient must enter and stay within 2 % of it.
      - not built yet; the rule stands in the pending row ``plumb:enable``
+   * - S3
+     - With the kit's default ``rfmode = 0`` the lv NMOS has no gate resistance, and under ``rfmode = 1`` the model's 40 ohm offset is counted per instance, so NF and S11 depend on how the device is split into instances.
+     - serious
+     - The gate resistance of M1 and M3 is computed from the drawn gate and the instance split is chosen to match it; both figures are stated.
+     - not built yet (``plumb:sizing``)
+   * - S4
+     - At ss_hot the cascode leaves M1 about 0.24 V of VDS at 3.45 mA, so NFmin rises about 1.5 dB and a single stage gives 8 dB.
+     - serious
+     - VDS1 - VDSAT1 at ss_hot is a sizing step, M2's width is traded against its capacitance, and the density is picked from the worst corner.
+     - not built yet (``plumb:sizing``)
+   * - S5
+     - The drawn diode cells put 110 fF at the pad with the kit models and 154 fF in silicon.
+     - serious
+     - The sizing takes both views and chooses the finger count by NF at ss_hot against the HBM level.
+     - not built yet (``plumb:sizing``)
+   * - S6
+     - Within a 1 uA leakage share a two-high clamp holds the rail at 4 V to about 0.43 A at ss_hot, far from 1.33 A.
+     - minor
+     - Finger width and stack are swept, and the datasheet states the clamp-limited level beside the diodes' estimate; the 4 V pad rows are expected unmet.
+     - not built yet (``plumb:clamp``)
+   * - S7
+     - A two-stage cascode found by a worst-corner search reaches NF 7.0 dB and S21 9.35 dB at ss_hot.
+     - serious
+     - Lm is compared with a merged cascode, spirals are inverted for the highest Q, stage 2 stays a cascode, and the noise split is printed.
+     - The inversion for the highest Q with 125 C metal is built (spiral model page); the rest is not built yet (``plumb:sizing``).
+   * - S8
+     - A merged cascode extracts as one stack an island, which a schematic with one M1 and one M2 cannot match.
+     - serious
+     - The merged option is netlisted as repeated unit stacks with all four areas given.
+     - not built yet (``plumb:sizing``)
+   * - S9
+     - Step 2 fixed M2's width before step 6 chose the middle-node option, and the loop went back to step 4 only.
+     - serious
+     - Each option is sized from step 2 onward and the loop restarts at step 2.
+     - not built yet (``plumb:sizing``)
+   * - S10
+     - ``out_of_reach`` belongs to a whole row, so an unmet NF at ss_hot leaves the other corners ungated.
+     - serious
+     - An own row with the same limit holds each binding row at the corners that meet it; a fault's row is one that the clean design meets.
+     - not built yet (``lna_a:spec:*``)
+   * - S11
+     - TopMetal2 at 125 C lowers a spiral's Q of 20 to 14.6 to 17.1.
+     - serious
+     - Spirals are inverted for Q with 125 C metal, and each spiral's Q is stated at every corner.
+     - ``plumb-guard spiral-invert`` takes the highest Q at 125 C and prints Q at -40, 27 and 125 C; the runs of 2026-12-21 give 15.2 at 125 C for 500 pH in a 200 um square (spiral model page). The budget row waits for the sizing.
+   * - S12
+     - ngspice's NFmin of ``.sp ... donoise`` reads below 0 dB.
+     - serious
+     - The noise parameters are fitted from NF at four or more source admittances.
+     - not built yet (``plumb:sizing``)
+   * - S13
+     - Under ``rfmode = 0`` there is no induced gate noise, and the instance split moves NFmin and Cgg.
+     - serious
+     - RF devices run under ``rfmode = 1`` with ng of 3 or more, and the split is printed.
+     - not built yet (``plumb:sizing``)
+   * - S14
+     - The best worst-corner search held NF 6.6 dB and S21 9.1 dB at ss_hot, with VDS1 at VDSAT1.
+     - serious
+     - None within the specification's conditions; the rows at ss_hot are expected unmet after three recorded attempts, with own per-corner rows for the rest.
+     - not built yet (``lna_a:spec:*``)
+   * - S15
+     - Magic cannot extract the inductor and klayout-pex writes no netlist for it, so signoff refuses an extraction without the spiral body's capacitance.
+     - serious
+     - The extraction merge writes the ``inductor`` device with explicit capacitors for the leads and the body from kpex, and the model takes a parameter that leaves out its own oxide and substrate branch.
+     - The parameter is built: ``branch=0`` in ``models/spiral.spice``, which agrees with the Python model in ``tests/test_spiral.py``. The merge is not built yet (``plumb:extraction``).

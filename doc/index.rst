@@ -5,5 +5,6 @@ plumb-guard
    :maxdepth: 1
 
    esd
+   spiral
    design_review
    ci_time

@@ -2,10 +2,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import diode
+from . import diode, spiral, spiral_table
 from . import esd_table as esd_table_module
+from . import spiral_cell as spiral_cell_module
 from .esd_table import DiodeTableError, table_variants
+from .junction import JunctionError, number
 from .kit import KitError
+from .spiral import SpiralError
+from .spiral_cell import SpiralCellError
 
 
 def draw(arguments):
@@ -33,6 +37,84 @@ def esd_table(arguments):
     print(f"table written to {arguments.output}/table.rst")
 
 
+def spiral_cell(arguments):
+    spiral = spiral_cell_module.load(arguments.spec)
+    spiral_cell_module.write_cell(spiral, arguments.gds, arguments.schematic)
+    print(f"{spiral.cell}: inductor2 of {spiral.nr_r} turns, w {spiral.w_um:g} um, s {spiral.s_um:g} um, "
+          f"d {spiral.d_um:g} um, layout {arguments.gds} and schematic {arguments.schematic} written")
+
+
+def _spiral_report(spiral, found):
+    print(f"{spiral.cell}: spiral {found.name} extracted with w {found.w_um:g} um, s {found.s_um:g} um, "
+          f"d {found.d_um:g} um and nr_r {found.nr_r} (the deck's count), within "
+          f"{spiral_cell_module.TOLERANCE_PERCENT:g} % of the spec and nr_r exact")
+
+
+def spiral_check(arguments):
+    spiral = spiral_cell_module.load(arguments.spec)
+    _spiral_report(spiral, spiral_cell_module.check(spiral, arguments.extracted))
+
+
+def spiral_lvs(arguments):
+    spiral = spiral_cell_module.load(arguments.spec)
+    lvs = spiral_cell_module.kit_lvs(arguments.gds, arguments.netlist, arguments.runs, cell=spiral.cell,
+                                     kit=spiral.kit)
+    problems = []
+    if lvs.matched:
+        print(f"{spiral.cell}: the kit's LVS matches the schematic (run folder {lvs.folder})")
+    else:
+        problems.append(f"the kit's LVS does not match the schematic (run folder {lvs.folder})")
+
+    # the deck writes its extraction on a mismatch too, so the own check still runs
+    try:
+        _spiral_report(spiral, spiral_cell_module.check(spiral, lvs.extracted))
+    except SpiralCellError as error:
+        problems.append(str(error))
+    if problems:
+        raise SpiralCellError("; ".join(problems))
+
+
+def _describe(model):
+    shape = model.geometry
+    resonance = model.self_resonance()
+    resonance = f"{resonance / 1e9:.0f} GHz" if resonance else "above 300 GHz"
+    print(f"inductor2 w {shape.w:g} um, s {shape.s:g} um, d {shape.d:g} um, nr_r {shape.turns}: "
+          f"outer {shape.outer:.2f} um, marker {shape.marker:.2f} um square {shape.footprint_um2:.0f} um2")
+    print(f"  L {model.inductance * 1e12:.1f} pH (low frequency, leads included), "
+          f"{model.effective_inductance() * 1e12:.1f} pH at 24 GHz")
+    print(f"  R {model.dc_resistance:.3f} ohm at DC, {model.resistance():.3f} ohm at 24 GHz, "
+          f"{model.resistance(temp_c=spiral.HOT_C):.3f} ohm at 24 GHz and {spiral.HOT_C:g} C")
+    print(f"  Q at 24 GHz {model.q():.2f} at 27 C, {model.q(temp_c=-40.0):.2f} at -40 C, "
+          f"{model.q(temp_c=spiral.HOT_C):.2f} at {spiral.HOT_C:g} C; self-resonance {resonance}")
+    print(f"  oxide {model.oxide * 1e15:.1f} fF, overlap {model.bridge * 1e15:.2f} fF, substrate "
+          f"{model.substrate_resistance:.0f} ohm and {model.substrate_capacitance * 1e15:.1f} fF")
+
+
+def spiral_model(arguments):
+    _describe(spiral.model(arguments.w, arguments.s, arguments.d, arguments.nr_r))
+
+
+def spiral_invert(arguments):
+    try:
+        inductance = number(arguments.inductance, "inductance")
+    except JunctionError:
+        raise SpiralError(f"inductance {arguments.inductance!r} is not a number of henries") from None
+    choice = spiral.invert(inductance, arguments.q, arguments.area)
+    _describe(choice.chosen.model)
+    for reason in choice.reasons:
+        print(f"  {reason}")
+    return 0 if choice.meets_q else 1
+
+
+def spiral_table_command(arguments):
+    rows = spiral_table.build(arguments.table, arguments.output)
+    for row in rows:
+        print(f"inductor2 {row.w_um:g}/{row.s_um:g}/{row.d_um:g} um, {row.turns} turns: L {row.inductance_ph:.1f} pH "
+              f"against {row.greenhouse_ph:.1f} pH by the Greenhouse sum, turns' R_ac/R_dc {row.skin_ratio:.3f} "
+              f"against {row.filament_ratio:.3f} by the filament solve, Q {row.q_hot:.1f} at 125 C")
+    print(f"table written to {arguments.output}/table.rst")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plumb-guard")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -51,10 +133,40 @@ def main(argv=None):
     command.add_argument("--extracted", required=True)
     command.add_argument("--output", required=True)
     command.set_defaults(run=esd_table)
+    command = commands.add_parser("spiral-cell", help="draw the spiral test cell and its schematic")
+    command.add_argument("spec")
+    command.add_argument("--gds", required=True)
+    command.add_argument("--schematic", required=True)
+    command.set_defaults(run=spiral_cell)
+    command = commands.add_parser("spiral-check", help="compare an extracted spiral with its parameter file")
+    command.add_argument("spec")
+    command.add_argument("extracted")
+    command.set_defaults(run=spiral_check)
+    command = commands.add_parser("spiral-lvs", help="run the kit's LVS on the spiral test cell, then its own check")
+    command.add_argument("spec")
+    command.add_argument("--gds", required=True)
+    command.add_argument("--netlist", required=True)
+    command.add_argument("--runs", required=True)
+    command.set_defaults(run=spiral_lvs)
+    command = commands.add_parser("spiral-model", help="the spiral model's figures for one inductor2")
+    command.add_argument("w", type=float, help="width in um")
+    command.add_argument("s", type=float, help="space in um")
+    command.add_argument("d", type=float, help="inner diameter in um")
+    command.add_argument("nr_r", type=int, help="turns")
+    command.set_defaults(run=spiral_model)
+    command = commands.add_parser("spiral-invert", help="inductor2 parameters of highest Q for an inductance")
+    command.add_argument("inductance", help="henries at 24 GHz, SPICE suffixes allowed (300p)")
+    command.add_argument("--q", type=float, required=True, help="wanted Q at 24 GHz with 125 C metal")
+    command.add_argument("--area", type=float, required=True, help="largest marker square in um2")
+    command.set_defaults(run=spiral_invert)
+    command = commands.add_parser("spiral-table", help="the spiral model against its second methods")
+    command.add_argument("table")
+    command.add_argument("--output", required=True)
+    command.set_defaults(run=spiral_table_command)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
-    except (diode.DiodeError, KitError, DiodeTableError) as error:
+        status = arguments.run(arguments)
+    except (diode.DiodeError, KitError, DiodeTableError, SpiralCellError, SpiralError) as error:
         print(f"plumb-guard: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0

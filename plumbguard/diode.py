@@ -1,9 +1,9 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
+from . import parameters
 from .kit import DIODE_MIN_SIDE_NM, DIODE_RECOG_OVERLAP_NM, LAYERS, RULES, check_kit
 
 # device: anode and cathode ports of the cell
@@ -100,18 +100,7 @@ FIELDS = ("kit", "cell", "device", "finger_width_um", "finger_length_um", "finge
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise DiodeError(f"parameter file {path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DiodeError(f"{path}: not readable as TOML ({error})") from None
-    missing = [field for field in FIELDS if field not in data]
-    if missing:
-        raise DiodeError(f"{path}: missing {', '.join(missing)}")
-    unknown = sorted(set(data) - set(FIELDS))
-    if unknown:
-        raise DiodeError(f"{path}: unknown keys {', '.join(unknown)}")
+    data = parameters.read(path, FIELDS, DiodeError)
     if not isinstance(data["cell"], str) or not data["cell"].isidentifier():
         raise DiodeError(f"{path}: cell must be a plain name, got {data['cell']!r}")
     return make(data["cell"], data["device"], data["finger_width_um"], data["finger_length_um"],

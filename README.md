@@ -1,6 +1,6 @@
 # plumb-guard
 
-plumb-guard sizes inductively degenerated cascode LNAs on IHP SG13G2 whose input ESD diodes are part of the input match, and proves the method by drawing and signing off real blocks. The first block is `lna_a`, a 24 GHz LNA with a dual-diode input (JV_T from RFIN to VDD, JV_B from VSS to RFIN), an RC-triggered power clamp and an enable. The diode cells `esd_dp` and `esd_dn` are drawn and pass signoff's drc, lvs and pex. The rest of `lna_a` stands in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN until the block is built.
+plumb-guard sizes inductively degenerated cascode LNAs on IHP SG13G2 whose input ESD diodes are part of the input match, and proves the method by drawing and signing off real blocks. The first block is `lna_a`, a 24 GHz LNA with a dual-diode input (JV_T from RFIN to VDD, JV_B from VSS to RFIN), an RC-triggered power clamp and an enable. The diode cells `esd_dp` and `esd_dn` are drawn and pass signoff's drc, lvs and pex. The spirals of the block are the kit's `inductor2` PCell, simulated with the project's own lumped model (`models/spiral.spice`, described in `doc/spiral.rst`), and `plumb-guard spiral-invert` turns an inductance into PCell parameters. The rest of `lna_a` stands in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN until the block is built.
 
 ## Set-up
 
@@ -19,7 +19,8 @@ Both commands make the Python environment in `.venv` (Python 3.11, with the pinn
 | IHP SG13G2 PDK in `$PDK_ROOT` | models, symbols, layout rules and decks |
 | ngspice 45 | benches |
 | xschem | schematics and their netlists |
-| KLayout (klayout.db) | layout generators |
+| KLayout (klayout.db) | layout generators, and the kit's SG13_dev PCells for the spirals |
+| the kit's KLayout LVS deck (`run_lvs.py`) | LVS of the spiral test cell (`make spiral-lvs`), before the LNA relies on the PCell |
 | Magic and netgen | extraction and LVS, run by `signoff` |
 
 numpy, scipy, sympy, scikit-rf, klayout and pytest come from PyPI at the versions pinned in `pyproject.toml`.
@@ -28,10 +29,11 @@ numpy, scipy, sympy, scikit-rf, klayout and pytest come from PyPI at the version
 
 | Path | Contents |
 |---|---|
-| `plumbguard/` | the tool: diode generator, junction capacitance, diode table, ngspice runner, reference table |
-| `specs/` | design intent: diode geometry and the table's finger counts |
-| `xschem/` | schematics |
-| `benches/` | ngspice decks |
+| `plumbguard/` | the tool: diode generator, junction capacitance, diode table, ngspice runner, reference table, spiral model and its inversion, the second methods of the spiral model (Greenhouse sum, filament and capacitance solves), the spiral test cell and its own check |
+| `specs/` | design intent: diode geometry, the table's finger counts, the spiral test cell and the spiral table's geometries |
+| `xschem/` | schematics, and the project's spiral symbol |
+| `models/` | `spiral.spice`, the spiral model that the benches and every simulation of `signoff run` read |
+| `benches/` | ngspice testbenches |
 | `signoff/` | the sign-off configuration, the locked specification `lna_a.limits.toml` and `pending` |
 | `doc/` | reference manual |
 | `tests/` | tests, `cases/` (own inputs), `fixtures/` (copied from elsewhere), `faults/` (planted test bugs), `misses.toml` (failing cases that stay in) |

@@ -129,7 +129,7 @@ The table below was made by ``make spiral-table`` on 2026-12-21, and the ``rebui
 
 .. include:: spiral_table.rst
 
-Against the Greenhouse sum the model holds all nine geometries within 5 % (from -1.3 % to +5.0 %, the widest single turn being the worst), and the modified Wheeler expression misses all nine by 5.6 to 26 %. Both sides are low-frequency inductances, with the current spread evenly over the trace as the Greenhouse sum assumes. At 24 GHz the model's series branch reads 2.8 to 5.5 % less, the ladders' internal inductance, which no second method here checks. The nine misses stay in ``tests/test_spiral.py`` as listed failures (``tests/misses.toml``). Against the filament solve the turns' resistance holds within 10 % at 24 GHz in all nine (from -9.6 % to +6.6 %). At 1, 6 and 50 GHz the same comparison (run on 2026-12-21, not in the table) runs from -12.5 % (a single 30 um turn at 1 GHz, where the filament solve already sees the current crowd to the edges) to +10.8 % (three turns at 6 GHz). The proximity coefficient 0.105 was chosen from filament solves of one-sided bands of two and three strips at 24 GHz, and eps_f = 3.3 from 2D solves of single strips of 2 to 20 um, so neither comparison is independent for the figures it was chosen on. The spirals of the cut, with both sides and up to four turns, and the bands of the capacitance test were not used for those choices. The capacitance holds within 3.5 % for single strips and within 5.1 % for the bands, the widest band (two turns of 20 um) being the worst.
+Against the Greenhouse sum the model holds all nine geometries within 5 % (from -1.3 % to +5.0 %, the widest single turn being the worst), and the modified Wheeler expression misses all nine by 5.6 to 26 %. Both sides are low-frequency inductances, with the current spread evenly over the trace as the Greenhouse sum assumes. At 24 GHz the model's series branch reads 2.8 to 5.5 % less, the ladders' internal inductance, which no second method here checks. The nine misses stay in ``tests/test_spiral.py`` as listed failures (``tests/misses.toml``). Against the filament solve the turns' resistance holds within 10 % at 24 GHz in all nine (from -9.6 % to +6.6 %). At 1, 6 and 50 GHz the same comparison (run on 2026-12-21, not in the table) runs from -12.5 % (a single 30 um turn at 1 GHz, where the filament solve already sees the current crowd to the edges) to +10.8 % (three turns at 6 GHz). The proximity coefficient 0.105 was chosen from filament solves of one-sided bands of two and three strips at 24 GHz, made with a first version of the solver whose ratios differ from the present one's by up to 2 %, and eps_f = 3.3 from 2D solves of single strips of 2 to 20 um, so neither comparison is independent for the figures it was chosen on. The spirals of the cut, with both sides and up to four turns, and the bands of the capacitance test were not used for those choices. The capacitance holds within 3.5 % for single strips and within 5.1 % for the bands, the widest band (two turns of 20 um) being the worst.
 
 The rows whose self-resonance is below 24 GHz (the three- and four-turn spirals of several nanohenries, and two turns of 20 um at d = 180 um) show Q near or below zero. They are in the table for the second methods, not as candidates.
 

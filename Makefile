@@ -40,19 +40,20 @@ build/variants.done: specs/esd_table.toml $(CELLS:%=specs/%.toml) $(SOURCES) $(V
 build/xschem/%.sch: build/variants.done
 	test -f $@
 
-# xschem wants ~/.xschem, and parallel runs need the undo buffer in memory
+# xschem wants ~/.xschem, parallel runs need the undo buffer in memory, the kit's xschemrc reads
+# PDK, which names another kit on this machine, and lvs_netlist 1 writes each symbol's lvs_format
 define netlist
 	mkdir -p "$(HOME)/.xschem" $(dir $@)
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_netlist $(1)' \
 	  -o $(abspath $(dir $@)) --netlist_filename $(notdir $@) $< > /dev/null 2>&1
-	grep -q '^\.subckt $*' $@
+	grep -q '^\.subckt $(2)' $@
 endef
 
 build/netlist/%.spice: xschem/%.sch
-	$(netlist)
+	$(call netlist,0,$*)
 
 build/netlist/%.spice: build/xschem/%.sch
-	$(netlist)
+	$(call netlist,0,$*)
 
 esd-table: layouts netlists
 	signoff extract signoff/lna_a.toml $(CELLS) $(VARIANTS)
@@ -83,19 +84,11 @@ spiral-netlists: build/netlist/spiral_test.spice build/lvs/spiral_test.cdl
 build/gds/spiral_test.gds build/xschem/spiral_test.sch &: specs/spiral_test.toml xschem/spiral.sym $(SOURCES) $(VENV)/.done
 	$(TOOL) spiral-cell $< --gds build/gds/spiral_test.gds --schematic build/xschem/spiral_test.sch
 
-# the kit's xschemrc reads PDK, which names another kit on this machine, and lvs_netlist 1 writes each lvs_format
-define spiral_netlist
-	mkdir -p "$(HOME)/.xschem" $(dir $@)
-	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_netlist $(1)' \
-	  -o $(abspath $(dir $@)) --netlist_filename $(notdir $@) $< > /dev/null 2>&1
-	grep -q '^\.subckt spiral_test LA LB SUB$$' $@
-endef
-
 build/netlist/spiral_test.spice: build/xschem/spiral_test.sch xschem/spiral.sym
-	$(call spiral_netlist,0)
+	$(call netlist,0,spiral_test LA LB SUB$$)
 
 build/lvs/spiral_test.cdl: build/xschem/spiral_test.sch xschem/spiral.sym
-	$(call spiral_netlist,1)
+	$(call netlist,1,spiral_test LA LB SUB$$)
 
 spiral-lvs: build/gds/spiral_test.gds build/lvs/spiral_test.cdl
 	$(TOOL) spiral-lvs specs/spiral_test.toml --gds build/gds/spiral_test.gds --netlist build/lvs/spiral_test.cdl --runs build/lvs

@@ -12,9 +12,9 @@ Ports and parameters
    * - Port
      - Connects
    * - ``p``
-     - lead end of LA, 1 um below the PCell's pin
+     - far end of the LA feed strip, 1 um below the PCell's pin
    * - ``m``
-     - lead end of LB
+     - far end of the LB feed strip
    * - ``sub``
      - the substrate under the spiral, tied to VSS
 
@@ -136,7 +136,7 @@ The rows whose self-resonance is below 24 GHz (the three- and four-turn spirals 
 The kit's estimate
 ------------------
 
-The PCell's default, w = 2 um, s = 2.1 um, d = 15.48 um and one turn, carries the estimate 33.3 pH and 577.7 mohm. The model gives 40.1 pH between the lead ends and the Greenhouse sum of the drawn cell 40.3 pH, of which the body alone is 23.1 pH. The kit's figure is neither, and lies within 6 % of the modified Wheeler expression of the body (35.2 pH). Its resistance is exactly the centre line from the pins' middles at 10 mohm/sq (579 mohm), where the process specification gives 11 mohm/sq, and the model reads 648 mohm. Both comparisons are kept in the tests as listed misses, with a bar of 10 %.
+The PCell's default, w = 2 um, s = 2.1 um, d = 15.48 um and one turn, carries the estimate 33.3 pH and 577.7 mohm. The model gives 40.1 pH between its terminals and the Greenhouse sum of the drawn cell 40.3 pH, of which the body alone is 23.1 pH. The kit's figure is neither, and lies within 6 % of the modified Wheeler expression of the body (35.2 pH). Its resistance is exactly the centre line from the pins' middles at 10 mohm/sq (579 mohm), where the process specification gives 11 mohm/sq, and the model reads 648 mohm. Both comparisons are kept in the tests as listed misses, with a bar of 10 %.
 
 Inversion
 ---------

@@ -5,6 +5,7 @@ import klayout.db as db
 
 from . import parameters
 from .kit import DIODE_MIN_SIDE_NM, DIODE_RECOG_OVERLAP_NM, LAYERS, RULES, check_kit
+from .xschem import HEADER
 
 # device: anode and cathode ports of the cell
 DEVICES = {
@@ -277,12 +278,7 @@ def schematic(diode):
     """The cell's xschem schematic: one kit symbol, repeated by its instance name."""
     anode_y, cathode_y = 80, -80
     return "\n".join([
-        "v {xschem version=3.4.7 file_version=1.2}",
-        "G {}",
-        "K {}",
-        "V {}",
-        "S {}",
-        "E {}",
+        *HEADER,
         f"N 0 -30 0 {cathode_y} {{lab={diode.cathode}}}",
         f"N 0 30 0 {anode_y} {{lab={diode.anode}}}",
         f"C {{sg13g2_pr/{diode.device}.sym}} 0 0 0 0 {{name=D[{diode.fingers - 1}:0]",

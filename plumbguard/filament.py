@@ -3,12 +3,11 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy import linalg, sparse
-from scipy.constants import epsilon_0, mu_0
 from scipy.optimize import brentq
 from scipy.sparse.linalg import spsolve
 
-from .spiral import (FIELD_OXIDE_UM, NOMINAL_C, OXIDE_PERMITTIVITY, TOPMETAL2_HEIGHT_UM, TOPMETAL2_SHEET_OHM,
-                     TOPMETAL2_TC1, TOPMETAL2_THICKNESS_UM)
+from .spiral import (EPS0, FIELD_OXIDE_UM, MU0, NOMINAL_C, OXIDE_PERMITTIVITY, TOPMETAL2_HEIGHT_UM,
+                     TOPMETAL2_SHEET_OHM, TOPMETAL2_TC1, TOPMETAL2_THICKNESS_UM)
 
 # nitride of the passivation, and the passivation's thicknesses (TPASS1, TPASS2), SG13G2 Process
 # Specification Rev. 1.2, sections 1.1 and 2.16
@@ -84,7 +83,7 @@ def topmetal2_resistivity(temperature_c=NOMINAL_C):
 
 
 def skin_depth(resistivity_ohm_m, frequency_hz):
-    return math.sqrt(resistivity_ohm_m / (math.pi * frequency_hz * mu_0))
+    return math.sqrt(resistivity_ohm_m / (math.pi * frequency_hz * MU0))
 
 
 # exact mean log distance
@@ -175,7 +174,7 @@ def solve_filaments(x, y, a, b, owner, currents, resistivity, frequency, parity=
     # The 2D log leaves an additive constant per metre. It shifts every voltage by the same
     # reactance, so currents and loss do not depend on it even when the net current is not zero.
     resistance = resistivity / (a * b)
-    impedance = -1j * frequency * mu_0 * log
+    impedance = -1j * frequency * MU0 * log
     impedance[np.diag_indices(count)] += resistance
     incidence = np.zeros((count, len(currents)))
     incidence[np.arange(count), owner] = 1.0
@@ -524,7 +523,7 @@ def capacitance_parts(width_m, thickness_m, turns=1, space_m=None, stack=SG13G2_
     if charge <= 0 or abs(received - charge) > 1e-6 * charge:
         raise FilamentError(f"capacitance solve does not balance: {charge:.6e} on the strips, "
                             f"{received:.6e} on ground")
-    return Capacitance(2 * epsilon_0 * charge, 2 * epsilon_0 * under, 2 * epsilon_0 * (charge - under), size)
+    return Capacitance(2 * EPS0 * charge, 2 * EPS0 * under, 2 * EPS0 * (charge - under), size)
 
 
 def capacitance_per_length(width_m, thickness_m, turns=1, space_m=None, stack=SG13G2_TOPMETAL2, **mesh):

@@ -7,9 +7,8 @@ import numpy as np
 
 from . import pcell
 from .kit import check_kit
-from .spiral import TOPMETAL1_THICKNESS_UM, TOPMETAL1_TOPMETAL2_UM, TOPMETAL2_THICKNESS_UM
+from .spiral import MU0, TOPMETAL1_THICKNESS_UM, TOPMETAL1_TOPMETAL2_UM, TOPMETAL2_THICKNESS_UM, bar_inductance
 
-PERMEABILITY = 4e-7 * math.pi
 
 # metal: drawing layer, pin layer, bottom above the bottom of TopMetal1 (um), thickness (um)
 METALS = {
@@ -20,13 +19,6 @@ TOPVIA2 = (133, 0)
 LABELS = (27, 25)
 PINS = ("LA", "LB")
 PARTS = ("lead", "turn", "crossing", "via")
-
-# GDS record types
-GDS_HEADER = 0x00
-GDS_ENDLIB = 0x04
-GDS_BGNSTR = 0x05
-GDS_ENDSTR = 0x07
-GDS_CONTEXT_CELL = b"$$$CONTEXT_INFO$$$"
 
 # centre lines of two shapes that join must meet within this distance
 JOIN_TOLERANCE_UM = 0.02
@@ -475,47 +467,12 @@ def _merge(runs):
     return merged
 
 
-def _without_context(data, path):
-    """The GDS stream without KLayout's PCell context cell.
-
-    With the context, KLayout redraws every PCell variant whose library is loaded in this
-    process, which replaces the shapes in the file with the library's own. Dropping the
-    context cell keeps the shapes as written.
-    """
-    kept = []
-    structure = None
-    position = 0
-    while True:
-        if position + 4 > len(data):
-            raise GreenhouseError(f"{path}: GDS stream is cut short at byte {position}, before ENDLIB")
-        length = int.from_bytes(data[position:position + 2], "big")
-        kind = data[position + 2]
-        if length < 4 or length % 2:
-            raise GreenhouseError(f"{path}: not a GDS stream (bad record at byte {position})")
-        if position + length > len(data):
-            raise GreenhouseError(f"{path}: GDS stream is cut short inside the record at byte {position}")
-        if position == 0 and kind != GDS_HEADER:
-            raise GreenhouseError(f"{path}: not a GDS stream (no HEADER record)")
-        record = data[position:position + length]
-        position += length
-        if kind == GDS_BGNSTR:
-            structure = [record]
-        elif structure is not None:
-            structure.append(record)
-            if kind == GDS_ENDSTR:
-                if structure[1][4:].rstrip(b"\0") != GDS_CONTEXT_CELL:
-                    kept.extend(structure)
-                structure = None
-        else:
-            kept.append(record)
-            if kind == GDS_ENDLIB:
-                return b"".join(kept)
-
-
 def segments(gds_path, cell="inductor2"):
     """The conductor of the drawn inductor as one ordered list of Segments from pin LA to pin LB.
 
-    Shapes are read unmerged from the named cell. Where two shapes of one metal overlap or
+    Shapes are read unmerged from the named cell. A file written with PCell context is read
+    as the library draws the variant where the library is loaded, so pcell.write_spiral writes
+    none. Where two shapes of one metal overlap or
     abut, the chain passes from one centre line to the other where they meet, so overlapped
     metal is counted once. A TopVia2 array that joins a TopMetal1 and a TopMetal2 shape
     becomes a vertical segment at the array's centre, and the metal beyond it is left out.
@@ -527,7 +484,7 @@ def segments(gds_path, cell="inductor2"):
         raise GreenhouseError(f"GDS file {path} does not exist")
     layout = db.Layout()
     try:
-        layout.read_bytes(_without_context(path.read_bytes(), path))
+        layout.read(str(path))
     except RuntimeError as error:
         raise GreenhouseError(f"{path}: not readable as a layout ({error})") from None
     if not layout.has_cell(cell):
@@ -600,8 +557,7 @@ def self_inductance(segment):
     "Design of planar rectangular microelectronic inductors", IEEE Trans. Parts, Hybrids and
     Packaging, 1974, after Grover, "Inductance Calculations".
     """
-    l, side = segment.length, segment.width + segment.thickness
-    return PERMEABILITY / (2 * math.pi) * l * (math.log(2 * l / side) + 0.50049 + side / (3 * l))
+    return bar_inductance(segment.length, segment.width, segment.thickness)
 
 
 def _graded_rule(levels):
@@ -669,7 +625,7 @@ def _parallel(a0, a1, b0, b1):
     gap = np.where(gap < 1e-12 * np.maximum(length, other), 0.0, gap)
     total = (_parallel_part(shift + other, gap) - _parallel_part(shift, gap)
              - _parallel_part(shift + other - length, gap) + _parallel_part(shift - length, gap))
-    return PERMEABILITY / (4 * math.pi) * sense * total
+    return MU0 / (4 * math.pi) * sense * total
 
 
 def _levels(scale, span):
@@ -734,7 +690,7 @@ def _inclined(a0, a1, b0, b1):
             s = origins[pick][:, None] + spans[pick][:, None] * nodes[None, :]
             values = _potential(s, a0[pair], unit[pair], b0[pair], b1[pair], other[pair])
             np.add.at(total, pair, (values * weights).sum(-1) * np.abs(spans[pick]))
-    return PERMEABILITY / (4 * math.pi) * cosine * total
+    return MU0 / (4 * math.pi) * cosine * total
 
 
 def filament_mutual(first_start, first_end, second_start, second_end):

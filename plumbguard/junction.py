@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .kit import KitError, ngspice_models
+from .spice import logical_lines
 
 LIBRARY = "diodes.lib"
 DEVICES = ("dantenna", "dpantenna")
@@ -112,24 +113,6 @@ def _card(line, where):
     return Card(words[1].lower(), words[2].lower(), _pairs(body, where), where)
 
 
-def _logical_lines(text):
-    start, parts = None, []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not parts:
-                raise JunctionError(f"line {number}: continuation with nothing to continue")
-            parts.append(line[1:])
-            continue
-        if parts:
-            yield start, " ".join(parts)
-        start, parts = number, [line]
-    if parts:
-        yield start, " ".join(parts)
-
-
 def _instance(line, pins, where):
     # D1 1 2 darea area=DEV_A
     words = line.split(None, 4)
@@ -151,7 +134,7 @@ def read_library(path):
     text = path.read_bytes().decode("utf-8", errors="replace")
 
     cards, devices, stack = {}, {}, []
-    for number, line in _logical_lines(text):
+    for number, line in logical_lines(text, JunctionError):
         where = f"{path}:{number}"
         word = line.split()[0].lower()
 

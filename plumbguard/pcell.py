@@ -81,7 +81,11 @@ def spiral(layout, w_um, s_um, d_um, nr_r, kit="ihp-sg13g2"):
 
 
 def write_spiral(path, w_um, s_um, d_um, nr_r, top="spiral", kit="ihp-sg13g2"):
-    """A GDS whose top cell holds one inductor2 instance at the origin."""
+    """A GDS whose top cell holds one inductor2 instance at the origin, as plain shapes.
+
+    The file carries no PCell context, because KLayout would redraw a variant from the library
+    on reading it wherever the library is loaded, in place of the shapes in the file.
+    """
     layout = db.Layout()
     layout.dbu = 0.001
     root = layout.create_cell(top)
@@ -89,6 +93,8 @@ def write_spiral(path, w_um, s_um, d_um, nr_r, top="spiral", kit="ihp-sg13g2"):
     root.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
     with _quiet():
-        layout.write(str(path))
+        layout.write(str(path), options)
     return path

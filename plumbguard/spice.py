@@ -114,6 +114,26 @@ def run(deck, run_root, timeout_s, wanted, name="run", kit="ihp-sg13g2"):
     return _values(stdout, wanted, folder)
 
 
+def logical_lines(text, error):
+    """SPICE lines with their continuations joined, as (first line number, text); blank and
+    comment lines are left out, and error is raised for a continuation with nothing before it."""
+    start, parts = None, []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not parts:
+                raise error(f"line {number}: continuation with nothing to continue")
+            parts.append(line[1:])
+            continue
+        if parts:
+            yield start, " ".join(parts)
+        start, parts = number, [line]
+    if parts:
+        yield start, " ".join(parts)
+
+
 def fill(template, values):
     used = set(PLACEHOLDER.findall(template))
     if used != set(values):

@@ -36,8 +36,8 @@ TOPMETAL1_HEIGHT_UM = FIELD_OXIDE_UM + 0.640 + 0.420 + 4 * (0.540 + 0.490) + 0.8
 TOPMETAL2_HEIGHT_UM = TOPMETAL1_HEIGHT_UM + TOPMETAL1_THICKNESS_UM + TOPMETAL1_TOPMETAL2_UM
 
 # inductor2 PCell of the kit's SG13_dev library: its minimum width and space, the grid its
-# parameters snap to, the 10 nm added to every turn pitch, the lead from its drawn end to the
-# outer turn, the marker's clearance round the outer turn, and its via array pitch
+# parameters snap to, the 10 nm added to every turn pitch, each feed strip's length from its
+# drawn end to the outer turn, the marker's clearance round the outer turn, and its via array pitch
 MIN_WIDTH_UM = 2.0
 MIN_SPACE_UM = 2.1
 PCELL_GRID_UM = 0.005
@@ -170,10 +170,6 @@ class Geometry:
         return 2 * (via + 1.5 * self.w + self.s)
 
     @property
-    def lead_metal(self):
-        return "TopMetal2" if self.turns == 1 else "TopMetal1"
-
-    @property
     def vias_per_array(self):
         # the PCell rounds half to even here, which draws one row fewer at w = 1.96 k + 1.9 um
         # for even k; the model rounds half up, as the subcircuit can
@@ -216,8 +212,8 @@ def geometry(w_um, s_um, d_um, turns):
 def wheeler(shape):
     """Modified Wheeler expression for an octagonal spiral (Mohan et al., JSSC 1999).
 
-    Kept for comparison only: against the Greenhouse sum of the drawn PCell it reads 7 to 25 %
-    high for these thick, hollow spirals, so the model takes loops() instead.
+    Kept for comparison only: against the Greenhouse sum of the drawn PCell it reads high for
+    these thick, hollow spirals (doc/spiral.rst), so the model takes loops() instead.
     """
     return WHEELER_K1 * MU0 * shape.turns ** 2 * (shape.d + shape.outer) / 2 * 1e-6 / (1 + WHEELER_K2 * shape.fill)
 
@@ -250,7 +246,7 @@ def _coaxial(first, second):
     return MU0 * mean * ((1 + 3 * term) * math.log(8 * mean / gap) - 2 - term)
 
 
-def _bar(length, width, thickness):
+def bar_inductance(length, width, thickness):
     """Self inductance of a straight rectangular bar (Greenhouse, 1974), all in metres."""
     return MU0 / (2 * math.pi) * length * (math.log(2 * length / (width + thickness)) + 0.50049
                                             + (width + thickness) / (3 * length))
@@ -392,6 +388,8 @@ class Model:
         if not len(turned):
             return None
         index = turned[0]
+        if index == 0:
+            raise SpiralError(f"{self.geometry} is not inductive at {frequency[0] / 1e9:g} GHz")
         low, high = frequency[index - 1], frequency[index]
         for _ in range(40):
             middle = math.sqrt(low * high)
@@ -412,7 +410,7 @@ def model(w_um, s_um, d_um, turns, kit="ihp-sg13g2"):
     body = loops(shape)
     lead_thickness = TOPMETAL2_THICKNESS_UM if turns == 1 else TOPMETAL1_THICKNESS_UM
     lead = shape.lead_um * um
-    leads = 2 * (_bar(lead, shape.w * um, lead_thickness * um) - _parallel(lead, shape.lead_spacing_um * um))
+    leads = 2 * (bar_inductance(lead, shape.w * um, lead_thickness * um) - _parallel(lead, shape.lead_spacing_um * um))
 
     # series resistance as ladders
     neighbours = turns - 1

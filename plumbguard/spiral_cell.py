@@ -14,6 +14,8 @@ import klayout.db as db
 from . import parameters, pcell
 from . import spiral as spiral_model
 from .kit import KitError, LAYERS, RULES, check_kit, kit_root
+from .spice import logical_lines
+from .xschem import HEADER
 
 ROOT = Path(__file__).resolve().parent.parent
 SYMBOL = ROOT / "xschem" / "spiral.sym"
@@ -180,12 +182,7 @@ def schematic(spiral, symbol=SYMBOL):
     working folder, not from the schematic's.
     """
     return "\n".join([
-        "v {xschem version=3.4.7 file_version=1.2}",
-        "G {}",
-        "K {}",
-        "V {}",
-        "S {}",
-        "E {}",
+        *HEADER,
         "N 0 -30 0 -80 {lab=LA}",
         "N 0 30 0 80 {lab=LB}",
         "N 30 30 80 30 {lab=SUB}",
@@ -212,18 +209,6 @@ def write_cell(spiral, gds, schematic_path):
     schematic_path.write_text(schematic(spiral))
 
 
-def _logical_lines(path):
-    lines = []
-    for number, text in enumerate(path.read_text().splitlines(), start=1):
-        if text.startswith("+"):
-            if not lines:
-                raise SpiralCellError(f"{path}:{number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-        else:
-            lines.append((number, text))
-    return lines
-
-
 def read_devices(path):
     """Every device line of an extracted netlist as (line, circuit, name, nets, model, parameters)."""
     path = Path(path)
@@ -232,11 +217,13 @@ def read_devices(path):
     circuits = []
     devices = []
     current = None
-    for number, text in _logical_lines(path):
+    try:
+        lines = list(logical_lines(path.read_text(errors="replace"), SpiralCellError))
+    except SpiralCellError as error:
+        raise SpiralCellError(f"{path}: {error}") from None
+    for number, text in lines:
         words = text.split()
         where = f"{path}:{number}"
-        if not words or words[0].startswith("*"):
-            continue
         head = words[0].lower()
         if head == ".subckt" and len(words) >= 2 and current is None:
             current = words[1]

@@ -368,14 +368,14 @@ def test_missing_gds_fails(tmp_path):
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"not a layout")
-    with pytest.raises(GreenhouseError, match="not a GDS stream"):
+    with pytest.raises(GreenhouseError, match="not readable as a layout"):
         greenhouse.segments(path)
 
 
 def test_truncated_gds_fails(tmp_path, one_turn):
     path = tmp_path / "truncated.gds"
     path.write_bytes(one_turn.read_bytes()[:600])
-    with pytest.raises(GreenhouseError, match="cut short"):
+    with pytest.raises(GreenhouseError, match="not readable as a layout"):
         greenhouse.segments(path)
 
 

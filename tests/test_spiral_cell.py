@@ -222,7 +222,7 @@ def test_every_problem_is_reported(tmp_path):
     (EXTRACTED + ".include other.cir\n", "cannot read '.include other.cir'"),
     (EXTRACTED.replace("spiral_test", "spiral_other"), "no .subckt spiral_test"),
     ("", "no .subckt spiral_test"),
-    ("+ LA LB\n" + EXTRACTED, "continuation with no line before it"),
+    ("+ LA LB\n" + EXTRACTED, "continuation with nothing to continue"),
 ])
 def test_garbled_netlist_fails(tmp_path, text, message):
     with pytest.raises(SpiralCellError, match=re.escape(message)):

@@ -186,4 +186,4 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - Magic cannot extract the inductor and klayout-pex writes no netlist for it, so signoff refuses an extraction without the spiral body's capacitance.
      - serious
      - The extraction merge writes the ``inductor`` device with explicit capacitors for the leads and the body from kpex, and the model takes a parameter that leaves out its own oxide and substrate branch.
-     - The parameter is built: ``branch=0`` in ``models/spiral.spice``, which agrees with the Python model in ``tests/test_spiral.py``. The merge is not built yet (``plumb:extraction``).
+     - The parameter is built: ``branch=0`` in ``models/spiral.spice``, which agrees with the Python model in ``tests/test_spiral.py`` (run of 2026-12-21). The merge is not built yet (``plumb:extraction``).

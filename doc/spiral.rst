@@ -40,7 +40,7 @@ Ports and parameters
      - 1 keeps the oxide and substrate branch; 0 leaves it out for an extracted netlist that carries the spiral's capacitance itself
      - 0 or 1, default 1
 
-The lower limits are the PCell's own (its Wmin, Smin and ``inductor_minD``). The PCell does not refuse a smaller d: it draws its minimum without a warning (d = 40 um asked of a three-turn spiral of w = 8 um is drawn at 123.97 um, with a label that still reads 40), so ``plumb-guard`` refuses it instead. TopMetal2 wider than 30 um needs slits outside an IND marker (SG13G2 Layout Rules Rev. 0.4, section 7.3, Slt.c), and the leads leave the marker. Four turns is the most that the proximity term below was compared for. The subcircuit itself checks nothing, so a netlist must come from the tool or be held to these ranges.
+The lower limits are the PCell's own (its Wmin, Smin and ``inductor_minD``). The PCell does not refuse a smaller d: it draws its minimum without a warning (in a drawing of 2026-12-21, d = 40 um asked of a three-turn spiral of w = 8 um came out at 123.97 um, with a label that still reads 40), so ``plumb-guard`` refuses it instead. TopMetal2 wider than 30 um needs slits outside an IND marker (SG13G2 Layout Rules Rev. 0.4, section 7.3, Slt.c), and the leads leave the marker. Four turns is the most that the proximity term below was compared for. The subcircuit itself checks nothing, so a netlist must come from the tool or be held to these ranges.
 
 The project's xschem symbol ``xschem/spiral.sym`` (pins p, m, sub) calls the subcircuit as ``X... p m sub inductor w=... s=... d=... nr_r=...``. It writes no ``m=``, which ngspice can drop silently on a subcircuit, and its ``lvs_format`` writes the L line that the kit's LVS reader takes. The kit's own ``inductor`` symbol writes ``m=`` and is not used.
 
@@ -58,9 +58,9 @@ The modified Wheeler expression for an octagon (Mohan et al., "Simple Accurate E
 
 Resistance. The DC resistance is the sheet resistance times the centre-line length over w: the turns on TopMetal2, less the gap of w + s where the leads enter, the leads on their own metal, and each TopVia2 array at 1.1 ohm over its via count. The PCell's via array has floor((w + 0.06)/1.96) vias a side in the model. The PCell rounds half to even there, which draws one row fewer at w = 1.96 k + 1.9 um for even k, and the model ignores that difference of at most a few milliohms.
 
-Skin and proximity effect enter through an equivalent round wire. A strip's current at high frequency spreads over pi (w + t)/2, the perimeter of the circle of its conformal equivalent radius (w + t)/4, so the strip is given the round wire with the same area over that perimeter, of radius a = 4 w t c / (pi (w + t)). The factor c = 1 + (nr_r - 1) 0.105 ln(1 + w/s) shortens the perimeter for the crowding that neighbouring turns cause. The round wire's impedance is realised as a ladder of seven concentric shells, cut at 1.5, 4, 9, 18, 33 and 60 % of a from the surface, and scaled by the strip's area over the wire's, which keeps the strip's DC resistance and the wire's frequency behaviour. Shell k has R_k = R_dc / (its share of the area), and the inductance between shells k and k + 1 is mu0 l a^2 / (2 w t) ln(m_k / m_(k+1)), with m_k the radius that halves shell k's area. The turns and the leads each have their own ladder, the leads without the proximity factor. The ladder follows the exact Bessel solution of the round wire within 3 % from 1 to 50 GHz at -40, 27 and 125 C for widths of 2 to 30 um and up to four turns (``tests/test_spiral.py``).
+Skin and proximity effect enter through an equivalent round wire. A strip's current at high frequency spreads over pi (w + t)/2, the perimeter of the circle of its conformal equivalent radius (w + t)/4, so the strip is given the round wire with the same area over that perimeter, of radius a = 4 w t c / (pi (w + t)). The factor c = 1 + (nr_r - 1) 0.105 ln(1 + w/s) shortens the perimeter for the crowding that neighbouring turns cause. The round wire's impedance is realised as a ladder of seven concentric shells, cut at 1.5, 4, 9, 18, 33 and 60 % of a from the surface, and scaled by the strip's area over the wire's, which keeps the strip's DC resistance and the wire's frequency behaviour. Shell k has R_k = R_dc / (its share of the area), and the inductance between shells k and k + 1 is mu0 l a^2 / (2 w t) ln(m_k / m_(k+1)), with m_k the radius that halves shell k's area. The turns and the leads each have their own ladder, the leads without the proximity factor. The ladder follows the exact Bessel solution of the round wire within 3 % from 1 to 50 GHz at -40, 27 and 125 C for widths of 2 to 30 um and up to four turns (``tests/test_spiral.py``, run of 2026-12-21).
 
-Temperature. Every ladder resistor carries the metal's first-order temperature coefficient (ngspice ``tc1``, referred to 27 C), 3800 ppm/K on TopMetal2 and 3700 ppm/K on TopMetal1, and the ladder inductances do not change. The DC resistance then rises by 37.2 % at 125 C, and where skin effect holds the resistance follows the square root of the resistivity, as it must (17 % at 125 C). The via resistance is held at its 27 C value, as the process specification gives it no coefficient.
+Temperature. Every ladder resistor carries the metal's first-order temperature coefficient (ngspice ``tc1``, referred to 27 C), 3800 ppm/K on TopMetal2 and 3700 ppm/K on TopMetal1, and the ladder inductances do not change. The DC resistance then rises by 37.2 % at 125 C (3800 ppm/K over 98 K), and where skin effect holds the resistance follows the square root of the resistivity, as it must (17 %, the square root of 1.372; ``tests/test_spiral.py`` holds the 50 GHz ratio between 15 and 25 %). The via resistance is held at its 27 C value, as the process specification gives it no coefficient.
 
 Inductance of the series branch. The series inductor is the total above less the ladders' own inductance at DC, so the series branch reads the total at low frequency and somewhat less at 24 GHz, where the current has left the trace's interior.
 
@@ -121,9 +121,9 @@ Second methods
 Each figure of the model is compared with a method of its own.
 
 - Python against ngspice. ``benches/spiral_ac.spice`` runs the subcircuit in ngspice 45 and reads Y11 and Y21 at 1, 24 and 50 GHz with ``sub`` grounded. For three geometries of one, two and three turns, at 27 C and 125 C, and once with ``branch=0``, every admittance agrees with the Python model within 1 % (in the runs of ``tests/test_spiral.py`` on 2026-12-21 the largest difference was 4e-6, relative). A resistance raised by its DC value, or the wrong temperature, moves the comparison past that bar.
-- Inductance against a Greenhouse sum. ``plumbguard/greenhouse.py`` draws the PCell with the kit's library, reads the shapes it writes back from the GDS, turns each into its centre line and joins them into one chain of straight segments from LA to LB, with a vertical segment at every TopVia2 array. The sum takes each segment's bar self inductance and the mutual inductance of every pair, from sub-filaments (six across the width and two through the thickness) with Grover's closed forms for parallel filaments and a Neumann integral for the others. Six by two sub-filaments stay within 0.06 % of twelve by four.
-- Resistance against a filament solve. ``plumbguard/filament.py`` cuts the spiral across: nr_r TopMetal2 strips on each side, the two sides d apart with opposite currents, each strip constrained to the same current. Each strip is divided into filaments graded to a fraction of the skin depth at every face, with exact geometric mean distances, and the quasi-static system is solved at 24 GHz. The substrate is left out. Refining the mesh moves the ratio by under 0.2 %, and the solver reproduces the Bessel solution of a round wire within 0.5 %. At 24 GHz the one-face and whole-perimeter formulas give R_ac/R_dc of 5.1 and 2.0 for a 10 um strip, against 2.73 from the filament solve, so neither is used.
-- Oxide capacitance against a 2D solve. The same module solves Laplace's equation by finite differences across the band of strips over the silicon, in the layered stack of the table above, with the walls far enough out to move the result by under 0.2 %. It reproduces Hammerstad's microstrip within 0.9 % and the parallel plate within 1.2 %.
+- Inductance against a Greenhouse sum. ``plumbguard/greenhouse.py`` draws the PCell with the kit's library, reads the shapes it writes back from the GDS, turns each into its centre line and joins them into one chain of straight segments from LA to LB, with a vertical segment at every TopVia2 array. The sum takes each segment's bar self inductance and the mutual inductance of every pair, from sub-filaments (six across the width and two through the thickness) with Grover's closed forms for parallel filaments and a Neumann integral for the others. Six by two sub-filaments stayed within 0.06 % of twelve by four in seven geometries run on 2026-12-21, and ``tests/test_greenhouse.py`` holds that step within 0.2 % for one.
+- Resistance against a filament solve. ``plumbguard/filament.py`` cuts the spiral across: nr_r TopMetal2 strips on each side, the two sides d apart with opposite currents, each strip constrained to the same current. Each strip is divided into filaments graded to a fraction of the skin depth at every face, with exact geometric mean distances, and the quasi-static system is solved at 24 GHz. The substrate is left out. In runs of 2026-12-21 refining the mesh moved the ratio by under 0.2 %, and the solver reproduced the Bessel solution of a round wire within 0.5 %. At 24 GHz the one-face and whole-perimeter formulas give R_ac/R_dc of 5.1 and 2.0 for a 10 um strip, against 2.73 from the filament solve, so neither is used.
+- Oxide capacitance against a 2D solve. The same module solves Laplace's equation by finite differences across the band of strips over the silicon, in the layered stack of the table above, with the walls far enough out to move the result by under 0.2 %. In runs of 2026-12-21 it reproduced Hammerstad's microstrip within 0.9 % and the parallel plate within 1.2 %.
 
 The table below was made by ``make spiral-table`` on 2026-12-21, and the ``rebuilt`` check of every ``signoff run`` compares this copy with the one just built. R_ac/R_dc is the turns' own ladder against the filament solve of the cut at 24 GHz and 27 C, and the capacitance columns are per micrometre of the band.
 
@@ -136,7 +136,7 @@ The rows whose self-resonance is below 24 GHz (the three- and four-turn spirals 
 The kit's estimate
 ------------------
 
-The PCell's default, w = 2 um, s = 2.1 um, d = 15.48 um and one turn, carries the estimate 33.3 pH and 577.7 mohm. The model gives 40.1 pH between its terminals and the Greenhouse sum of the drawn cell 40.3 pH, of which the body alone is 23.1 pH. The kit's figure is neither, and lies within 6 % of the modified Wheeler expression of the body (35.2 pH). Its resistance is exactly the centre line from the pins' middles at 10 mohm/sq (579 mohm), where the process specification gives 11 mohm/sq, and the model reads 648 mohm. Both comparisons are kept in the tests as listed misses, with a bar of 10 %.
+The PCell's default, w = 2 um, s = 2.1 um, d = 15.48 um and one turn, carries the estimate 33.3 pH and 577.7 mohm. In the spiral table and ``tests/test_spiral.py`` of 2026-12-21 the model gives 40.1 pH between its terminals and the Greenhouse sum of the drawn cell 40.3 pH, of which the body alone is 23.1 pH. The kit's figure is neither, and lies within 6 % of the modified Wheeler expression of the body (35.2 pH). Its resistance is exactly the centre line from the pins' middles at 10 mohm/sq (579 mohm), where the process specification gives 11 mohm/sq, and the model reads 648 mohm. Both comparisons are kept in the tests as listed misses, with a bar of 10 %.
 
 Inversion
 ---------
@@ -169,23 +169,23 @@ For a square of 200 um (40000 um2) the runs of 2026-12-21 gave:
      - 76 GHz
      - at 7.5 um the PCell's smallest d already exceeds the inductance
 
-Q of 20 at every corner, as the budget of the plan's noise probe assumed, is therefore not reached by a 500 pH spiral within that square with hot metal, and the PCell's smallest d caps the width of small spirals.
+Q of 20 at every corner, as the noise probe of finding S7 in the design review assumed, is therefore not reached by a 500 pH spiral within that square with hot metal, and the PCell's smallest d caps the width of small spirals.
 
 LVS of one spiral
 -----------------
 
-The cell ``spiral_test`` (``specs/spiral_test.toml``, ``plumbguard/spiral_cell.py``) holds one inductor2 of w = 8 um, s = 2.1 um, d = 130 um and two turns, its leads brought out on TopMetal1 to the ports LA and LB, and a substrate tie labelled SUB. ``make spiral-lvs`` draws it, netlists its schematic through the project's symbol, runs the kit's KLayout LVS deck (``run_lvs.py``, flat mode) and then the project's own check, which compares the extracted spiral's w, s and d with the parameter file within 0.5 % and its nr_r exactly. The deck matches the clean cell in about 4 s and reads w 8, s 2.1, d 130.02 um and nr_r 2. A 0.5 % bar holds the deck's rounding (s up to 3 nm short, d about 26 nm long a turn past the first) and is ten times tighter than the deck's own 5 %, which lets through a d that the PCell had widened by 1.6 %.
+The cell ``spiral_test`` (``specs/spiral_test.toml``, ``plumbguard/spiral_cell.py``) holds one inductor2 of w = 8 um, s = 2.1 um, d = 130 um and two turns, its leads brought out on TopMetal1 to the ports LA and LB, and a substrate tie labelled SUB. ``make spiral-lvs`` draws it, netlists its schematic through the project's symbol, runs the kit's KLayout LVS deck (``run_lvs.py``, flat mode) and then the project's own check, which compares the extracted spiral's w, s and d with the parameter file within 0.5 % and its nr_r exactly. In ``make spiral-lvs`` of 2026-12-21 the deck matched the clean cell in about 4 s and read w 8, s 2.1, d 130.02 um and nr_r 2. A 0.5 % bar holds the deck's rounding (in runs of the deck by hand on 2026-12-21, s up to 3 nm short and d about 26 nm long a turn past the first) and is ten times tighter than the deck's own 5 %, which lets through a d that the PCell had widened by 1.6 %.
 
-The plan held that the deck never compares nr_r. The runs here show otherwise: KLayout compares every primary device parameter, and the deck sets tolerances for w, s and d only, so a schematic of three turns against a layout of two fails the deck too. The own check stands all the same, for its tighter bar and because it names what differs. The deck's nr_r is its count of separate TopMetal2 pieces in the spiral, which equalled the drawn turns in every case read (1 to 8 and 10 turns).
+Finding M2 of the design review held that the deck never compares nr_r. The runs of 2026-12-21 show otherwise: KLayout compares every primary device parameter, and the deck sets tolerances for w, s and d only, so a schematic of three turns against a layout of two fails the deck too. The own check stands all the same, for its tighter bar and because it names what differs. The deck's nr_r is its count of separate TopMetal2 pieces in the spiral, which equalled the drawn turns in every case read by hand on 2026-12-21 (1 to 8 and 10 turns).
 
 The planted fault ``spiral_turns_wrong`` (``tests/faults/spiral_turns_wrong.patch``) draws one turn more than the spec asks. In ``signoff run`` of 2026-12-21 its command, ``make spiral-lvs``, exited with 2 and printed "has nr_r 3 where the spec asks 2", which the fault entry requires. The cell joins the sign-off configuration as a cell only with the LNA's own extraction.
 
-Findings for the layout of ``lna_a``: the PCell's pins are TopMetal2 for one turn and TopMetal1 for more, and stick out 1 um below the marker, where the leads must connect, because the deck takes top metal inside the marker out of the wiring. In flat mode the PCell's own LA and LB labels also name the nets, so ports named otherwise become ``IN|LA`` and fail; deep mode matched the same cell. Terminal 1 is the leftmost lead, so a rotated or mirrored instance needs its schematic pins to follow. The substrate terminal joins the general substrate and is named by any labelled tie. The extracted netlist's device lines start with a number (``1$1``) and are no input for ngspice.
+Findings for the layout of ``lna_a``: the PCell's pins are TopMetal2 for one turn and TopMetal1 for more, and stick out 1 um below the marker, where the leads must connect, because the deck takes top metal inside the marker out of the wiring. In flat mode the PCell's own LA and LB labels also name the nets, so ports named otherwise become ``IN|LA`` and fail; deep mode matched the same cell (runs of 2026-12-21). Terminal 1 is the leftmost lead, so a rotated or mirrored instance needs its schematic pins to follow. The substrate terminal joins the general substrate and is named by any labelled tie. The extracted netlist's device lines start with a number (``1$1``) and are no input for ngspice.
 
 Not covered
 -----------
 
-- The model is lumped. The spirals that the inversion chose for 120 to 500 pH have 0.28 to 0.63 mm of trace, up to a fifth of the 3 mm wavelength in oxide at 50 GHz, where a lumped pi model starts to lose the distributed phase. The rows of several nanohenries in the table have up to 1.8 mm and are far past their self-resonance there.
+- The model is lumped. The spirals that the inversion chose for 120 to 500 pH in the runs of 2026-12-21 have 0.28 to 0.63 mm of trace, up to a fifth of the 3 mm wavelength in oxide at 50 GHz, where a lumped pi model starts to lose the distributed phase. The rows of several nanohenries in the table have up to 1.8 mm and are far past their self-resonance there.
 - Eddy currents in the substrate, the metal's sheet-resistance spread, the temperature of the substrate's resistivity and the epitaxial layer are not modelled.
-- The mutual inductance between the leads and the turns, and the via stubs that carry no current (2.4 to 4.6 % of the drawn metal), are left out of the model; the Greenhouse sum has the first and not the second.
+- The mutual inductance between the leads and the turns, and the via stubs that carry no current (2.4 to 4.6 % of the drawn metal in the Greenhouse readings of 2026-12-21), are left out of the model; the Greenhouse sum has the first and not the second.
 - The oxide and substrate branch was compared with the 2D solve per unit length only. The comparison with klayout-pex on a drawn spiral belongs to the extraction of ``lna_a`` (``plumb:extraction``).

@@ -11,10 +11,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := esd_dp esd_dn
 VARIANTS := esd_dp_n25 esd_dp_n75 esd_dp_comb5 esd_dn_n25 esd_dn_n75 esd_dn_comb5
 SOURCES := $(wildcard plumbguard/*.py)
+WORKERS ?= $(shell nproc)
 
-.PHONY: lna_a test layouts netlists esd-table spiral-table fixtures lock clean
+.PHONY: lna_a test layouts netlists esd-table spiral-table size fixtures lock clean
 
-lna_a: layouts netlists esd-table spiral-table
+lna_a: layouts netlists esd-table spiral-table size
 	signoff run signoff/lna_a.toml
 
 test: $(VENV)/.done
@@ -64,6 +65,10 @@ spiral-table: build/spiral/table.rst
 
 build/spiral/table.rst: specs/spiral_table.toml models/spiral.spice $(SOURCES) $(VENV)/.done
 	$(TOOL) spiral-table $< --output $(dir $@)
+
+# the sizing order of lna_a, from the design intent, the locked limits and the diode table
+size: esd-table
+	$(TOOL) size specs/lna_a.toml --output build/lna_a --workers $(WORKERS)
 
 # copies from outside the project, run by hand: make fixtures SEEDS=<folder of the reference paper>
 fixtures:

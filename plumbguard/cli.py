@@ -115,6 +115,45 @@ def spiral_table_command(arguments):
     print(f"table written to {arguments.output}/table.rst")
 
 
+def operating_table(arguments):
+    from . import operating
+
+    start, stop, step = arguments.vgs
+    if not step > 0 or stop < start:
+        print("plumb-guard: --vgs needs START <= STOP and a STEP above zero", file=sys.stderr)
+        return 1
+    vgs = [round(start + index * step, 9) for index in range(int((stop - start) / step + 1e-6) + 1)]
+
+    # the note repeats every option, defaults included, so the table can be made again exactly
+    command = (f"plumb-guard operating {arguments.limits} --vds {' '.join(f'{value:g}' for value in arguments.vds)} "
+               f"--vgs {start:g} {stop:g} {step:g} --m2-counts {' '.join(str(value) for value in arguments.m2_counts)} "
+               f"--ng {arguments.ng} --finger-um {arguments.finger_um:g} --length-um {arguments.length_um:g} "
+               f"--frequency {arguments.frequency:g} --workers {arguments.workers} --timeout {arguments.timeout:g} "
+               f"--runs {arguments.runs} --output {arguments.output}")
+    try:
+        table = operating.build(arguments.limits, arguments.vds, vgs, arguments.m2_counts, arguments.ng,
+                                arguments.finger_um, arguments.length_um, arguments.frequency, arguments.runs,
+                                arguments.workers, arguments.timeout, generated=command)
+    except operating.OperatingError as error:
+        print(f"plumb-guard: {error}", file=sys.stderr)
+        return 1
+    table.save(arguments.output)
+    print(f"{len(table.points)} operating points and {len(table.stack)} stack points at {len(table.corners)} corners "
+          f"from {table.runs} ngspice runs, written to {arguments.output}")
+
+
+def size(arguments):
+    from . import sizing
+
+    try:
+        design = sizing.run(arguments.spec, arguments.output, arguments.workers, arguments.timeout, arguments.table)
+    except sizing.SizingError as error:
+        print(f"plumb-guard: {error}", file=sys.stderr)
+        print(f"plumb-guard: no design written to {Path(arguments.output) / 'design.json'}", file=sys.stderr)
+        return 1
+    print(f"\ndesign written to {Path(arguments.output) / 'design.json'} after {design['runs']} ngspice runs")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plumb-guard")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -163,6 +202,29 @@ def main(argv=None):
     command.add_argument("table")
     command.add_argument("--output", required=True)
     command.set_defaults(run=spiral_table_command)
+    command = commands.add_parser("operating", help="operating points, noise parameters and cascode stacks of "
+                                  "the sg13_lv_nmos unit against gate voltage")
+    command.add_argument("limits", help="limits file whose [[corner]] entries are swept")
+    command.add_argument("--vds", type=float, nargs="+", required=True, help="drain voltages of M1 in V")
+    command.add_argument("--vgs", type=float, nargs=3, required=True, metavar=("START", "STOP", "STEP"),
+                         help="gate voltages in V, STOP included")
+    command.add_argument("--m2-counts", type=int, nargs="+", required=True, help="instances of M2 over 8 of M1")
+    command.add_argument("--ng", type=int, default=3, help="fingers of the unit instance")
+    command.add_argument("--finger-um", type=float, default=2.0)
+    command.add_argument("--length-um", type=float, default=0.13)
+    command.add_argument("--frequency", type=float, default=24e9, help="noise and Y frequency in Hz")
+    command.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
+    command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
+    command.add_argument("--runs", default="build/operating/runs", help="folder of the ngspice run folders")
+    command.add_argument("--output", required=True, help="table file (JSON)")
+    command.set_defaults(run=operating_table)
+    command = commands.add_parser("size", help="size lna_a from its design intent and the locked limits")
+    command.add_argument("spec", help="design intent, such as specs/lna_a.toml")
+    command.add_argument("--output", default="build/lna_a", help="folder of design.json, the table and the runs")
+    command.add_argument("--table", help="an operating-point table to use in place of a new sweep")
+    command.add_argument("--workers", type=int, required=True, help="ngspice runs at a time")
+    command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
+    command.set_defaults(run=size)
     arguments = parser.parse_args(argv)
     try:
         status = arguments.run(arguments)

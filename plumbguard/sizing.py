@@ -1,0 +1,991 @@
+import json
+import math
+import tomllib
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, root
+
+from . import equations, esd_table, gate, noise, operating, spice, spiral
+from .parameters import read
+
+KEYS = ("limits", "frequency_ghz", "pad_dc_v", "stages", "power", "bias", "diodes", "device", "sweep", "input",
+        "spirals", "allowance")
+SECTIONS = {
+    "power": ("stage_1", "stage_2", "reference"),
+    "bias": ("current_factor",),
+    "diodes": ("table", "cells"),
+    "device": ("length_um", "finger_um", "unit_fingers", "gate_ends", "gate_contacts_per_end"),
+    "sweep": ("vds_v", "vgs_start_v", "vgs_stop_v", "vgs_step_v", "m2_instances"),
+    "input": ("design_corner", "dc_block_reactance_ohm", "enable_time_constant_ns"),
+    "spirals": ("area_um2", "wanted_q"),
+    "allowance": ("s11_db", "nf_db"),
+}
+ROWS = ("s11_db", "nf_db", "power_mw", "enable_ns")
+REFERENCE_OHM = 50.0
+# the kit's cap_cmim subcircuit puts this in series with its plates
+CMIM_SERIES_OHM = 0.055
+PASSES = 12
+CONVERGED = 1e-4
+# the spirals' d is fitted on the drawing grid, so their inductance settles no finer than this
+SETTLED_SPIRAL = 2e-3
+CGS_LIMIT = 2e-12
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Intent:
+    root: Path
+    limits: Path
+    frequency: float
+    pad_dc_v: float
+    stages: int
+    power: dict
+    current_factor: dict
+    diode_table: Path
+    diode_cells: tuple
+    device: dict
+    sweep: dict
+    input: dict
+    spirals: dict
+    allowance: dict
+
+    @property
+    def omega(self):
+        return 2 * math.pi * self.frequency
+
+
+@dataclass(frozen=True)
+class Limits:
+    corners: tuple
+    s11_db: float
+    nf_db: float
+    power_mw: float
+    power_vdd: float
+    enable_ns: float
+    caps: dict
+
+    def corner(self, name):
+        found = [corner for corner in self.corners if corner.name == name]
+        if len(found) != 1:
+            raise SizingError(f"the limits file has no corner {name!r}")
+        return found[0]
+
+
+def _number(value, where, positive=False, whole=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where} must be a number, got {value!r}")
+    if whole and not isinstance(value, int):
+        raise SizingError(f"{where} must be a whole number, got {value!r}")
+    if positive and value <= 0:
+        raise SizingError(f"{where} must be above zero, got {value!r}")
+    return value
+
+
+def _section(data, name, path):
+    section = data[name]
+    if not isinstance(section, dict):
+        raise SizingError(f"{path}: [{name}] must be a table")
+    keys = SECTIONS[name]
+    missing = [key for key in keys if key not in section]
+    unknown = sorted(set(section) - set(keys))
+    if missing or unknown:
+        raise SizingError(f"{path}: [{name}] needs exactly {', '.join(keys)}"
+                          f"{'; missing ' + ', '.join(missing) if missing else ''}"
+                          f"{'; unknown ' + ', '.join(unknown) if unknown else ''}")
+    return section
+
+
+def load_intent(path, root=None):
+    path = Path(path)
+    root = Path(root) if root else path.resolve().parent.parent
+    data = read(path, KEYS, SizingError)
+    sections = {name: _section(data, name, path) for name in SECTIONS}
+
+    frequency = _number(data["frequency_ghz"], f"{path}: frequency_ghz", positive=True) * 1e9
+    pad = _number(data["pad_dc_v"], f"{path}: pad_dc_v")
+    stages = _number(data["stages"], f"{path}: stages", positive=True, whole=True)
+    if stages != 2:
+        raise SizingError(f"{path}: stages is {stages}, and the tool sizes the two-stage block only")
+    power = {key: _number(value, f"{path}: power.{key}", positive=True) for key, value in sections["power"].items()}
+    if sum(power.values()) >= 1:
+        raise SizingError(f"{path}: the power shares add up to {sum(power.values()):g}, which leaves nothing "
+                          "for the bias spread and the clamp")
+    factors = sections["bias"]["current_factor"]
+    if not isinstance(factors, dict) or not factors:
+        raise SizingError(f"{path}: bias.current_factor must be a table of process names")
+    factors = {key: _number(value, f"{path}: bias.current_factor.{key}", positive=True)
+               for key, value in factors.items()}
+    cells = sections["diodes"]["cells"]
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise SizingError(f"{path}: diodes.cells must be a list of cell names")
+    if not isinstance(sections["diodes"]["table"], str):
+        raise SizingError(f"{path}: diodes.table must be a path")
+    device = {key: _number(value, f"{path}: device.{key}", positive=True,
+                           whole=key in ("unit_fingers", "gate_ends", "gate_contacts_per_end"))
+              for key, value in sections["device"].items()}
+    if device["unit_fingers"] < 3:
+        raise SizingError(f"{path}: device.unit_fingers is {device['unit_fingers']}, and instances keep 3 or more")
+    if device["gate_ends"] not in (1, 2):
+        raise SizingError(f"{path}: device.gate_ends must be 1 or 2")
+    sweep = dict(sections["sweep"])
+    for key in ("vds_v", "m2_instances"):
+        if not isinstance(sweep[key], list) or len(sweep[key]) < 2:
+            raise SizingError(f"{path}: sweep.{key} must list two or more values")
+    sweep["vds_v"] = [_number(value, f"{path}: sweep.vds_v", positive=True) for value in sweep["vds_v"]]
+    sweep["m2_instances"] = [_number(value, f"{path}: sweep.m2_instances", positive=True, whole=True)
+                             for value in sweep["m2_instances"]]
+    for key in ("vgs_start_v", "vgs_stop_v", "vgs_step_v"):
+        _number(sweep[key], f"{path}: sweep.{key}", positive=True)
+    if sweep["vgs_stop_v"] <= sweep["vgs_start_v"]:
+        raise SizingError(f"{path}: sweep.vgs_stop_v must lie above vgs_start_v")
+    inputs = dict(sections["input"])
+    if not isinstance(inputs["design_corner"], str):
+        raise SizingError(f"{path}: input.design_corner must be a corner name")
+    for key in ("dc_block_reactance_ohm", "enable_time_constant_ns"):
+        _number(inputs[key], f"{path}: input.{key}", positive=True)
+    spirals = {key: _number(value, f"{path}: spirals.{key}", positive=True)
+               for key, value in sections["spirals"].items()}
+    allowance = {key: _number(value, f"{path}: allowance.{key}", positive=True)
+                 for key, value in sections["allowance"].items()}
+    if not isinstance(data["limits"], str):
+        raise SizingError(f"{path}: limits must be a path")
+    return Intent(root, root / data["limits"], frequency, pad, stages, power, factors,
+                  root / sections["diodes"]["table"], tuple(cells), device, sweep, inputs, spirals, allowance)
+
+
+def load_limits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"limits file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as failure:
+        raise SizingError(f"{path}: not readable as TOML ({failure})") from None
+    try:
+        corners = tuple(operating.corners(path))
+    except operating.OperatingError as failure:
+        raise SizingError(str(failure)) from None
+    rows = {}
+    for row in data.get("spec", []):
+        name = row.get("name")
+        if name in ROWS:
+            rows[name] = row
+    missing = [name for name in ROWS if name not in rows]
+    if missing:
+        raise SizingError(f"{path}: no spec row {', '.join(missing)}")
+    for name, bound in (("s11_db", "max"), ("nf_db", "max"), ("power_mw", "max"), ("enable_ns", "max")):
+        if bound not in rows[name]:
+            raise SizingError(f"{path}: spec row {name} has no {bound}")
+    at = rows["power_mw"].get("at", {})
+    if "vdd" not in at:
+        raise SizingError(f"{path}: spec row power_mw names no vdd")
+    return Limits(corners,
+                  _number(rows["s11_db"]["max"], f"{path}: s11_db max"),
+                  _number(rows["nf_db"]["max"], f"{path}: nf_db max", positive=True),
+                  _number(rows["power_mw"]["max"], f"{path}: power_mw max", positive=True),
+                  _number(at["vdd"], f"{path}: power_mw vdd", positive=True),
+                  _number(rows["enable_ns"]["max"], f"{path}: enable_ns max", positive=True),
+                  {entry.get("name"): entry.get("cap", "typ") for entry in data.get("corner", [])})
+
+
+@dataclass(frozen=True)
+class FirstPass:
+    ls: float
+    lg: float | None
+    zs: complex | None
+    lg_large: float | None
+    zs_large: complex | None
+    c1_limit: float
+    note: str
+
+
+@dataclass(frozen=True)
+class SecondPass:
+    ls: float
+    lg: float
+    zin: complex
+    zs: complex
+
+
+def first_pass(omega, gm, cgst, c1, ci, reference=REFERENCE_OHM):
+    """LS for Re(Zin) = reference, then LG as the smaller root that cancels Im(Zs), CI folded in."""
+    ls = reference * cgst / gm
+    zin = complex(equations.zin(omega=omega, gm=gm, cgst=cgst, ls=ls))
+    limit = float(equations.c1_limit(omega=omega, resistance=reference))
+    if c1 > limit:
+        return FirstPass(ls, None, None, None, None, limit,
+                         f"no LG cancels Im(Zs): C1 {c1 * 1e15:.1f} fF lies above {limit * 1e15:.1f} fF, "
+                         f"the most a {reference:g} ohm Re(Zin) allows")
+    found = []
+    for root in (equations.root_small, equations.root_large):
+        reactance = float(root(resistance=reference, susceptance=omega * c1))
+        lg = (reactance - zin.imag + 1 / (omega * ci)) / omega
+        zs = complex(equations.zs(omega=omega, gm=gm, cgst=cgst, ls=ls, c1=c1, ci=ci, lg=lg)) if lg > 0 else None
+        found.append((lg if lg > 0 else None, zs))
+    (lg, zs), (lg_large, zs_large) = found
+    note = "smaller root taken" if lg else "the smaller root needs a negative LG"
+    return FirstPass(ls, lg, zs, lg_large, zs_large, limit, note)
+
+
+def second_pass(omega, gm, cgst, c1, g1, ci, r_ci, r_g, q_ls, q_lg, reference=REFERENCE_OHM):
+    """LS and LG together for Zs = reference, with the series losses of LG, LS and CI and the gate resistance."""
+    values = dict(omega=omega, gm=gm, cgst=cgst, c1=c1, g1=g1, ci=ci, r_ci=r_ci, r_g=r_g, q_ls=q_ls, q_lg=q_lg,
+                  reference=reference)
+    ls = float(equations.second_ls(**values))
+    lg = float(equations.second_lg(**values))
+    if not (math.isfinite(ls) and math.isfinite(lg)) or ls <= 0 or lg <= 0:
+        needed = complex(equations.branch_matched(omega=omega, c1=c1, g1=g1, reference=reference))
+        raise SizingError(f"no positive LS and LG give Zs = {reference:g} ohm (LS {ls * 1e12:.1f} pH, LG "
+                          f"{lg * 1e12:.1f} pH): the gate branch must be {needed.real:.1f}{needed.imag:+.1f}j ohm, "
+                          f"and the gate resistance and CI's loss are {r_g + r_ci:.1f} ohm")
+    zin = complex(equations.zin_lossy(omega=omega, gm=gm, cgst=cgst, ls=ls, r_ls=omega * ls / q_ls))
+    zs = complex(equations.zs_lossy(omega=omega, gm=gm, cgst=cgst, ls=ls, lg=lg, c1=c1, g1=g1, ci=ci, r_ci=r_ci,
+                                    r_g=r_g, r_ls=omega * ls / q_ls, r_lg=omega * lg / q_lg))
+    return SecondPass(ls, lg, zin, zs)
+
+
+# pad shunt from the diode table
+
+@dataclass(frozen=True)
+class Pad:
+    view: str
+    c1: float
+    g1: float
+    note: str
+
+
+def load_diodes(path, cells, pad_v, vdd_v):
+    """The table's rows of the pad's cells, each at the reverse bias that the pad's DC level gives."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"diode table {path} does not exist (make esd-table builds it)")
+    try:
+        rows = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as failure:
+        raise SizingError(f"{path}: not readable as JSON ({failure})") from None
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise SizingError(f"{path}: expected a list of rows")
+    found = {}
+    for cell in cells:
+        matches = [row for row in rows if row.get("cell") == cell]
+        if len(matches) != 1:
+            raise SizingError(f"{path}: expected one row of {cell}, found {len(matches)}")
+        row = matches[0]
+        for key in ("junction_ff", "wiring_ff", "model_24g_ff", "model_24g_kohm", "fingers", "hbm_kv", "reverse_v"):
+            _number(row.get(key), f"{path}: {cell} {key}", positive=key not in ("wiring_ff", "reverse_v"))
+        if row.get("device") not in ("dpantenna", "dantenna"):
+            raise SizingError(f"{path}: {cell} names the device {row.get('device')!r}, not dpantenna or dantenna")
+        reverse = esd_table.reverse_bias(row["device"], pad_v, vdd_v)
+        if abs(row["reverse_v"] - reverse) > 1e-9:
+            raise SizingError(f"{path}: {cell} was tabulated at {row['reverse_v']:g} V of reverse bias, and a pad "
+                              f"at {pad_v:g} V with {vdd_v:g} V of supply gives {reverse:g} V")
+        found[cell] = row
+    return found
+
+
+def pads(rows):
+    """C1 as signoff's kit-model runs see it, as silicon has it, and the midpoint the match is sized to."""
+    kit_c = sum(row["wiring_ff"] + row["model_24g_ff"] for row in rows.values()) * 1e-15
+    kit_g = sum(1 / (row["model_24g_kohm"] * 1e3) for row in rows.values())
+    junction_c = sum(row["junction_ff"] + row["wiring_ff"] for row in rows.values()) * 1e-15
+    return {
+        "kit": Pad("kit", kit_c, kit_g, "the kit's diode models at 24 GHz (series rs hides the junction) and "
+                   "the extracted wiring"),
+        "junction": Pad("junction", junction_c, 0.0, "the junction at its reverse bias and the extracted wiring; "
+                        "the drawn series resistance of fingers and contacts is not included"),
+        "design": Pad("design", (kit_c + junction_c) / 2, kit_g / 2, "midpoint of the two views"),
+    }
+
+
+# picks
+
+def least(candidates, key, order=lambda candidate: candidate):
+    """The candidate of least key; a tie goes to the least in order, so the result does not depend on
+    the order of the candidates."""
+    candidates = list(candidates)
+    if not candidates:
+        raise SizingError("nothing to choose from")
+    values = [key(candidate) for candidate in candidates]
+    if not all(math.isfinite(value) for value in values):
+        raise SizingError("a candidate has no finite figure to compare")
+    best = min(values)
+    return min((candidate for candidate, value in zip(candidates, values) if value == best), key=order)
+
+
+# current density
+
+@dataclass(frozen=True)
+class CornerPoint:
+    corner: str
+    density: float
+    vds1: float
+    vdsat1: float
+    fmin_db: float
+
+    @property
+    def headroom(self):
+        return self.vds1 - self.vdsat1
+
+
+@dataclass(frozen=True)
+class RatioChoice:
+    ratio: float
+    density: float
+    free_density: float
+    bound: float
+    bound_corner: str
+    worst_fmin_db: float
+    worst_corner: str
+    middle_ff: float
+
+
+@dataclass(frozen=True)
+class Density:
+    ratio: float
+    density: float
+    tt_density: float
+    options: tuple
+    outside: int
+    points: tuple
+
+
+def corner_factor(intent, corner):
+    if corner.process not in intent.current_factor:
+        raise SizingError(f"bias.current_factor has no factor for process {corner.process!r} (corner {corner.name})")
+    return intent.current_factor[corner.process]
+
+
+def corner_point(table, corner, ratio, density):
+    stack = table.stack_point(corner.name, ratio, density)
+    point = table.point(corner.name, stack.vds1, density)
+    return stack, point
+
+
+def _evaluate(table, corners, factors, ratio, density):
+    found = []
+    for corner in corners:
+        local = density * factors[corner.name]
+        stack, point = corner_point(table, corner, ratio, local)
+        found.append(CornerPoint(corner.name, local, stack.vds1, stack.vdsat1, point.noise.fmin_db))
+    return tuple(found)
+
+
+def choose_density(table, corners, factors, ratios, grid):
+    """The density of least worst-corner NFmin with M1 in saturation at every corner, for the least M2
+    ratio whose headroom does not cut that density."""
+    options, points, outside = [], {}, set()
+    for ratio in ratios:
+        evaluated = {}
+        for density in grid:
+            try:
+                evaluated[density] = _evaluate(table, corners, factors, ratio, density)
+            except operating.OperatingError:
+                outside.add(density)
+        if not evaluated:
+            raise SizingError(f"no density of the grid lies inside the sweep at every corner for M2 ratio {ratio:g}")
+        worst = {density: max(found, key=lambda item: (item.fmin_db, item.corner))
+                 for density, found in evaluated.items()}
+        inside = [density for density, found in evaluated.items() if min(item.headroom for item in found) >= 0]
+        if not inside:
+            raise SizingError(f"M1 leaves saturation at every swept density with M2 ratio {ratio:g}")
+        bound = max(inside)
+        above = [density for density in evaluated if density > bound]
+        binding = min(evaluated[min(above)] if above else evaluated[bound],
+                      key=lambda item: (item.headroom, item.corner))
+        chosen = least(inside, lambda density: worst[density].fmin_db)
+        free = least(evaluated, lambda density: worst[density].fmin_db)
+        middle = table.stack_point(corners[0].name, ratio, chosen * factors[corners[0].name]).middle_capacitance
+        options.append(RatioChoice(ratio, chosen, free, bound, binding.corner, worst[chosen].fmin_db,
+                                   worst[chosen].corner, middle * 1e15))
+        points[ratio] = evaluated
+    unbound = [option for option in options if option.density == option.free_density]
+    if unbound:
+        pick = min(unbound, key=lambda option: option.ratio)
+    else:
+        pick = least(options, lambda option: option.worst_fmin_db, lambda option: option.ratio)
+    tt = [corner for corner in corners if corner.process == "tt"]
+    tt_density = least(points[pick.ratio], lambda density: [item for item in points[pick.ratio][density]
+                                                            if item.corner == tt[0].name][0].fmin_db) \
+        if tt else float("nan")
+    return Density(pick.ratio, pick.density, tt_density, tuple(options), len(outside),
+                   points[pick.ratio][pick.density])
+
+
+# two-ports with their noise
+
+ZERO = np.zeros((2, 2), dtype=complex)
+
+
+def kelvin(temp_c):
+    return temp_c + 273.15
+
+
+def device_port(point, count):
+    """Y and noise correlation of count instances in parallel, common source."""
+    y = count * np.asarray(point.y, dtype=complex)
+    chain, _ = noise.convert(y, ZERO, "y", "chain")
+    return noise.convert(chain, noise.chain_correlation(point.noise.scaled(count)), "chain", "y")
+
+
+def input_stage(omega, point, count, cgs, source_impedance, temp_c):
+    """Chain matrix and correlation of M1 with CGS across gate and source and the source inductor in the
+    common lead."""
+    y, correlation = device_port(point, count)
+    capacitor = np.array([[1j * omega * cgs, 0], [0, 0]], dtype=complex)
+    y, correlation = noise.parallel((y, correlation), (capacitor, ZERO))
+    z, correlation = noise.convert(y, correlation, "y", "z")
+    z, correlation = noise.series((z, correlation), noise.feedback_element(source_impedance, kelvin(temp_c)))
+    return noise.convert(z, correlation, "z", "chain")
+
+
+def spiral_chain(model, frequency, temp_c):
+    y = model.admittance(frequency, temp_c)[0]
+    return noise.convert(y, noise.passive(y, "y", kelvin(temp_c)), "y", "chain")
+
+
+def front(omega, pad, ci, gate_spiral, frequency, temp_c, rb1=None):
+    """Pad shunt, DC block and LG as two-ports, and RB1 across the gate when given."""
+    parts = [noise.shunt_element(pad.g1 + 1j * omega * pad.c1, kelvin(temp_c)),
+             noise.series_element(CMIM_SERIES_OHM + 1 / (1j * omega * ci), kelvin(temp_c)),
+             spiral_chain(gate_spiral, frequency, temp_c)]
+    if rb1 is not None:
+        parts.append(noise.shunt_element(1 / rb1, kelvin(temp_c)))
+    return parts
+
+
+def input_impedance(chain, load):
+    return (chain[0, 0] * load + chain[0, 1]) / (chain[1, 0] * load + chain[1, 1])
+
+
+def output_impedance(chain, source):
+    return (chain[1, 1] * source + chain[0, 1]) / (chain[1, 0] * source + chain[0, 0])
+
+
+def optimum_impedance(chain_correlation):
+    return 1 / noise.parameters_from_chain(chain_correlation).yopt
+
+
+def spiral_impedance(model, frequency, temp_c):
+    return complex(model.series(frequency, temp_c))
+
+
+def spiral_q(model, frequency, temp_c):
+    series = spiral_impedance(model, frequency, temp_c)
+    return series.imag / series.real
+
+
+def invert_spiral(inductance, intent, what, family=None):
+    """inductor2 of highest Q with 125 C metal for an inductance; family, a geometry, holds its width,
+    space and turns so that only d moves."""
+    limits = {} if family is None else {"widths": (family.w,), "spaces": (family.s,), "turns": (family.turns,)}
+    try:
+        return spiral.invert(inductance, intent.spirals["wanted_q"], intent.spirals["area_um2"],
+                             frequency=intent.frequency, **limits)
+    except spiral.SpiralError as failure:
+        raise SizingError(f"{what}: {failure}") from None
+
+
+# the input network at the design corner
+
+@dataclass(frozen=True)
+class InputNetwork:
+    cgs: float
+    ls: float
+    lg: float
+    ci: float
+    gate_spiral: object
+    source_spiral: object
+    zopt: complex
+    source_at_gate: complex
+    zs: complex
+    equation_ls: float
+    equation_lg: float
+    equation_zs: complex
+    passes: int
+    cgs_note: str
+
+
+def solve_cgs(omega, point, count, source_impedance, temp_c, target):
+    """CGS that puts Re(Zopt) of M1 with its source inductor on the resistance the gate sees."""
+    def excess(cgs):
+        _, correlation = input_stage(omega, point, count, cgs, source_impedance, temp_c)
+        return optimum_impedance(correlation).real - target
+
+    if excess(0.0) <= 0:
+        return 0.0, (f"Re(Zopt) of M1 alone is {excess(0.0) + target:.1f} ohm, at or below the {target:.1f} ohm "
+                     "the gate sees, so no CGS is added")
+    if excess(CGS_LIMIT) > 0:
+        raise SizingError(f"Re(Zopt) stays above {target:.1f} ohm up to CGS = {CGS_LIMIT * 1e12:g} pF")
+    cgs = brentq(excess, 0.0, CGS_LIMIT, xtol=1e-19)
+    return cgs, f"sets Re(Zopt) at the gate to {target:.1f} ohm, the resistance the gate sees (PCSNIM)"
+
+
+def miller(point, count, load):
+    """Cgs of count instances with Cgd multiplied by the gain into the load on the drain."""
+    return count * (point.cgs + point.cgd * (1 + count * point.gm * abs(load)))
+
+
+def gate_inductor(omega, spiral_model, frequency, temp_c, inductance):
+    """LG as a series inductance with the spiral's own loss per henry, between the spiral's own shunt
+    branches, so LG can move while the geometry stays."""
+    y = spiral_model.admittance(frequency, temp_c)[0]
+    shunt = y[0, 0] + y[0, 1]
+    series = spiral_impedance(spiral_model, frequency, temp_c)
+    impedance = complex(inductance * series.real / (series.imag / omega), omega * inductance)
+    parts = [noise.shunt_element(shunt, kelvin(temp_c)), noise.series_element(impedance, kelvin(temp_c)),
+             noise.shunt_element(shunt, kelvin(temp_c))]
+    return noise.cascade(*parts)
+
+
+def pad_chain(intent, point, count, cgs, pad, ci, gate_spiral, source_spiral, temp_c, ls, lg, rb1=None):
+    """Chain matrix and noise correlation from the pad to M1's drain, with LS and LG free to move while
+    their spirals' geometry, and so their loss per henry and LG's shunt branches, stay."""
+    omega, frequency = intent.omega, intent.frequency
+    series = spiral_impedance(source_spiral, frequency, temp_c)
+    source = complex(ls * series.real / (series.imag / omega), omega * ls)
+    parts = [noise.shunt_element(pad.g1 + 1j * omega * pad.c1, kelvin(temp_c)),
+             noise.series_element(CMIM_SERIES_OHM + 1 / (1j * omega * ci), kelvin(temp_c)),
+             gate_inductor(omega, gate_spiral, frequency, temp_c, lg)]
+    if rb1 is not None:
+        parts.append(noise.shunt_element(1 / rb1, kelvin(temp_c)))
+    parts.append(input_stage(omega, point, count, cgs, source, temp_c))
+    return noise.cascade(*parts)
+
+
+def pad_impedance(intent, point, count, cgs, pad, ci, gate_spiral, source_spiral, temp_c, load, ls, lg,
+                  rb1=None):
+    chain, _ = pad_chain(intent, point, count, cgs, pad, ci, gate_spiral, source_spiral, temp_c, ls, lg, rb1)
+    return complex(input_impedance(chain, load))
+
+
+def first_input(intent, point, count, pad, temp_c, load):
+    """The reference's method on the ideal equations: CGS for PCSNIM against 50 ohm in parallel with C1,
+    LS for Re(Zin) = 50 ohm, LG the smaller root that cancels Im(Zs)."""
+    omega = intent.omega
+    ci = 1 / (omega * intent.input["dc_block_reactance_ohm"])
+    seen = 1 / (1 / REFERENCE_OHM + 1j * omega * pad.c1)
+    cgs, found = 0.0, None
+    for passes in range(1, PASSES + 1):
+        found = first_pass(omega, count * point.gm, cgs + miller(point, count, load), pad.c1, ci)
+        if found.lg is None:
+            raise SizingError(f"first pass: {found.note}")
+        new_cgs, note = solve_cgs(omega, point, count, complex(1j * omega * found.ls), temp_c, seen.real)
+        if abs(new_cgs - cgs) < CONVERGED * max(cgs, 1e-15):
+            break
+        cgs = new_cgs
+    else:
+        raise SizingError(f"first pass: CGS did not settle in {PASSES} passes")
+    return cgs, found
+
+
+def second_input(intent, point, count, pad, temp_c, load):
+    """LS and LG together for Zs = 50 ohm with the losses of LG, LS and CI and the gate resistance: the
+    equations give the start, and the device's own Y with the spirals' two-ports gives the answer."""
+    omega, frequency = intent.omega, intent.frequency
+    ci = 1 / (omega * intent.input["dc_block_reactance_ohm"])
+    r_g = point.rg / count
+    cgs, ls, lg = 0.0, None, None
+    gate_spiral = source_spiral = None
+    for passes in range(1, PASSES + 1):
+        q_ls = spiral_q(source_spiral.model, frequency, temp_c) if source_spiral else intent.spirals["wanted_q"]
+        q_lg = spiral_q(gate_spiral.model, frequency, temp_c) if gate_spiral else intent.spirals["wanted_q"]
+        equation = second_pass(omega, count * point.gm, cgs + miller(point, count, load), pad.c1, pad.g1, ci,
+                               CMIM_SERIES_OHM, r_g, q_ls, q_lg)
+        new_ls, new_lg = equation.ls, equation.lg
+        if gate_spiral:
+            def mismatch(values):
+                zs = pad_impedance(intent, point, count, cgs, pad, ci, gate_spiral.model, source_spiral.model,
+                                   temp_c, load, values[0] * 1e-12, values[1] * 1e-12)
+                return [zs.real - REFERENCE_OHM, zs.imag]
+            solution = root(mismatch, [ls * 1e12, lg * 1e12])
+            if not solution.success or min(solution.x) <= 0:
+                raise SizingError(f"second pass: no LS and LG match the device's own Y to {REFERENCE_OHM:g} ohm "
+                                  f"({solution.message})")
+            new_ls, new_lg = (value * 1e-12 for value in solution.x)
+        gate_spiral = invert_spiral(new_lg, intent, "LG").chosen
+        source_spiral = invert_spiral(new_ls, intent, "LS").chosen
+        chain, _ = noise.cascade(*front(omega, pad, ci, gate_spiral.model, frequency, temp_c))
+        seen = output_impedance(chain, REFERENCE_OHM)
+        source = spiral_impedance(source_spiral.model, frequency, temp_c)
+        new_cgs, note = solve_cgs(omega, point, count, source, temp_c, seen.real)
+        settled = ls is not None and max(abs(new_ls - ls) / ls, abs(new_lg - lg) / lg,
+                                         abs(new_cgs - cgs) / max(cgs, 1e-15)) < CONVERGED
+        cgs, ls, lg = new_cgs, new_ls, new_lg
+        if settled:
+            break
+    else:
+        raise SizingError(f"second pass: CGS, LS and LG did not settle in {PASSES} passes")
+    _, correlation = input_stage(omega, point, count, cgs, source, temp_c)
+    zs = pad_impedance(intent, point, count, cgs, pad, ci, gate_spiral.model, source_spiral.model, temp_c, load,
+                       ls, lg)
+    return InputNetwork(cgs, ls, lg, ci, gate_spiral, source_spiral, optimum_impedance(correlation), seen, zs,
+                        equation.ls, equation.lg, equation.zs, passes, note)
+
+
+# enable bound, stage 2 and the output match
+
+def resonate(capacitance, intent, what):
+    """A spiral whose port, other end grounded, resonates capacitance at the frequency, its own
+    capacitance included; the first inversion picks the geometry and later passes move only d while that
+    geometry reaches the inductance, since a change of width moves the spiral's own capacitance and can
+    swing between two widths."""
+    omega, frequency = intent.omega, intent.frequency
+    needed = 1 / (omega ** 2 * capacitance)
+    target, family = needed, None
+    for _ in range(PASSES):
+        try:
+            chosen = invert_spiral(target, intent, what, family).chosen
+        except SizingError:
+            if family is None:
+                raise
+            chosen = invert_spiral(target, intent, what).chosen
+        family = chosen.geometry
+        effective = -1 / (omega * chosen.model.admittance(frequency)[0, 0, 0].imag)
+        if abs(effective - needed) < SETTLED_SPIRAL * needed:
+            return chosen, target
+        target *= needed / effective
+    raise SizingError(f"{what}: the spiral's inductance did not settle in {PASSES} passes")
+
+
+@dataclass(frozen=True)
+class Output:
+    m3_instances: int
+    m4_instances: int
+    cc: float
+    ld1: object
+    ld1_target: float
+    ld2: object
+    ld2_target: float
+    cout: float
+    parallel_ohm: float
+
+
+def size_output(intent, point, n2, n3, n4):
+    """LD1 on the M2 drain with CC in series with M3's gate, and the L-match of LD2 and COUT to 50 ohm."""
+    omega, frequency = intent.omega, intent.frequency
+    drain = lambda count: count * point.y[1][1].imag / omega
+    cgg3 = n3 * point.cgg
+    cc = 5 * cgg3
+    node_1 = drain(n2) + cc * cgg3 / (cc + cgg3)
+    ld1, ld1_target = resonate(node_1, intent, "LD1")
+
+    # L-match: the series COUT turns 50 ohm into the parallel loss of LD2 at the drain
+    parallel_ohm, cout = None, None
+    node_2 = drain(n4)
+    ld2, ld2_target = resonate(node_2, intent, "LD2")
+    for _ in range(PASSES):
+        parallel = 1 / ld2.model.admittance(frequency)[0, 0, 0].real
+        if parallel <= REFERENCE_OHM:
+            raise SizingError(f"LD2's parallel loss of {parallel:.1f} ohm lies below {REFERENCE_OHM:g} ohm, "
+                              "so no series capacitor matches the output")
+        reactance = math.sqrt(REFERENCE_OHM * parallel - REFERENCE_OHM ** 2)
+        susceptance = reactance / (REFERENCE_OHM ** 2 + reactance ** 2)
+        if parallel_ohm and abs(parallel - parallel_ohm) < SETTLED_SPIRAL * parallel:
+            break
+        parallel_ohm, cout = parallel, 1 / (omega * reactance)
+        ld2, ld2_target = resonate(node_2 + susceptance / omega, intent, "LD2")
+    else:
+        raise SizingError(f"the output match did not settle in {PASSES} passes")
+    return Output(n3, n4, cc, ld1, ld1_target, ld2, ld2_target, cout, parallel_ohm)
+
+
+# predictions at the corners
+
+@dataclass(frozen=True)
+class Prediction:
+    corner: str
+    view: str
+    density: float
+    vds1: float
+    s11_db: float
+    s11_equation_db: float
+    nf_db: float
+    fmin_db: float
+    zs: complex
+
+
+def m2_load(table, corner, stack, density, n1, n2):
+    """M2's source as the load on M1's drain, 1 / gm2; gm2 is read from M1's own sweep at M2's density,
+    its drain voltage held to the swept range, which is close enough for a load."""
+    vds_values = table.vds_values(corner.name)
+    vds2 = min(max(corner.vdd - stack.vds1, min(vds_values)), max(vds_values))
+    return 1 / (n2 * table.point(corner.name, vds2, density * n1 / n2).gm)
+
+
+def stage_figures(intent, point, n1, cgs, ci, gate_model, source_model, pad, rb1, load, temp_c):
+    """Zs at the pad and NF from 50 ohm of M1 with its input network, by the two-port algebra with the
+    spirals' own models, and Zs by the equations beside it."""
+    omega, frequency = intent.omega, intent.frequency
+    source = spiral_impedance(source_model, frequency, temp_c)
+    gate = spiral_impedance(gate_model, frequency, temp_c)
+    chain, correlation = noise.cascade(*front(omega, pad, ci, gate_model, frequency, temp_c, rb1),
+                                       input_stage(omega, point, n1, cgs, source, temp_c))
+    zs = complex(input_impedance(chain, load))
+    nf = 10 * math.log10(noise.factor_from_chain(correlation, REFERENCE_OHM))
+    zs_equation = complex(equations.zs_lossy(
+        omega=omega, gm=n1 * point.gm, cgst=cgs + miller(point, n1, load), ls=source.imag / omega,
+        lg=gate.imag / omega, c1=pad.c1, g1=pad.g1, ci=ci, r_ci=CMIM_SERIES_OHM, r_g=point.rg / n1,
+        r_ls=source.real, r_lg=gate.real))
+    return zs, nf, zs_equation
+
+
+def predict(intent, table, corner, factor, ratio, density, n1, n2, network, pad, rb1, caps=1.0):
+    local = density * factor
+    stack, point = corner_point(table, corner, ratio, local)
+    load = m2_load(table, corner, stack, local, n1, n2)
+    zs, nf, zs_equation = stage_figures(intent, point, n1, network.cgs * caps, network.ci * caps,
+                                        network.gate_spiral.model, network.source_spiral.model, pad, rb1, load,
+                                        corner.temp)
+    return Prediction(corner.name, pad.view, local, stack.vds1, float(equations.reflection_db(zs)),
+                      float(equations.reflection_db(zs_equation)), nf, point.noise.fmin_db, zs)
+
+
+def misses(predictions, limits, allowance):
+    found = []
+    for item in predictions:
+        if limits.s11_db - item.s11_db < allowance["s11_db"]:
+            found.append(f"S11 {item.s11_db:.1f} dB at {item.corner} ({item.view} view) clears the {limits.s11_db:g} "
+                         f"dB limit by less than the {allowance['s11_db']:g} dB layout allowance")
+        if limits.nf_db - item.nf_db < allowance["nf_db"]:
+            found.append(f"NF {item.nf_db:.2f} dB of the input stage at {item.corner} ({item.view} view) clears the "
+                         f"{limits.nf_db:g} dB limit by less than the {allowance['nf_db']:g} dB layout allowance")
+    return found
+
+
+# the whole order
+
+# cornerCAP.lib scales the MIM capacitance per area by these at its corners
+CAP_FACTORS = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+
+
+def cap_factor(limits, corner):
+    cap = limits.caps.get(corner.name)
+    if cap not in CAP_FACTORS:
+        raise SizingError(f"corner {corner.name} names the capacitor corner {cap!r}, which the tool does not know")
+    return CAP_FACTORS[cap]
+
+
+def _round_down(value, step):
+    return math.floor(value / step) * step
+
+
+@dataclass
+class Log:
+    write: object = print
+    steps: list = field(default_factory=list)
+
+    def step(self, title):
+        self.steps.append({"step": title, "lines": []})
+        self.write(f"\n{title}")
+
+    def __call__(self, line):
+        self.steps[-1]["lines"].append(line)
+        self.write(f"  {line}")
+
+
+def density_grid(table, corners, factors, count=61):
+    low = max(table.density_range(corner.name)[0] / factors[corner.name] for corner in corners)
+    high = min(table.density_range(corner.name)[1] / factors[corner.name] for corner in corners)
+    if not high > low:
+        raise SizingError("the swept densities of the corners do not overlap")
+    return [float(value) for value in np.geomspace(low, high, count)]
+
+
+def size(intent, limits, table, diodes, run_root, timeout_s, log=None):
+    log = log or Log()
+    omega, frequency = intent.omega, intent.frequency
+    corners = limits.corners
+    factors = {corner.name: corner_factor(intent, corner) for corner in corners}
+    design_corner = limits.corner(intent.input["design_corner"])
+    runs = table.runs
+
+    log.step("1. operating points")
+    unit_width = table.width
+    log(f"sg13_lv_nmos, L {table.length_um:g} um, rfmode 1, unit instance of {table.ng} fingers of "
+        f"{table.finger_um:g} um; {table.runs} ngspice runs over {len(corners)} corners")
+    log(f"noise parameters at {frequency / 1e9:g} GHz fitted from NF at {table.sources} source admittances, the "
+        f"source at 290 K; ngspice's own NFmin is kept beside them for comparison")
+
+    log.step("2. current density")
+    ratios = [count / table.m1_count for count in intent.sweep["m2_instances"]]
+    grid = density_grid(table, corners, factors)
+    density = choose_density(table, corners, factors, ratios, grid)
+    for option in density.options:
+        log(f"M2/M1 {option.ratio:g}: saturation at every corner up to {option.bound * 1e3:.3f} mA/um (bound at "
+            f"{option.bound_corner}); least worst-corner NFmin {option.worst_fmin_db:.2f} dB ({option.worst_corner}) "
+            f"at {option.density * 1e3:.3f} mA/um, {option.free_density * 1e3:.3f} mA/um without the bound; "
+            f"middle node {option.middle_ff:.1f} fF per M1 instance")
+    log(f"chosen: M2/M1 {density.ratio:g} and {density.density * 1e3:.3f} mA/um at tt current "
+        f"(tt alone would take {density.tt_density * 1e3:.3f} mA/um); the least M2 whose headroom does not cut "
+        f"the density, as a wider M2 only adds capacitance at the M1 drain")
+    for item in density.points:
+        log(f"{item.corner}: {item.density * 1e3:.3f} mA/um, VDS1 {item.vds1:.3f} V, VDSAT1 {item.vdsat1:.3f} V, "
+            f"headroom {item.headroom * 1e3:.0f} mV, NFmin {item.fmin_db:.2f} dB")
+
+    log.step("3. widths")
+    current_limit = limits.power_mw * 1e-3 / limits.power_vdd
+    worst_factor = max(factors.values())
+    i1 = intent.power["stage_1"] * current_limit / worst_factor
+    i2 = intent.power["stage_2"] * current_limit / worst_factor
+    n1 = max(1, round(i1 / (density.density * unit_width)))
+    n2 = max(1, round(density.ratio * n1))
+    n3 = max(1, round(i2 / (density.density * unit_width)))
+    n4 = max(1, round(density.ratio * n3))
+    reference = intent.power["reference"] * current_limit / worst_factor
+    log(f"power row {limits.power_mw:g} mW at {limits.power_vdd:g} V gives {current_limit * 1e3:.2f} mA; the bias "
+        f"factor {worst_factor:g} at its worst corner leaves stage 1 {i1 * 1e3:.2f} mA, stage 2 "
+        f"{i2 * 1e3:.2f} mA and the reference and mirror {reference * 1e3:.2f} mA")
+    log(f"M1 {n1} instances ({n1 * unit_width:g} um), M2 {n2} ({n2 * unit_width:g} um), "
+        f"M3 {n3} ({n3 * unit_width:g} um), M4 {n4} ({n4 * unit_width:g} um)")
+    density_1 = i1 / (n1 * unit_width)
+
+    fingers = n1 * table.ng
+    split = gate.split(fingers, table.finger_um, table.length_um, intent.device["gate_ends"],
+                       intent.device["gate_contacts_per_end"], design_corner, run_root, timeout_s)
+    runs += split.runs
+    log(f"gate of M1: drawn {fingers} fingers read {split.drawn_ohm:.2f} ohm; split into {split.choice.instances} "
+        f"instances of ng {split.choice.ng}, the model reads {split.choice.model_ohm:.2f} ohm with Cgg "
+        f"{split.choice.cgg * 1e15:.1f} fF, the nearest of {len(split.candidates)} splits")
+    if split.choice.ng != table.ng:
+        raise SizingError(f"the nearest split has ng {split.choice.ng}, but the operating points were swept with "
+                          f"ng {table.ng}; sweep again with device.unit_fingers = {split.choice.ng}")
+
+    log.step("4. pad capacitance")
+    views = pads(diodes)
+    for cell, row in diodes.items():
+        log(f"{cell}: {row['fingers']} fingers, junction {row['junction_ff']:.1f} fF, wiring {row['wiring_ff']:.1f} "
+            f"fF, kit model at 24 GHz {row['model_24g_ff']:.2f} fF and {row['model_24g_kohm']:.2f} kohm, HBM "
+            f"{row['hbm_kv']:.2f} kV (transferred)")
+    for view in views.values():
+        log(f"{view.view}: C1 {view.c1 * 1e15:.1f} fF, G1 {view.g1 * 1e3:.3f} mS ({view.note})")
+
+    log.step(f"5. input network at {design_corner.name}")
+    local = density_1 * factors[design_corner.name]
+    stack, point = corner_point(table, design_corner, density.ratio, local)
+    load = m2_load(table, design_corner, stack, local, n1, n2)
+    log(f"M1 at {local * 1e3:.3f} mA/um and VDS1 {stack.vds1:.3f} V: gm {n1 * point.gm * 1e3:.1f} mS, Cgs "
+        f"{n1 * point.cgs * 1e15:.1f} fF, Cgd {n1 * point.cgd * 1e15:.1f} fF, with the Miller gain into M2 "
+        f"{miller(point, n1, load) * 1e15:.1f} fF, model gate resistance {point.rg / n1:.2f} ohm")
+    first = None
+    try:
+        first_cgs, first = first_input(intent, point, n1, views["design"], design_corner.temp, load)
+        log(f"first pass (ideal equations, Re(Zin) = 50 ohm, smaller root): CGS {first_cgs * 1e15:.1f} fF, LS "
+            f"{first.ls * 1e12:.1f} pH, LG {first.lg * 1e12:.1f} pH, Zs {first.zs.real:.1f}{first.zs.imag:+.1f}j "
+            f"ohm; the larger root would give LG {first.lg_large * 1e12:.1f} pH and Zs {first.zs_large.real:.1f} "
+            f"ohm")
+    except SizingError as failure:
+        log(str(failure))
+    network = second_input(intent, point, n1, views["design"], design_corner.temp, load)
+    log(f"second pass on the equations (losses of LG, LS and CI, gate resistance, spirals at "
+        f"{design_corner.temp:g} C): LS {network.equation_ls * 1e12:.1f} pH, LG {network.equation_lg * 1e12:.1f} "
+        f"pH, Re(Zin) target {50 / (1 + (50 * omega * views['design'].c1) ** 2):.1f} ohm before losses")
+    log(f"second pass on the device's own Y and the spirals' two-ports: CGS {network.cgs * 1e15:.1f} fF, LS "
+        f"{network.ls * 1e12:.1f} pH, LG {network.lg * 1e12:.1f} pH, CI {network.ci * 1e12:.3f} pF, Zs "
+        f"{network.zs.real:.1f}{network.zs.imag:+.1f}j ohm, in {network.passes} passes")
+    log(f"CGS {network.cgs_note}; Zopt {network.zopt.real:.1f}{network.zopt.imag:+.1f}j ohm against "
+        f"{network.source_at_gate.real:.1f}{network.source_at_gate.imag:+.1f}j ohm seen from the gate")
+
+    log.step("6. enable bound")
+    tau_limit = intent.input["enable_time_constant_ns"] * 1e-9
+    worst = []
+    for corner in corners:
+        cgs1 = n1 * table.point(corner.name, corner_point(table, corner, density.ratio,
+                                                           density_1 * factors[corner.name])[0].vds1,
+                                density_1 * factors[corner.name]).cgs
+        worst.append(((network.ci + network.cgs) * cap_factor(limits, corner) + cgs1, corner.name))
+    capacitance, worst_corner = max(worst)
+    rb1 = _round_down(tau_limit / capacitance, 100.0)
+    log(f"RB1 {rb1 / 1e3:.1f} kohm: RB1 (CI + CGS + Cgs1) = {rb1 * capacitance * 1e9:.2f} ns at {worst_corner}, "
+        f"within the {tau_limit * 1e9:g} ns allocation of the {limits.enable_ns:g} ns enable row")
+
+    log.step("7. stage 2 and output")
+    output = size_output(intent, point, n2, n3, n4)
+    log(f"CC {output.cc * 1e15:.1f} fF (five times M3's Cgg), LD1 {output.ld1_target * 1e12:.1f} pH, LD2 "
+        f"{output.ld2_target * 1e12:.1f} pH with a parallel loss of {output.parallel_ohm:.0f} ohm, COUT "
+        f"{output.cout * 1e15:.1f} fF in series to 50 ohm")
+
+    log.step("8. spirals")
+    spirals = {"LG": network.gate_spiral, "LS": network.source_spiral, "LD1": output.ld1, "LD2": output.ld2}
+    for name, chosen in spirals.items():
+        shape = chosen.geometry
+        qs = ", ".join(f"{spiral_q(chosen.model, frequency, corner.temp):.1f} at {corner.name}" for corner in corners)
+        log(f"{name}: w {shape.w:g} um, s {shape.s:g} um, d {shape.d:g} um, nr_r {shape.turns}, "
+            f"{chosen.inductance * 1e12:.1f} pH; Q {qs}")
+
+    log.step("9. predicted S11 and NF at 24 GHz, input stage")
+    predictions = []
+    for corner in corners:
+        for view in ("kit", "junction"):
+            item = predict(intent, table, corner, factors[corner.name], density.ratio, density_1, n1, n2, network,
+                           views[view], rb1, cap_factor(limits, corner))
+            predictions.append(item)
+            log(f"{corner.name}, {view}: S11 {item.s11_db:.1f} dB ({item.s11_equation_db:.1f} dB by the equations), "
+                f"NF {item.nf_db:.2f} dB, NFmin {item.fmin_db:.2f} dB, VDS1 {item.vds1:.3f} V")
+    log(f"NF here is M1 with its input network; M2, the bias and stage 2 come in with the schematic")
+    log(f"ngspice runs: {runs}")
+
+    design = {
+        "frequency_hz": frequency, "design_corner": design_corner.name, "runs": runs,
+        "density_a_per_um": density.density, "m2_ratio": density.ratio,
+        "instances": {"M1": n1, "M2": n2, "M3": n3, "M4": n4},
+        "unit": {"ng": table.ng, "finger_um": table.finger_um, "length_um": table.length_um},
+        "currents_a": {"stage_1": i1, "stage_2": i2, "reference": reference},
+        "gate_split": {"instances": split.choice.instances, "ng": split.choice.ng,
+                       "model_ohm": split.choice.model_ohm, "drawn_ohm": split.drawn_ohm},
+        "pad": {name: asdict(view) for name, view in views.items()},
+        "first_pass": None if first is None else {"cgs": first_cgs, "ls": first.ls, "lg": first.lg},
+        "input": {"cgs": network.cgs, "ls": network.ls, "lg": network.lg, "ci": network.ci, "rb1": rb1},
+        "output": {"cc": output.cc, "ld1": output.ld1_target, "ld2": output.ld2_target, "cout": output.cout},
+        "spirals": {name: {"w": chosen.geometry.w, "s": chosen.geometry.s, "d": chosen.geometry.d,
+                           "nr_r": chosen.geometry.turns, "inductance": chosen.inductance,
+                           "q": {corner.name: spiral_q(chosen.model, frequency, corner.temp) for corner in corners}}
+                    for name, chosen in spirals.items()},
+        "predictions": [{key: (value if not isinstance(value, complex) else [value.real, value.imag])
+                         for key, value in asdict(item).items()} for item in predictions],
+        "steps": log.steps,
+    }
+    found = misses(predictions, limits, intent.allowance)
+    if found:
+        raise SizingError("the predictions miss:\n  " + "\n  ".join(found))
+    return design
+
+
+def vgs_values(sweep):
+    count = int(round((sweep["vgs_stop_v"] - sweep["vgs_start_v"]) / sweep["vgs_step_v"]))
+    return [round(sweep["vgs_start_v"] + index * sweep["vgs_step_v"], 9) for index in range(count + 1)]
+
+
+def run(spec, output, workers, timeout_s, table_path=None, log=None):
+    """Size from the design intent and write design.json; a stale design.json is removed first, so a
+    failed run leaves none."""
+    output = Path(output)
+    design_path = output / "design.json"
+    if design_path.exists():
+        design_path.unlink()
+    intent = load_intent(spec)
+    limits = load_limits(intent.limits)
+    typical = [corner for corner in limits.corners if corner.process == "tt"]
+    if len(typical) != 1:
+        raise SizingError(f"{intent.limits}: expected one typical corner, found {len(typical)}")
+    diodes = load_diodes(intent.diode_table, intent.diode_cells, intent.pad_dc_v, typical[0].vdd)
+    try:
+        if table_path:
+            table = operating.load(table_path)
+        else:
+            sweep = intent.sweep
+            table = operating.build(intent.limits, sweep["vds_v"], vgs_values(sweep), sweep["m2_instances"],
+                                    intent.device["unit_fingers"], intent.device["finger_um"],
+                                    intent.device["length_um"], intent.frequency, output / "runs", workers,
+                                    timeout_s, generated=f"plumb-guard size {spec}")
+            table.save(output / "operating.json")
+        design = size(intent, limits, table, diodes, output / "runs", timeout_s, log)
+    except (operating.OperatingError, gate.GateError, noise.NoiseError, spice.SpiceError) as failure:
+        raise SizingError(str(failure)) from None
+    output.mkdir(parents=True, exist_ok=True)
+    design_path.write_text(json.dumps(design, indent=1) + "\n")
+    return design

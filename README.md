@@ -1,12 +1,12 @@
 # plumb-guard
 
-plumb-guard sizes inductively degenerated cascode LNAs on IHP SG13G2 whose input ESD diodes are part of the input match, and proves the method by drawing and signing off real blocks. The first block is `lna_a`, a 24 GHz LNA with a dual-diode input (JV_T from RFIN to VDD, JV_B from VSS to RFIN), an RC-triggered power clamp and an enable. The diode cells `esd_dp` and `esd_dn` are drawn and pass signoff's drc, lvs and pex. The spirals of the block are the kit's `inductor2` PCell, simulated with the project's own lumped model (`models/spiral.spice`, described in `doc/spiral.rst`), and `plumb-guard spiral-invert` turns an inductance into PCell parameters. The rest of `lna_a` stands in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN until the block is built.
+plumb-guard sizes inductively degenerated cascode LNAs on IHP SG13G2 whose input ESD diodes are part of the input match, and proves the method by drawing and signing off real blocks. The first block is `lna_a`, a 24 GHz LNA with a dual-diode input (JV_T from RFIN to VDD, JV_B from VSS to RFIN), an RC-triggered power clamp and an enable. The diode cells `esd_dp` and `esd_dn` are drawn and pass signoff's drc, lvs and pex. The spirals of the block are the kit's `inductor2` PCell, simulated with the project's own lumped model (`models/spiral.spice`, described in `doc/spiral.rst`), and `plumb-guard spiral-invert` turns an inductance into PCell parameters. `plumb-guard size specs/lna_a.toml` (`make size`) runs the sizing order of the input stage from the design intent, the locked limits and the diode table, on operating points and noise parameters that it sweeps in ngspice, and writes `build/lna_a/design.json` (described in `doc/sizing.rst`). The rest of `lna_a` stands in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN until the block is built.
 
 ## Set-up
 
 On a fresh machine, from the root of a clone:
 
-    make lna_a    # builds every layout and netlist from source, then runs signoff run signoff/lna_a.toml
+    make lna_a    # builds every layout and netlist from source, sizes lna_a, then runs signoff run signoff/lna_a.toml
     make test     # the tests
 
 Both commands make the Python environment in `.venv` (Python 3.11, with the pinned packages of `pyproject.toml`) when it is missing. `.ci/run` installs what CI uses and runs both.
@@ -29,13 +29,14 @@ numpy, scipy, sympy, scikit-rf, klayout and pytest come from PyPI at the version
 
 | Path | Contents |
 |---|---|
-| `plumbguard/` | the tool: diode generator, junction capacitance, diode table, ngspice runner, reference table, spiral model and its inversion, the second methods of the spiral model (Greenhouse sum, filament and capacitance solves), the spiral test cell and its own check |
-| `specs/` | design intent: diode geometry, the table's finger counts, the spiral test cell and the spiral table's geometries |
+| `plumbguard/` | the tool: diode generator, junction capacitance, diode table, ngspice runner, reference table, spiral model and its inversion, the second methods of the spiral model (Greenhouse sum, filament and capacitance solves), the spiral test cell and its own check, the input-network equations, noise parameters and their fit, swept operating points, gate resistance, and the sizing order |
+| `specs/` | design intent: `lna_a.toml` for the sizing, diode geometry, the table's finger counts, the spiral test cell and the spiral table's geometries |
 | `xschem/` | schematics, and the project's spiral symbol |
 | `models/` | `spiral.spice`, the spiral model that the benches and every simulation of `signoff run` read |
 | `benches/` | ngspice testbenches |
 | `signoff/` | the sign-off configuration, the locked specification `lna_a.limits.toml` and `pending` |
 | `doc/` | reference manual |
 | `tests/` | tests, `cases/` (own inputs), `fixtures/` (copied from elsewhere), `faults/` (planted test bugs), `misses.toml` (failing cases that stay in) |
+| `perf/` | the benchmark of the sizing's ngspice runs against differential evolution (`make perf`, outside CI) |
 
 The locked specification is copied by `make lock LOCK=<folder of the locked files>` and the reference table by `make fixtures SEEDS=<folder of the reference paper>`. CI reads only the committed copies.

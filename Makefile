@@ -70,6 +70,13 @@ build/spiral/table.rst: specs/spiral_table.toml models/spiral.spice $(SOURCES) $
 size: esd-table
 	$(TOOL) size specs/lna_a.toml --output build/lna_a --workers $(WORKERS)
 
+# the sizing's ngspice runs against differential evolution, a benchmark run by hand and never in CI
+PERF_WORKERS ?= $(WORKERS)
+
+.PHONY: perf
+perf: $(VENV)/.done
+	$(PY) perf/differential_evolution.py build/lna_a/design.json --workers $(PERF_WORKERS)
+
 # copies from outside the project, run by hand: make fixtures SEEDS=<folder of the reference paper>
 fixtures:
 	@test -n "$(SEEDS)" || { echo "give the folder of the reference paper: make fixtures SEEDS=<folder>"; exit 1; }

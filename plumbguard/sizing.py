@@ -288,6 +288,26 @@ def load_diodes(path, cells, pad_v, vdd_v):
     return found
 
 
+def finger_sets(path, cells, pad_v, vdd_v):
+    """For each finger count that the table holds for every pad cell, with the cells' own comb, the rows
+    of that count."""
+    base = load_diodes(path, cells, pad_v, vdd_v)
+    rows = json.loads(Path(path).read_text())
+    counts = sorted({row.get("fingers") for row in rows if isinstance(row.get("fingers"), int)})
+    sets = {}
+    for count in counts:
+        found = {}
+        for cell, row in base.items():
+            matches = [other for other in rows if other.get("device") == row["device"]
+                       and other.get("comb") == row.get("comb") and other.get("fingers") == count]
+            if len(matches) == 1:
+                found[cell] = matches[0]
+        if len(found) == len(base):
+            names = [row["cell"] for row in found.values()]
+            sets[count] = load_diodes(path, names, pad_v, vdd_v)
+    return sets
+
+
 def pads(rows):
     """C1 as signoff's kit-model runs see it, as silicon has it, and the midpoint the match is sized to."""
     kit_c = sum(row["wiring_ff"] + row["model_24g_ff"] for row in rows.values()) * 1e-15
@@ -326,6 +346,7 @@ class CornerPoint:
     vds1: float
     vdsat1: float
     fmin_db: float
+    ft: float
 
     @property
     def headroom(self):
@@ -351,6 +372,7 @@ class Density:
     tt_density: float
     options: tuple
     outside: int
+    slow: int
     points: tuple
 
 
@@ -371,14 +393,16 @@ def _evaluate(table, corners, factors, ratio, density):
     for corner in corners:
         local = density * factors[corner.name]
         stack, point = corner_point(table, corner, ratio, local)
-        found.append(CornerPoint(corner.name, local, stack.vds1, stack.vdsat1, point.noise.fmin_db))
+        found.append(CornerPoint(corner.name, local, stack.vds1, stack.vdsat1, point.noise.fmin_db, point.ft))
     return tuple(found)
 
 
-def choose_density(table, corners, factors, ratios, grid):
+def choose_density(table, corners, factors, ratios, grid, frequency):
     """The density of least worst-corner NFmin with M1 in saturation at every corner, for the least M2
-    ratio whose headroom does not cut that density."""
-    options, points, outside = [], {}, set()
+    ratio whose headroom does not cut that density. Densities at which fT lies below the frequency at
+    some corner are left out: there the model's NFmin falls again as the current and its noise vanish,
+    while the gain goes with them and the following stage's noise takes over."""
+    options, points, outside, slow = [], {}, set(), set()
     for ratio in ratios:
         evaluated = {}
         for density in grid:
@@ -390,19 +414,23 @@ def choose_density(table, corners, factors, ratios, grid):
             raise SizingError(f"no density of the grid lies inside the sweep at every corner for M2 ratio {ratio:g}")
         worst = {density: max(found, key=lambda item: (item.fmin_db, item.corner))
                  for density, found in evaluated.items()}
-        inside = [density for density, found in evaluated.items() if min(item.headroom for item in found) >= 0]
+        fast = [density for density, found in evaluated.items() if min(item.ft for item in found) >= frequency]
+        slow.update(set(evaluated) - set(fast))
+        if not fast:
+            raise SizingError(f"fT stays below {frequency / 1e9:g} GHz at some corner at every swept density")
+        inside = [density for density in fast if min(item.headroom for item in evaluated[density]) >= 0]
         if not inside:
             raise SizingError(f"M1 leaves saturation at every swept density with M2 ratio {ratio:g}")
         bound = max(inside)
-        above = [density for density in evaluated if density > bound]
+        above = [density for density in fast if density > bound]
         binding = min(evaluated[min(above)] if above else evaluated[bound],
                       key=lambda item: (item.headroom, item.corner))
         chosen = least(inside, lambda density: worst[density].fmin_db)
-        free = least(evaluated, lambda density: worst[density].fmin_db)
+        free = least(fast, lambda density: worst[density].fmin_db)
         middle = table.stack_point(corners[0].name, ratio, chosen * factors[corners[0].name]).middle_capacitance
         options.append(RatioChoice(ratio, chosen, free, bound, binding.corner, worst[chosen].fmin_db,
                                    worst[chosen].corner, middle * 1e15))
-        points[ratio] = evaluated
+        points[ratio] = {density: evaluated[density] for density in fast}
     unbound = [option for option in options if option.density == option.free_density]
     if unbound:
         pick = min(unbound, key=lambda option: option.ratio)
@@ -412,7 +440,7 @@ def choose_density(table, corners, factors, ratios, grid):
     tt_density = least(points[pick.ratio], lambda density: [item for item in points[pick.ratio][density]
                                                             if item.corner == tt[0].name][0].fmin_db) \
         if tt else float("nan")
-    return Density(pick.ratio, pick.density, tt_density, tuple(options), len(outside),
+    return Density(pick.ratio, pick.density, tt_density, tuple(options), len(outside), len(slow),
                    points[pick.ratio][pick.density])
 
 
@@ -488,6 +516,18 @@ def invert_spiral(inductance, intent, what, family=None):
                              frequency=intent.frequency, **limits)
     except spiral.SpiralError as failure:
         raise SizingError(f"{what}: {failure}") from None
+
+
+def refit_spiral(inductance, intent, what, previous):
+    """The previous spiral's width, space and turns with d fitted anew, or a new inversion when that
+    geometry does not reach the inductance; a change of width moves the spiral's own capacitance,
+    which can swing an iteration between two widths."""
+    if previous is not None:
+        try:
+            return invert_spiral(inductance, intent, what, previous.geometry).chosen
+        except SizingError:
+            pass
+    return invert_spiral(inductance, intent, what).chosen
 
 
 # the input network at the design corner
@@ -599,16 +639,19 @@ def second_input(intent, point, count, pad, temp_c, load):
         new_ls, new_lg = equation.ls, equation.lg
         if gate_spiral:
             def mismatch(values):
+                # the solver may try a negative inductance on its way, which no spiral has
+                if min(values) <= 0:
+                    return [1e6, 1e6]
                 zs = pad_impedance(intent, point, count, cgs, pad, ci, gate_spiral.model, source_spiral.model,
                                    temp_c, load, values[0] * 1e-12, values[1] * 1e-12)
                 return [zs.real - REFERENCE_OHM, zs.imag]
             solution = root(mismatch, [ls * 1e12, lg * 1e12])
             if not solution.success or min(solution.x) <= 0:
                 raise SizingError(f"second pass: no LS and LG match the device's own Y to {REFERENCE_OHM:g} ohm "
-                                  f"({solution.message})")
+                                  f"({' '.join(str(solution.message).split())})")
             new_ls, new_lg = (value * 1e-12 for value in solution.x)
-        gate_spiral = invert_spiral(new_lg, intent, "LG").chosen
-        source_spiral = invert_spiral(new_ls, intent, "LS").chosen
+        gate_spiral = refit_spiral(new_lg, intent, "LG", gate_spiral)
+        source_spiral = refit_spiral(new_ls, intent, "LS", source_spiral)
         chain, _ = noise.cascade(*front(omega, pad, ci, gate_spiral.model, frequency, temp_c))
         seen = output_impedance(chain, REFERENCE_OHM)
         source = spiral_impedance(source_spiral.model, frequency, temp_c)
@@ -631,20 +674,12 @@ def second_input(intent, point, count, pad, temp_c, load):
 
 def resonate(capacitance, intent, what):
     """A spiral whose port, other end grounded, resonates capacitance at the frequency, its own
-    capacitance included; the first inversion picks the geometry and later passes move only d while that
-    geometry reaches the inductance, since a change of width moves the spiral's own capacitance and can
-    swing between two widths."""
+    capacitance included."""
     omega, frequency = intent.omega, intent.frequency
     needed = 1 / (omega ** 2 * capacitance)
-    target, family = needed, None
+    target, chosen = needed, None
     for _ in range(PASSES):
-        try:
-            chosen = invert_spiral(target, intent, what, family).chosen
-        except SizingError:
-            if family is None:
-                raise
-            chosen = invert_spiral(target, intent, what).chosen
-        family = chosen.geometry
+        chosen = refit_spiral(target, intent, what, chosen)
         effective = -1 / (omega * chosen.model.admittance(frequency)[0, 0, 0].imag)
         if abs(effective - needed) < SETTLED_SPIRAL * needed:
             return chosen, target
@@ -788,6 +823,12 @@ class Log:
         self.write(f"  {line}")
 
 
+def referred_db(figure_db, temp_c):
+    """ngspice's .sp noise figure refers the added noise to the circuit temperature; this refers it to
+    290 K."""
+    return 10 * math.log10(1 + (10 ** (figure_db / 10) - 1) * kelvin(temp_c) / noise.T0)
+
+
 def density_grid(table, corners, factors, count=61):
     low = max(table.density_range(corner.name)[0] / factors[corner.name] for corner in corners)
     high = min(table.density_range(corner.name)[1] / factors[corner.name] for corner in corners)
@@ -796,7 +837,7 @@ def density_grid(table, corners, factors, count=61):
     return [float(value) for value in np.geomspace(low, high, count)]
 
 
-def size(intent, limits, table, diodes, run_root, timeout_s, log=None):
+def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None):
     log = log or Log()
     omega, frequency = intent.omega, intent.frequency
     corners = limits.corners
@@ -814,7 +855,10 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None):
     log.step("2. current density")
     ratios = [count / table.m1_count for count in intent.sweep["m2_instances"]]
     grid = density_grid(table, corners, factors)
-    density = choose_density(table, corners, factors, ratios, grid)
+    density = choose_density(table, corners, factors, ratios, grid, frequency)
+    log(f"{len(grid)} densities from {grid[0] * 1e3:.4f} to {grid[-1] * 1e3:.4f} mA/um at tt current; "
+        f"{density.outside} lie outside a corner's sweep and {density.slow} leave fT below "
+        f"{frequency / 1e9:g} GHz at some corner, and those are left out")
     for option in density.options:
         log(f"M2/M1 {option.ratio:g}: saturation at every corner up to {option.bound * 1e3:.3f} mA/um (bound at "
             f"{option.bound_corner}); least worst-corner NFmin {option.worst_fmin_db:.2f} dB ({option.worst_corner}) "
@@ -824,8 +868,11 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None):
         f"(tt alone would take {density.tt_density * 1e3:.3f} mA/um); the least M2 whose headroom does not cut "
         f"the density, as a wider M2 only adds capacitance at the M1 drain")
     for item in density.points:
+        corner = limits.corner(item.corner)
+        point = table.point(corner.name, item.vds1, item.density)
         log(f"{item.corner}: {item.density * 1e3:.3f} mA/um, VDS1 {item.vds1:.3f} V, VDSAT1 {item.vdsat1:.3f} V, "
-            f"headroom {item.headroom * 1e3:.0f} mV, NFmin {item.fmin_db:.2f} dB")
+            f"headroom {item.headroom * 1e3:.0f} mV, NFmin {item.fmin_db:.2f} dB; ngspice's own NFmin "
+            f"{point.nfmin_sp_db:.2f} dB, {referred_db(point.nfmin_sp_db, corner.temp):.2f} dB referred to 290 K")
 
     log.step("3. widths")
     current_limit = limits.power_mw * 1e-3 / limits.power_vdd
@@ -927,6 +974,46 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None):
             log(f"{corner.name}, {view}: S11 {item.s11_db:.1f} dB ({item.s11_equation_db:.1f} dB by the equations), "
                 f"NF {item.nf_db:.2f} dB, NFmin {item.fmin_db:.2f} dB, VDS1 {item.vds1:.3f} V")
     log(f"NF here is M1 with its input network; M2, the bias and stage 2 come in with the schematic")
+
+    trade = []
+    if sets:
+        log.step(f"10. diode finger counts, each with its own input network at {design_corner.name}")
+        for count, rows in sets.items():
+            options = pads(rows)
+            try:
+                other = second_input(intent, point, n1, options["design"], design_corner.temp, load)
+            except SizingError as failure:
+                log(f"{count} fingers: {failure}")
+                continue
+            found = [predict(intent, table, corner, factors[corner.name], density.ratio, density_1, n1, n2, other,
+                             options[view], rb1, cap_factor(limits, corner))
+                     for corner in corners for view in ("kit", "junction")]
+            hot = max(item.nf_db for item in found if item.corner == design_corner.name)
+            s11 = max(found, key=lambda item: (item.s11_db, item.corner, item.view))
+            hbm = min(row["hbm_kv"] for row in rows.values())
+            trade.append({"fingers": count, "c1_design": options["design"].c1, "nf_db": hot, "s11_db": s11.s11_db,
+                          "hbm_kv": hbm})
+            log(f"{count} fingers: C1 {options['kit'].c1 * 1e15:.1f} to {options['junction'].c1 * 1e15:.1f} fF, NF "
+                f"{hot:.2f} dB at {design_corner.name}, worst S11 {s11.s11_db:.1f} dB ({s11.corner}, {s11.view}), "
+                f"HBM {hbm:.2f} kV (transferred)")
+        log("the pad cells are the design intent's; this trade is reported, not chosen")
+    log.step("design")
+    rows = [("M1", f"{n1} x ng {table.ng} of {table.finger_um:g}/{table.length_um:g} um", f"{i1 * 1e3:.2f} mA"),
+            ("M2", f"{n2} x ng {table.ng}", f"M2/M1 {density.ratio:g}"),
+            ("M3", f"{n3} x ng {table.ng}", f"{i2 * 1e3:.2f} mA"),
+            ("M4", f"{n4} x ng {table.ng}", ""),
+            ("CGS", f"{network.cgs * 1e15:.1f} fF", "PCSNIM"),
+            ("CI", f"{network.ci * 1e12:.3f} pF", "DC block"),
+            ("RB1", f"{rb1 / 1e3:.1f} kohm", "enable bound"),
+            ("CC", f"{output.cc * 1e15:.1f} fF", "interstage"),
+            ("COUT", f"{output.cout * 1e15:.1f} fF", "L-match")]
+    for name, chosen in (("LG", network.gate_spiral), ("LS", network.source_spiral), ("LD1", output.ld1),
+                         ("LD2", output.ld2)):
+        shape = chosen.geometry
+        rows.append((name, f"{chosen.inductance * 1e12:.1f} pH",
+                     f"w {shape.w:g}, s {shape.s:g}, d {shape.d:g} um, nr_r {shape.turns}"))
+    for name, value, note in rows:
+        log(f"{name:<5} {value:<28} {note}")
     log(f"ngspice runs: {runs}")
 
     design = {
@@ -945,6 +1032,7 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None):
                            "nr_r": chosen.geometry.turns, "inductance": chosen.inductance,
                            "q": {corner.name: spiral_q(chosen.model, frequency, corner.temp) for corner in corners}}
                     for name, chosen in spirals.items()},
+        "diode_trade": trade,
         "predictions": [{key: (value if not isinstance(value, complex) else [value.real, value.imag])
                          for key, value in asdict(item).items()} for item in predictions],
         "steps": log.steps,
@@ -973,6 +1061,7 @@ def run(spec, output, workers, timeout_s, table_path=None, log=None):
     if len(typical) != 1:
         raise SizingError(f"{intent.limits}: expected one typical corner, found {len(typical)}")
     diodes = load_diodes(intent.diode_table, intent.diode_cells, intent.pad_dc_v, typical[0].vdd)
+    sets = finger_sets(intent.diode_table, intent.diode_cells, intent.pad_dc_v, typical[0].vdd)
     try:
         if table_path:
             table = operating.load(table_path)
@@ -983,7 +1072,7 @@ def run(spec, output, workers, timeout_s, table_path=None, log=None):
                                     intent.device["length_um"], intent.frequency, output / "runs", workers,
                                     timeout_s, generated=f"plumb-guard size {spec}")
             table.save(output / "operating.json")
-        design = size(intent, limits, table, diodes, output / "runs", timeout_s, log)
+        design = size(intent, limits, table, diodes, output / "runs", timeout_s, log, sets)
     except (operating.OperatingError, gate.GateError, noise.NoiseError, spice.SpiceError) as failure:
         raise SizingError(str(failure)) from None
     output.mkdir(parents=True, exist_ok=True)

@@ -35,6 +35,7 @@ class Noise:
 @dataclass(frozen=True)
 class Point:
     noise: Noise
+    ft: float
 
 
 @dataclass(frozen=True)
@@ -45,8 +46,9 @@ class Stack:
 
 
 class Table:
-    def __init__(self, fmin=None):
+    def __init__(self, fmin=None, ft=None):
         self.fmin = fmin or (lambda density: 1.0 + 1e6 * (density - BEST) ** 2)
+        self.ft = ft or (lambda density: 100e9)
 
     def stack_point(self, corner, ratio, density):
         if not 0.05e-3 <= density <= 1e-3:
@@ -54,7 +56,7 @@ class Table:
         return Stack(0.1 + (BOUND * ratio - density) * 1e3, 0.1)
 
     def point(self, corner, vds, density):
-        return Point(Noise(self.fmin(density)))
+        return Point(Noise(self.fmin(density)), self.ft(density))
 
 
 CORNERS = (Corner("tt"), Corner("slow", "ss"))
@@ -63,14 +65,14 @@ FACTORS = {"tt": 1.0, "slow": 1.0}
 
 def test_headroom_bound_just_inside():
     grid = [0.2e-3, BOUND * 0.999, 0.6e-3]
-    found = sizing.choose_density(Table(), CORNERS, FACTORS, [1.0], grid)
+    found = sizing.choose_density(Table(), CORNERS, FACTORS, [1.0], grid, 24e9)
     assert found.density == BOUND * 0.999
     assert found.options[0].free_density == 0.6e-3
 
 
 def test_headroom_bound_just_outside():
     grid = [0.2e-3, BOUND * 1.001, 0.6e-3]
-    found = sizing.choose_density(Table(), CORNERS, FACTORS, [1.0], grid)
+    found = sizing.choose_density(Table(), CORNERS, FACTORS, [1.0], grid, 24e9)
     assert found.density == 0.2e-3
 
 
@@ -78,7 +80,7 @@ def test_headroom_bound_just_outside():
 def test_least_nfmin_in_both_orders(order):
     fmin = {0.1e-3: 2.0, 0.2e-3: 1.5, 0.3e-3: 1.7}
     grid = sorted(fmin)[::order]
-    found = sizing.choose_density(Table(lambda density: fmin[density]), CORNERS, FACTORS, [1.0], grid)
+    found = sizing.choose_density(Table(lambda density: fmin[density]), CORNERS, FACTORS, [1.0], grid, 24e9)
     assert found.density == 0.2e-3
 
 
@@ -86,7 +88,7 @@ def test_least_nfmin_in_both_orders(order):
 def test_a_tie_goes_to_the_lower_density_in_both_orders(order):
     fmin = {0.1e-3: 2.0, 0.2e-3: 1.5, 0.3e-3: 1.5}
     grid = sorted(fmin)[::order]
-    found = sizing.choose_density(Table(lambda density: fmin[density]), CORNERS, FACTORS, [1.0], grid)
+    found = sizing.choose_density(Table(lambda density: fmin[density]), CORNERS, FACTORS, [1.0], grid, 24e9)
     assert found.density == 0.2e-3
 
 
@@ -94,18 +96,27 @@ def test_a_tie_goes_to_the_lower_density_in_both_orders(order):
 def test_the_least_m2_that_keeps_the_density(order):
     ratios = [1.0, 3.0][::order]
     # with M2 at three times M1 the bound rises past 0.5 mA/um, at one time it cuts the density
-    found = sizing.choose_density(Table(), CORNERS, FACTORS, ratios, [0.2e-3, 0.3e-3, 0.5e-3])
+    found = sizing.choose_density(Table(), CORNERS, FACTORS, ratios, [0.2e-3, 0.3e-3, 0.5e-3], 24e9)
     assert found.ratio == 3.0 and found.density == 0.5e-3
 
 
+@pytest.mark.parametrize("factor, kept", [(0.999, False), (1.001, True)])
+def test_a_density_whose_ft_lies_below_the_frequency_is_left_out(factor, kept):
+    # NFmin falls towards low densities here, as the model's does where the gain vanishes
+    table = Table(lambda density: 1.0 + density * 1e3, lambda density: 24e9 * factor if density < 0.15e-3 else 50e9)
+    found = sizing.choose_density(table, CORNERS, FACTORS, [1.0], [0.1e-3, 0.2e-3], 24e9)
+    assert found.density == (0.1e-3 if kept else 0.2e-3)
+    assert found.slow == (0 if kept else 1)
+
+
 def test_a_density_outside_the_sweep_is_counted():
-    found = sizing.choose_density(Table(), CORNERS, FACTORS, [1.0], [0.01e-3, 0.3e-3])
+    found = sizing.choose_density(Table(), CORNERS, FACTORS, [1.0], [0.01e-3, 0.3e-3], 24e9)
     assert found.outside == 1 and found.density == 0.3e-3
 
 
 def test_no_density_in_saturation_fails():
     with pytest.raises(SizingError, match="leaves saturation"):
-        sizing.choose_density(Table(), CORNERS, FACTORS, [1.0], [0.6e-3, 0.7e-3])
+        sizing.choose_density(Table(), CORNERS, FACTORS, [1.0], [0.6e-3, 0.7e-3], 24e9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -319,3 +330,45 @@ def test_the_committed_diode_rows_read():
     views = sizing.pads(rows)
     # two 50-finger cells: 110 fF with the kit models, 154 fF as junction and wiring
     assert abs(views["kit"].c1 - 109.9e-15) < 0.1e-15 and abs(views["junction"].c1 - 153.6e-15) < 0.1e-15
+
+
+# second methods of the other sized figures
+
+def test_a_resonated_spiral_in_ngspice(tmp_path):
+    intent = sizing.load_intent(SPEC)
+    capacitance = 80e-15
+    chosen, _ = sizing.resonate(capacitance, intent, "LD")
+    shape = chosen.geometry
+    y11, _ = spiral.simulate(shape.w, shape.s, shape.d, shape.turns, tmp_path, 60)[24e9]
+    # the port's own susceptance cancels the capacitor's at 24 GHz
+    assert abs(intent.omega * capacitance + y11.imag) < 0.01 * intent.omega * capacitance
+
+
+def test_the_output_match_by_hand():
+    intent = sizing.load_intent(SPEC)
+    table = operating.load(SIZING_TABLE)
+    point = table.point("tt", 0.5, 20e-6)
+    output = sizing.size_output(intent, point, 12, 8, 8)
+    omega = intent.omega
+    # the drain node with LD2 and the series COUT into 50 ohm sees twice the LD2 loss, and no reactance
+    node = 8 * point.y[1][1].imag / omega
+    load = 1 / (50 + 1 / (1j * omega * output.cout))
+    total = 1j * omega * node + output.ld2.model.admittance(24e9)[0, 0, 0] + load
+    # the spiral's d sits on the drawing grid, so the resonance holds to its 0.2 %
+    assert abs(total.imag) < 0.005 * omega * node
+    assert abs(1 / total.real - output.parallel_ohm / 2) < 0.01 * output.parallel_ohm
+
+
+def test_the_stack_against_the_sweep_of_m1():
+    table = operating.load(SIZING_TABLE)
+    stack = [item for item in table.stack if item.corner == "tt" and item.m2_ratio == 1.0]
+    item = stack[len(stack) // 2]
+    # M1 alone at the stack's middle-node voltage and current needs the stack's gate voltage
+    point = table.point("tt", item.vds1, item.density)
+    assert abs(point.vgs - item.vgs) < 0.005
+
+
+@pytest.mark.parametrize("temp_c, raw, referred", [(27.0, 3.0, 3.0752), (125.0, 3.0, 3.7409)])
+def test_ngspice_nfmin_referred_to_290_k(temp_c, raw, referred):
+    # 3 dB is F = 1.99526, and F - 1 = 0.99526 times 300.15 / 290 or 398.15 / 290 gives 2.03007 or 2.36643
+    assert abs(sizing.referred_db(raw, temp_c) - referred) < 1e-3

@@ -6,5 +6,6 @@ plumb-guard
 
    esd
    spiral
+   sizing
    design_review
    ci_time

@@ -277,6 +277,7 @@ def test_the_whole_order_on_the_small_table(tmp_path, capsys):
         assert step in printed
     assert len(design["predictions"]) == 8
     assert all(item["s11_db"] <= -13 for item in design["predictions"])
+    assert design["input"]["enable_time_constant"]["seconds"] <= 14e-9
 
 
 def stale_design(tmp_path):

@@ -1,0 +1,301 @@
+Sizing
+======
+
+``plumb-guard size specs/lna_a.toml`` (``make size``) sizes the input stage of ``lna_a`` in the order of the reference's co-design flow, with the ESD diodes as part of the input match. It reads the design intent in ``specs/lna_a.toml``, the corners and limits of the locked specification, and the diode table, sweeps the operating points and noise parameters of one ``sg13_lv_nmos`` unit in ngspice, and writes ``build/lna_a/design.json`` with every chosen value, its reason and the predicted S11 and NF at each corner. The printout carries the same steps. A run that cannot size, or whose prediction misses a limit by less than the layout allowance, prints why, exits with 1 and leaves no ``design.json``.
+
+The design intent
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Value
+     - Use
+   * - ``frequency_ghz``
+     - 24
+     - the frequency of every figure
+   * - ``pad_dc_v``
+     - 0
+     - the pad's DC level; the diode rows must be tabulated at the reverse bias it gives
+   * - ``stages``
+     - 2
+     - the tool sizes the two-stage block only
+   * - ``power``
+     - stage 1 0.45, stage 2 0.30, reference 0.05
+     - shares of the power row's limit; the rest is kept for the bias spread and the clamp
+   * - ``bias.current_factor``
+     - tt 1.0, ss 0.9, ff 1.1
+     - the reference's current against tt at each process corner, the estimate of about 10 % for a V_GS/R reference at 1.2 V, used until the bias is simulated
+   * - ``diodes``
+     - ``esd_dp``, ``esd_dn``
+     - the pad cells, as rows of the diode table
+   * - ``device``
+     - 2 um fingers, L 0.13 um, 3 fingers an instance, gate contacted at both ends with one contact each
+     - the drawn transistors
+   * - ``sweep``
+     - VDS 0.2 to 0.8 V in five steps, VGS 0.35 to 0.95 V in 25 mV, M2 of 8, 12, 16 and 20 instances over 8
+     - the operating-point table
+   * - ``input``
+     - design corner ss_hot, CI of 5 ohm reactance, 14 ns for RB1 (CI + CGS + Cgs1)
+     - the input network
+   * - ``spirals``
+     - 40000 um2 square, Q of 15 wanted
+     - the spiral inversion, for the highest Q with 125 C metal
+   * - ``allowance``
+     - S11 3 dB, NF 0.5 dB
+     - what a prediction must clear its limit by, for what layout adds
+
+The design corner is ss_hot because the noise row binds there. The 14 ns is the project's allocation of the 100 ns enable row to the gate's RC: 2 % takes 3.9 time constants of one pole, about 55 ns, and the reference's start-up and the mirror share the rest. The DC block's 5 ohm is a tenth of the port impedance, so its plate loss stays small, and its reactance is folded into LG.
+
+Equations
+---------
+
+The reference's equations (1) and (2) are kept in sympy (``plumbguard/equations.py``), and every numeric function is generated from them, so the two cannot drift:
+
+.. code-block:: text
+
+   Zin = gm LS / CGST + j (omega LS - 1 / (omega CGST))                  (1)
+   Zs  = 1 / (j omega C1) || (j omega LG - j / (omega CI) + Zin)          (2)
+
+CGST is CGS in parallel with M1's input capacitance. ``Zin`` is derived from the small-signal circuit (gate current i, vgs = i / (j omega CGST), i + gm vgs through the source inductor), so the lossy form with LS = r_LS + j omega LS follows from the same derivation. The lossy ``Zs`` adds the pad's shunt conductance G1, the gate resistance and the series losses of LG, LS and CI. Im(Zs) = 0 for a branch R + jX behind a pad susceptance B gives B X^2 - X + B R^2 = 0, whose roots exist for C1 up to 1 / (2 omega R), 66.3 fF at 50 ohm and 24 GHz. For Zs = 50 ohm the branch must be 1 / (1/50 - G1 - j omega C1), which without losses gives Re(Zin) = 50 / (1 + (50 omega C1)^2). The second pass solves the real and imaginary parts of the lossy branch against that, with the spirals' losses as omega L / Q, for LS and LG together.
+
+Operating points and noise parameters
+-------------------------------------
+
+The unit is one instance of three 2 um fingers at L = 0.13 um under the kit's ``rfmode = 1``. A reference device of eight instances is simulated and every value is stored per instance, because N identical instances in parallel have N times the Y parameters and N times the noise correlation matrix: Fmin stays, Rn divides by N and Yopt multiplies by N (``plumbguard/operating.py``). Each corner of the limits file and each drain voltage is one ngspice run over the gate voltages, and each corner and M2 count one run of the cascode stack with M2's gate and drain at the corner's VDD. The runs spread over the workers, one run folder each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - From
+   * - gm, gds, Cgg, Cgd, Cgs = Cgg - Cgd, fT = gm / (2 pi Cgg)
+     - Y parameters at 1 GHz, common source, bulk on source
+   * - Y at 24 GHz
+     - two AC runs, gate and drain driven
+   * - VDSAT, model gate resistance
+     - the PSP operating-point values ``vdss`` and ``rg``
+   * - Fmin, Rn, Yopt at 24 GHz
+     - the fit below
+   * - VDS1, VDSAT1, VGS2, middle-node capacitance
+     - the stack, per M1 instance, the capacitance from a current injected at 24 GHz
+
+Under ``rfmode = 1`` the model's non-quasi-static charge is on, and its operating-point ``cgg`` then holds only part of the gate charge (0.55 fF intrinsic against 8.2 fF from Y for one instance at tt, VGS 0.55 V), so the table takes the capacitances from Y. The two tests that compare Cgg and fT with the operating-point values are listed misses.
+
+The noise parameters come from NF at seven source admittances, a centre and six points on a circle around an estimate of Yopt, by least squares on Lane's linear form F = A + B Gs + (C + B Bs^2 + D Bs) / Gs (``plumbguard/noise.py``). The fit refuses fewer than four points, a set of rank below four, a condition number above 1e4, an unphysical result and a residual above 1e-5. The source resistor is held at 290 K by ``dtemp``: ngspice 45 reads an instance ``temp`` in its noise as an offset from tnom, so ``temp=16.85`` gives 317 K. Every sweep run carries a lone source resistor that must read a noise factor of one within 1e-5. ngspice's own ``.sp`` NFmin refers the added noise to the circuit temperature. Referred to 290 K it agrees with the fit within 1.4e-6 at every corner under ``rfmode = 1``, and the printout gives both.
+
+The model's NFmin falls again at densities where fT drops below the frequency, because the current and its noise vanish with the gain. Those densities are left out, since the following stage's noise would take over there.
+
+Gate resistance
+---------------
+
+The drawn gate's resistance follows salicided GatPoly at 7.0 ohm/sq with 3100 ppm/K (SG13G2 Process Specification Rev. 1.2, section 2.7) and 15 ohm per GatPoly contact (section 2.14), with one third of the finger's resistance for one contacted end and one twelfth for both, the fingers in parallel (``plumbguard/gate.py``). The model's gate resistance per instance is RGO + RSHG (W_f / (3 NGCON) + XGWE) / (NGCON L) / NF + RINT / (W_f L_f NF), with RGO = 40 ohm per instance. Every split of M1's fingers into equal instances of three or more fingers is simulated at the design corner, and the one nearest the drawn gate is kept. Below three fingers the model lengthens the charge and adds about 35 % to Cgg.
+
+The order
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Chosen
+     - Rule
+   * - 1
+     - the operating-point table
+     - the sweep above at the four corners
+   * - 2
+     - current density and M2's width
+     - for each M2 ratio, the density of least worst-corner NFmin, each corner at its own current (the bias factor) and its own VDS1 from the stack, among the densities with fT at or above 24 GHz and M1's VDS1 at or above VDSAT1 at every corner; the least M2 whose saturation bound does not cut that density
+   * - 3
+     - widths and the gate split
+     - the stage currents from the power row divided by the largest bias factor; M1 = I1 / density in whole instances, M2 and M4 by the ratio, M3 at the same density
+   * - 4
+     - C1
+     - the kit view (the diode models at 24 GHz and the extracted wiring), the junction view (junction at bias and wiring) and their midpoint, to which the match is sized
+   * - 5
+     - CGS, LS, LG
+     - first pass on the ideal equations with Re(Zin) = 50 ohm and the smaller root; second pass for Zs = 50 ohm, started from the lossy equations and finished on the device's own Y and the spirals' two-ports, with the spirals inverted for each LS and LG and their Q at the design corner's 125 C; CGS sets Re(Zopt) at the gate to the resistance the gate sees (PCSNIM), or stays zero when M1's Re(Zopt) already lies below it
+   * - 6
+     - RB1
+     - the largest 100 ohm step with RB1 (CI + CGS + Cgs1) within 14 ns at the worst corner, the MIM capacitors at their corner value
+   * - 7
+     - CC, LD1, LD2, COUT
+     - CC five times M3's Cgg; LD1 resonates M2's drain with CC in series with M3's gate; the series COUT and LD2 match 50 ohm to LD2's parallel loss
+   * - 8
+     - spirals
+     - each inductance inverted for the highest Q with 125 C metal within the area; Q printed at every corner
+   * - 9
+     - predictions
+     - S11 and NF at 24 GHz at every corner in both views, by the noise-correlation algebra of M1 with its network, and S11 by the lossy equations beside it
+
+The equations carry M1's input capacitance as Cgs plus Cgd times one plus the gain into M2's source, because Cgd is 37 % of Cgg at the chosen density. Even so they leave out Cgd's feedback on Re(Zin), which is why the second pass finishes on the two-port, and why the equations' S11 reads 6 to 10 dB worse than the two-port's in the run below.
+
+A prediction fails when S11 lies less than 3 dB under -10 dB or the input stage's NF less than 0.5 dB under 5.5 dB, at any corner in either view. The NF is that of M1 with its input network. M2, the bias and stage 2 add to it, and the probes of the design review put the whole block at ss_hot near 6.6 to 7 dB (S14), so this prediction is a lower bound that the schematic's benches will replace.
+
+Results
+-------
+
+The figures below are from ``make size`` at commit 2bdd5df on 2026-12-22, 37 ngspice runs (36 for the table, one for the gate split).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Reason
+   * - density
+     - 0.045 mA/um at tt current
+     - least worst-corner NFmin, 2.51 dB at ss_hot (tt alone would take 0.072 mA/um)
+   * - M1, M2
+     - 15 instances each (90 um), 4.09 mA
+     - M2/M1 of one keeps 100 mV of VDS1 - VDSAT1 at ss_hot
+   * - M3, M4
+     - 10 instances each (60 um), 2.73 mA
+     - stage 2's share at the same density
+   * - gate of M1
+     - 15 instances of ng 3, 3.89 ohm in the model
+     - nearest the drawn 0.43 ohm at 125 C; Cgg 115.9 fF
+   * - C1
+     - 109.9 fF kit, 153.6 fF junction, 131.7 fF design
+     - two 50-finger cells
+   * - CGS
+     - 0 fF
+     - M1's Re(Zopt) of 22.0 ohm lies below the 30.7 ohm the gate sees
+   * - LS, LG
+     - 97.8 pH, 428.2 pH
+     - second pass; the lossy equations gave 116.2 and 342.1 pH; the first pass has no root, as C1 lies above 66.3 fF
+   * - CI, RB1
+     - 1.326 pF, 9.0 kohm
+     - 13.87 ns at ss_hot
+   * - CC, COUT
+     - 431.4 fF, 24.4 fF
+     - LD2's parallel loss is 1528 ohm
+   * - LD1, LD2
+     - 277.8 pH, 519.4 pH
+     - resonances at 24 GHz
+
+.. list-table:: Spirals, inverted within 200 x 200 um
+   :header-rows: 1
+
+   * - Spiral
+     - w, s, d (um), turns
+     - Q tt
+     - Q ss_hot
+     - Q ff_cold
+     - Q ff_hot
+   * - LG
+     - 5.5, 2.1, 57.79, 2
+     - 15.8
+     - 14.0
+     - 17.7
+     - 14.0
+   * - LS
+     - 8.5, 2.1, 46.24, 1
+     - 17.5
+     - 14.7
+     - 20.4
+     - 14.7
+   * - LD1
+     - 8, 5, 117.84, 1
+     - 24.1
+     - 20.3
+     - 28.2
+     - 20.3
+   * - LD2
+     - 7, 2.1, 69.78, 2
+     - 22.4
+     - 19.4
+     - 25.6
+     - 19.4
+
+.. list-table:: Predicted at 24 GHz, input stage
+   :header-rows: 1
+
+   * - Corner
+     - VDS1 (V)
+     - NFmin (dB)
+     - S11 kit (dB)
+     - S11 junction (dB)
+     - NF kit (dB)
+     - NF junction (dB)
+   * - tt
+     - 0.468
+     - 1.82
+     - -22.4
+     - -18.6
+     - 2.58
+     - 2.64
+   * - ss_hot
+     - 0.354
+     - 2.51
+     - -21.8
+     - -19.7
+     - 3.58
+     - 3.63
+   * - ff_cold
+     - 0.591
+     - 1.42
+     - -22.5
+     - -17.9
+     - 1.98
+     - 2.03
+   * - ff_hot
+     - 0.650
+     - 2.34
+     - -24.2
+     - -18.2
+     - 3.39
+     - 3.47
+
+The same run sized the input network again for the other finger counts of the diode table. Two 25-finger cells give 0.53 dB less NF at ss_hot (3.10 dB) and a worst S11 of -19.1 dB at half the transferred HBM level (1.35 kV against 2.70 kV). The 75-finger cells leave no LS and LG that match the device to 50 ohm. The pad cells stay those of the design intent, and the trade is reported only.
+
+Benchmark
+---------
+
+``make perf`` (``perf/differential_evolution.py``, outside CI) sizes the same input stage with scipy's differential evolution over VGS, the instance count, CGS, LS and LG, one ngspice run of M1's unit per evaluation, at the corner and view of the tool's highest predicted NF. It stops at the first evaluation that meets the tool's worst S11 and NF over all corners and views, within the tool's M1 current and with fT at or above 24 GHz. In the run of commit 2bdd5df on 2026-12-22 (seed 1, population 75, 8 workers) it took 1576 ngspice runs against the tool's 37, a ratio of 42.6, and stopped at NF 3.36 dB and S11 -19.5 dB with 20 instances at 0.030 mA/um. That is 0.27 dB below the tool's NF at that one corner and view, because the solver holds one corner and trades match for noise where the tool matches its design view exactly. The count does not depend on the worker count. Without the fT bound an earlier version of the script met the targets after 386 runs at 0.005 mA/um, where fT is 9 GHz, which is the reason for the bound.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second method
+     - Agreement
+   * - Zin and Zs of the equations
+     - ngspice ``.sp`` of the ideal network (``benches/input_network.spice``)
+     - 1e-4, where a factor of 2 on any element or a wrong sign of any term moves Zs by more than 1 %
+   * - the noise fit
+     - a passive two-port whose Fmin, Rn and Yopt are known by hand
+     - 0.1 %
+   * - the noise-correlation algebra
+     - ngspice ``.noise`` of a cascade, a feedback impedance and two copies in parallel
+     - 1e-5
+   * - predicted S11 and NF
+     - ngspice run of M1 (ten instances) with CGS, the spiral models, CI, RB1 and the pad (``benches/input_stage.spice``)
+     - 0.25 % in Zs and 0.004 dB in NF with the bulk on the source as in the table; 3.3 % and 0.03 dB with the bulk at VSS as in the stage
+   * - gm, per-instance scaling
+     - the operating-point gm, and a run of four instances against eight
+     - held to 2 % and 1e-6, 1e-4 and 1e-12 measured
+   * - model gate resistance
+     - the PSP formula by hand
+     - 1e-6
+   * - drawn gate resistance
+     - a hand case, one end against both
+     - exact
+   * - VDS1 of the stack
+     - M1 alone at that VDS1 and current needs the stack's VGS
+     - 5 mV
+   * - resonance of LD1 and LD2
+     - ``spiral_ac`` bench in ngspice of a spiral that the same step resonates with 80 fF
+     - 1 % of the capacitor's susceptance
+   * - the output match
+     - the drain node's admittance by hand, with LD2's model and COUT into 50 ohm
+     - 1 % of the loss, 0.5 % of the node's susceptance
+   * - ngspice's NFmin referred to 290 K
+     - a hand case at 27 C and 125 C
+     - 1e-3 dB
+
+The table's device has its bulk on its source, while in the stage the bulk stays at VSS and LS lifts the source. That moves Zs by about 3 % in the check above and is not in the prediction. The junction view leaves out the drawn series resistance of the diode fingers and contacts. The stage currents come from the power row alone. The worst-corner gain, which the plan also sets them by, and the loop on simulated figures need the schematic's benches, and ``plumb:sizing`` stays in ``signoff/pending`` for them.

@@ -1,5 +1,4 @@
 import math
-import os
 
 import numpy as np
 import pytest
@@ -287,19 +286,12 @@ def test_fit_below_one_at_the_optimum_fails():
 
 # measurement failures
 
-def fake_ngspice(folder, printed):
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in printed))
-    script.chmod(0o755)
-    return folder
-
-
 @pytest.mark.parametrize("printed, message", [
     (["inoise_0 = 9.1e-10", "inoise_1 = n/a"], "not a real number"),
     (["inoise_0 = 9.1e-10"], "no 'inoise_1 = ...' line"),
 ], ids=["garbled", "missing"])
-def test_measure_fails_on_bad_output(tmp_path, monkeypatch, printed, message):
-    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, printed)}{os.pathsep}{os.environ['PATH']}")
+def test_measure_fails_on_bad_output(tmp_path, fake_ngspice, printed, message):
+    fake_ngspice(printed)
     with pytest.raises(SpiceError, match=message):
         noise.measure(body(), "in", "out", [50, 30 - 20j], FREQUENCY, tmp_path / "runs")
 

@@ -1,5 +1,4 @@
 import json
-import os
 import time
 import tomllib
 from dataclasses import replace
@@ -271,19 +270,12 @@ def test_garbled_table_fails(tmp_path):
 
 # ngspice failures
 
-def fake_ngspice(folder, printed):
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in printed))
-    script.chmod(0o755)
-    return folder
-
-
 @pytest.mark.parametrize("printed, message", [
     (["check_noise = 8.9e-10", "vgs_0 = 0.55.0"], "not a real number"),
     (["check_noise = 8.9e-10"], "no 'vgs_0 = ...' line"),
 ], ids=["garbled", "missing"])
-def test_sweep_fails_on_bad_output(tmp_path, monkeypatch, printed, message):
-    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, printed)}{os.pathsep}{os.environ['PATH']}")
+def test_sweep_fails_on_bad_output(tmp_path, fake_ngspice, printed, message):
+    fake_ngspice(printed)
     with pytest.raises(OperatingError, match=f"corner tt, VDS 0.6 V: .*{message}"):
         operating.sweep(TT, 0.6, GATE_VOLTAGES, *UNIT, FREQUENCY, tmp_path / "runs", TIMEOUT_S)
 

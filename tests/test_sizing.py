@@ -1,6 +1,4 @@
-import json
 import math
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 

@@ -1,6 +1,7 @@
 import json
 import math
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -13,7 +14,7 @@ from .parameters import read
 KEYS = ("limits", "frequency_ghz", "pad_dc_v", "stages", "power", "bias", "diodes", "device", "sweep", "input",
         "spirals", "allowance")
 SECTIONS = {
-    "power": ("stage_1", "stage_2", "reference"),
+    "power": ("stages", "stage_1", "reference"),
     "bias": ("current_factor",),
     "diodes": ("table", "cells"),
     "device": ("length_um", "finger_um", "unit_fingers", "gate_ends", "gate_contacts_per_end"),
@@ -22,7 +23,7 @@ SECTIONS = {
     "spirals": ("area_um2", "wanted_q"),
     "allowance": ("s11_db", "nf_db"),
 }
-ROWS = ("s11_db", "nf_db", "power_mw", "enable_ns")
+ROWS = ("s11_db", "nf_db", "power_mw", "enable_ns", "s21_db")
 REFERENCE_OHM = 50.0
 # the kit's cap_cmim subcircuit puts this in series with its plates
 CMIM_SERIES_OHM = 0.055
@@ -68,6 +69,7 @@ class Limits:
     power_vdd: float
     enable_ns: float
     caps: dict
+    s21_db: float
 
     def corner(self, name):
         found = [corner for corner in self.corners if corner.name == name]
@@ -111,10 +113,20 @@ def load_intent(path, root=None):
     stages = _number(data["stages"], f"{path}: stages", positive=True, whole=True)
     if stages != 2:
         raise SizingError(f"{path}: stages is {stages}, and the tool sizes the two-stage block only")
-    power = {key: _number(value, f"{path}: power.{key}", positive=True) for key, value in sections["power"].items()}
-    if sum(power.values()) >= 1:
-        raise SizingError(f"{path}: the power shares add up to {sum(power.values()):g}, which leaves nothing "
-                          "for the bias spread and the clamp")
+    power = dict(sections["power"])
+    for key in ("stages", "reference"):
+        _number(power[key], f"{path}: power.{key}", positive=True)
+    if power["stages"] + power["reference"] >= 1:
+        raise SizingError(f"{path}: the power shares add up to {power['stages'] + power['reference']:g}, which "
+                          "leaves nothing for the bias spread and the clamp")
+    if not isinstance(power["stage_1"], list) or not power["stage_1"]:
+        raise SizingError(f"{path}: power.stage_1 must list the shares of stage 1 to try")
+    for share in power["stage_1"]:
+        _number(share, f"{path}: power.stage_1", positive=True)
+        if share >= power["stages"]:
+            raise SizingError(f"{path}: a stage 1 share of {share:g} leaves stage 2 nothing of {power['stages']:g}")
+    if len(set(power["stage_1"])) != len(power["stage_1"]):
+        raise SizingError(f"{path}: power.stage_1 lists a share twice")
     factors = sections["bias"]["current_factor"]
     if not isinstance(factors, dict) or not factors:
         raise SizingError(f"{path}: bias.current_factor must be a table of process names")
@@ -178,7 +190,8 @@ def load_limits(path):
     missing = [name for name in ROWS if name not in rows]
     if missing:
         raise SizingError(f"{path}: no spec row {', '.join(missing)}")
-    for name, bound in (("s11_db", "max"), ("nf_db", "max"), ("power_mw", "max"), ("enable_ns", "max")):
+    for name, bound in (("s11_db", "max"), ("nf_db", "max"), ("power_mw", "max"), ("enable_ns", "max"),
+                        ("s21_db", "min")):
         if bound not in rows[name]:
             raise SizingError(f"{path}: spec row {name} has no {bound}")
     at = rows["power_mw"].get("at", {})
@@ -190,7 +203,8 @@ def load_limits(path):
                   _number(rows["power_mw"]["max"], f"{path}: power_mw max", positive=True),
                   _number(at["vdd"], f"{path}: power_mw vdd", positive=True),
                   _number(rows["enable_ns"]["max"], f"{path}: enable_ns max", positive=True),
-                  {entry.get("name"): entry.get("cap", "typ") for entry in data.get("corner", [])})
+                  {entry.get("name"): entry.get("cap", "typ") for entry in data.get("corner", [])},
+                  _number(rows["s21_db"]["min"], f"{path}: s21_db min"))
 
 
 @dataclass(frozen=True)
@@ -672,25 +686,52 @@ def second_input(intent, point, count, pad, temp_c, load):
 
 # enable bound, stage 2 and the output match
 
-def resonate(capacitance, intent, what):
-    """A spiral whose port, other end grounded, resonates capacitance at the frequency, its own
-    capacitance included."""
+def resonate(capacitance, intent, what, temp_c=spiral.NOMINAL_C):
+    """A spiral whose port, other end grounded, resonates capacitance at the frequency and temperature, its
+    own capacitance included."""
     omega, frequency = intent.omega, intent.frequency
     needed = 1 / (omega ** 2 * capacitance)
     target, chosen = needed, None
     for _ in range(PASSES):
         chosen = refit_spiral(target, intent, what, chosen)
-        effective = -1 / (omega * chosen.model.admittance(frequency)[0, 0, 0].imag)
+        effective = -1 / (omega * chosen.model.admittance(frequency, temp_c)[0, 0, 0].imag)
         if abs(effective - needed) < SETTLED_SPIRAL * needed:
             return chosen, target
         target *= needed / effective
     raise SizingError(f"{what}: the spiral's inductance did not settle in {PASSES} passes")
 
 
+def common_gate(y, correlation):
+    """A common-source two-port and its noise correlation turned to common gate, ports source and drain."""
+    y = np.asarray(y, dtype=complex)
+    full = np.array([[y[0, 0], y[0, 1], -y[0, 0] - y[0, 1]],
+                     [y[1, 0], y[1, 1], -y[1, 0] - y[1, 1]],
+                     [-y[0, 0] - y[1, 0], -y[0, 1] - y[1, 1], y.sum()]])
+    # the noise currents into gate and drain leave through the source
+    spread = np.array([[1, 0], [0, 1], [-1, -1]], dtype=complex)
+    correlation = spread @ np.asarray(correlation, dtype=complex) @ spread.conj().T
+    pick = np.ix_([2, 1], [2, 1])
+    return full[pick], correlation[pick]
+
+
+def device_chain(point, count, gate_common=False):
+    y, correlation = device_port(point, count)
+    if gate_common:
+        y, correlation = common_gate(y, correlation)
+    return noise.convert(y, correlation, "y", "chain")
+
+
+def spiral_shunt(model, frequency, temp_c):
+    """A spiral from the signal node to AC ground, its far end and substrate grounded."""
+    return noise.shunt_element(model.admittance(frequency, temp_c)[0, 0, 0], kelvin(temp_c))
+
+
+def capacitor(omega, capacitance, temp_c):
+    return noise.series_element(CMIM_SERIES_OHM + 1 / (1j * omega * capacitance), kelvin(temp_c))
+
+
 @dataclass(frozen=True)
 class Output:
-    m3_instances: int
-    m4_instances: int
     cc: float
     ld1: object
     ld1_target: float
@@ -700,33 +741,41 @@ class Output:
     parallel_ohm: float
 
 
-def size_output(intent, point, n2, n3, n4):
-    """LD1 on the M2 drain with CC in series with M3's gate, and the L-match of LD2 and COUT to 50 ohm."""
+def size_output(intent, upstream, stage_2, m3, m4, n3, n4, temp_c):
+    """LD1 resonates the M2 drain with CC in series with M3's input; LD2 and the series COUT match 50 ohm
+    to the loss at the M4 drain. upstream holds the two-ports from the pad through M2, stage_2 those of M3,
+    its middle node and M4, and m3 and m4 their points, all at one corner."""
     omega, frequency = intent.omega, intent.frequency
-    drain = lambda count: count * point.y[1][1].imag / omega
-    cgg3 = n3 * point.cgg
-    cc = 5 * cgg3
-    node_1 = drain(n2) + cc * cgg3 / (cc + cgg3)
-    ld1, ld1_target = resonate(node_1, intent, "LD1")
+    cc = 5 * n3 * m3.cgg
+    m3_chain = device_chain(m3, n3)
+    m3_input = 1 / input_impedance(m3_chain[0], 1 / (n4 * m4.gm))
+    back = 1 / output_impedance(noise.cascade(*upstream)[0], REFERENCE_OHM)
+    forward = 1 / (CMIM_SERIES_OHM + 1 / (1j * omega * cc) + 1 / m3_input)
+    node = (back + forward).imag / omega
+    if node <= 0:
+        raise SizingError(f"the M2 drain is not capacitive ({node * 1e15:.1f} fF), so no LD1 resonates it")
+    ld1, ld1_target = resonate(node, intent, "LD1", temp_c)
 
-    # L-match: the series COUT turns 50 ohm into the parallel loss of LD2 at the drain
-    parallel_ohm, cout = None, None
-    node_2 = drain(n4)
-    ld2, ld2_target = resonate(node_2, intent, "LD2")
+    stage = list(upstream) + [spiral_shunt(ld1.model, frequency, temp_c), capacitor(omega, cc, temp_c), *stage_2]
+    back = 1 / output_impedance(noise.cascade(*stage)[0], REFERENCE_OHM)
+    if back.imag <= 0:
+        raise SizingError("the M4 drain is not capacitive, so no LD2 resonates it")
+    ld2, ld2_target = resonate(back.imag / omega, intent, "LD2", temp_c)
+    parallel_ohm = cout = None
     for _ in range(PASSES):
-        parallel = 1 / ld2.model.admittance(frequency)[0, 0, 0].real
+        parallel = 1 / (back + ld2.model.admittance(frequency, temp_c)[0, 0, 0]).real
         if parallel <= REFERENCE_OHM:
-            raise SizingError(f"LD2's parallel loss of {parallel:.1f} ohm lies below {REFERENCE_OHM:g} ohm, "
+            raise SizingError(f"the M4 drain's parallel loss of {parallel:.1f} ohm lies below {REFERENCE_OHM:g} ohm, "
                               "so no series capacitor matches the output")
         reactance = math.sqrt(REFERENCE_OHM * parallel - REFERENCE_OHM ** 2)
         susceptance = reactance / (REFERENCE_OHM ** 2 + reactance ** 2)
         if parallel_ohm and abs(parallel - parallel_ohm) < SETTLED_SPIRAL * parallel:
             break
         parallel_ohm, cout = parallel, 1 / (omega * reactance)
-        ld2, ld2_target = resonate(node_2 + susceptance / omega, intent, "LD2")
+        ld2, ld2_target = resonate((back.imag + susceptance) / omega, intent, "LD2", temp_c)
     else:
         raise SizingError(f"the output match did not settle in {PASSES} passes")
-    return Output(n3, n4, cc, ld1, ld1_target, ld2, ld2_target, cout, parallel_ohm)
+    return Output(cc, ld1, ld1_target, ld2, ld2_target, cout, parallel_ohm)
 
 
 # predictions at the corners
@@ -778,6 +827,106 @@ def predict(intent, table, corner, factor, ratio, density, n1, n2, network, pad,
                                         corner.temp)
     return Prediction(corner.name, pad.view, local, stack.vds1, float(equations.reflection_db(zs)),
                       float(equations.reflection_db(zs_equation)), nf, point.noise.fmin_db, zs)
+
+
+@dataclass(frozen=True)
+class Whole:
+    corner: str
+    view: str
+    s21_db: float
+    s11_db: float
+    nf_db: float
+
+
+def db(value):
+    return float(20 * np.log10(abs(value)))
+
+
+def cascode_points(table, corner, factor, ratio, density, lower_count, upper_count):
+    local = density * factor
+    stack, lower = corner_point(table, corner, ratio, local)
+    upper = table.point(corner.name, corner.vdd - stack.vds1, local * lower_count / upper_count)
+    return stack, lower, upper
+
+
+def upstream_parts(intent, table, corner, factor, ratio, density_1, n1, n2, network, pad, rb1, caps):
+    """Two-ports from the pad through M2's drain at one corner: the input network, M1 with CGS and LS, and
+    M2 in common gate at its own density and at the drain voltage that M1 leaves it. The table's devices have
+    their bulk on their source, so M2's body effect is not in these."""
+    omega, frequency, temp_c = intent.omega, intent.frequency, corner.temp
+    stack, lower, upper = cascode_points(table, corner, factor, ratio, density_1, n1, n2)
+    source = spiral_impedance(network.source_spiral.model, frequency, temp_c)
+    return front(omega, pad, network.ci * caps, network.gate_spiral.model, frequency, temp_c, rb1) + [
+        input_stage(omega, lower, n1, network.cgs * caps, source, temp_c), device_chain(upper, n2, gate_common=True)]
+
+
+def stage_2_parts(table, corner, factor, ratio, density_2, n3, n4):
+    stack, lower, upper = cascode_points(table, corner, factor, ratio, density_2, n3, n4)
+    return [device_chain(lower, n3), device_chain(upper, n4, gate_common=True)], lower, upper
+
+
+def whole(intent, table, corner, factor, ratio, densities, counts, network, output, pad, rb1, caps):
+    """S21, S11 and NF at 24 GHz of the two stages between 50 ohm ports, by the two-port algebra."""
+    omega, frequency, temp_c = intent.omega, intent.frequency, corner.temp
+    n1, n2, n3, n4 = counts
+    parts = upstream_parts(intent, table, corner, factor, ratio, densities[0], n1, n2, network, pad, rb1, caps)
+    stage_2, _, _ = stage_2_parts(table, corner, factor, ratio, densities[1], n3, n4)
+    parts += [spiral_shunt(output.ld1.model, frequency, temp_c), capacitor(omega, output.cc * caps, temp_c),
+              *stage_2, spiral_shunt(output.ld2.model, frequency, temp_c),
+              capacitor(omega, output.cout * caps, temp_c)]
+    chain, correlation = noise.cascade(*parts)
+    a, b, c, d = chain[0, 0], chain[0, 1], chain[1, 0], chain[1, 1]
+    z0 = REFERENCE_OHM
+    s21 = 2 / (a + b / z0 + c * z0 + d)
+    reflection = lambda impedance: (impedance - z0) / (impedance + z0)
+    return Whole(corner.name, pad.view, db(s21), db(reflection(input_impedance(chain, z0))),
+                 10 * math.log10(noise.factor_from_chain(correlation, z0)))
+
+
+TWO_STAGE = spice.BENCHES / "two_stage.spice"
+TWO_STAGE_FIGURES = ("s21_real", "s21_imag", "z_real", "z_imag", "input_noise")
+
+
+def _devices(name, drain, gate, source, bulk, count, table):
+    return "\n".join(f"x{name}{index} {drain} {gate} {source} {bulk} sg13_lv_nmos w={table.width!r}u "
+                     f"l={table.length_um!r}u ng={table.ng} rfmode=1" for index in range(count))
+
+
+def two_stage_deck(table, corner, factor, ratio, densities, counts, network, output, pad, rb1, caps, frequency,
+                   bulk="0"):
+    """The sized two stages as an ngspice deck, the gates biased at the table's VGS for each stage's density;
+    bulk names the node of every transistor's bulk."""
+    n1, n2, n3, n4 = counts
+    _, lower_1, _ = cascode_points(table, corner, factor, ratio, densities[0], n1, n2)
+    _, lower_3, _ = cascode_points(table, corner, factor, ratio, densities[1], n3, n4)
+    bulks = {"0": ("0", "0", "0", "0"), "source": ("source1", "middle1", "0", "middle3")}[bulk]
+    values = {"process": corner.process, "spiral_model": spiral.MODEL_PATH,
+              "source_dtemp": repr(noise.T0 - 273.15 - corner.temp), "vdd": repr(corner.vdd),
+              "c1": repr(pad.c1), "r1": repr(1 / pad.g1) if pad.g1 > 0 else "1e15", "r_cmim": repr(CMIM_SERIES_OHM),
+              "ci": repr(network.ci * caps), "rb1": repr(rb1), "vgs1": repr(lower_1.vgs),
+              "cgs": repr(max(network.cgs * caps, 1e-18)), "vgs3": repr(lower_3.vgs), "cc": repr(output.cc * caps),
+              "cout": repr(output.cout * caps), "temp": repr(corner.temp), "frequency": repr(frequency),
+              "stage_1": _devices("m1_", "middle1", "gate1", "source1", bulks[0], n1, table) + "\n"
+                         + _devices("m2_", "drain2", "vdd", "middle1", bulks[1], n2, table),
+              "stage_2": _devices("m3_", "middle3", "gate3", "0", bulks[2], n3, table) + "\n"
+                         + _devices("m4_", "drain4", "vdd", "middle3", bulks[3], n4, table)}
+    for name, found in (("lg", network.gate_spiral), ("ls", network.source_spiral), ("ld1", output.ld1),
+                        ("ld2", output.ld2)):
+        shape = found.geometry
+        values.update({f"{name}_w": f"{shape.w:g}u", f"{name}_s": f"{shape.s:g}u", f"{name}_d": f"{shape.d:g}u",
+                       f"{name}_turns": shape.turns})
+    if not TWO_STAGE.is_file():
+        raise SizingError(f"testbench {TWO_STAGE} does not exist")
+    return spice.fill(TWO_STAGE.read_text(), values)
+
+
+def simulate_both(deck, corner, view, run_root, timeout_s):
+    found = spice.run(deck, run_root, timeout_s, TWO_STAGE_FIGURES, name=f"two-stage-{corner.name}-{view}")
+    z0 = REFERENCE_OHM
+    impedance = complex(found["z_real"], found["z_imag"])
+    return Whole(corner.name, view, db(complex(found["s21_real"], found["s21_imag"])),
+                 db((impedance - z0) / (impedance + z0)),
+                 10 * math.log10(noise.factor_from_input_noise(found["input_noise"], z0)))
 
 
 def misses(predictions, limits, allowance):
@@ -837,7 +986,105 @@ def density_grid(table, corners, factors, count=61):
     return [float(value) for value in np.geomspace(low, high, count)]
 
 
-def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None):
+@dataclass(frozen=True)
+class Build:
+    share_1: float
+    share_2: float
+    currents: tuple
+    counts: tuple
+    densities: tuple
+    split: object
+    network: InputNetwork
+    rb1: float
+    enable: tuple
+    output: Output
+    predictions: tuple
+    wholes: tuple
+    estimates: tuple
+    runs: int
+
+    def worst(self, figure, low=True):
+        pick = min if low else max
+        return pick(self.wholes, key=lambda item: (getattr(item, figure), item.corner, item.view))
+
+
+def build(intent, limits, table, density, views, share_1, share_2, run_root, timeout_s, workers):
+    """Steps 3 and 5 to 9 for one split of the stages' power share; both stages are simulated at every
+    corner in both views, with the bulk of every transistor at VSS."""
+    corners = limits.corners
+    factors = {corner.name: corner_factor(intent, corner) for corner in corners}
+    design_corner = limits.corner(intent.input["design_corner"])
+    width = table.width
+    current_limit = limits.power_mw * 1e-3 / limits.power_vdd
+    worst_factor = max(factors.values())
+    i1, i2 = (share * current_limit / worst_factor for share in (share_1, share_2))
+    n1 = max(1, round(i1 / (density.density * width)))
+    n3 = max(1, round(i2 / (density.density * width)))
+    n2, n4 = (max(1, round(density.ratio * count)) for count in (n1, n3))
+    densities = (i1 / (n1 * width), i2 / (n3 * width))
+
+    split = gate.split(n1 * table.ng, table.finger_um, table.length_um, intent.device["gate_ends"],
+                       intent.device["gate_contacts_per_end"], design_corner, run_root, timeout_s)
+    if split.choice.ng != table.ng:
+        raise SizingError(f"the nearest split has ng {split.choice.ng}, but the operating points were swept with "
+                          f"ng {table.ng}; sweep again with device.unit_fingers = {split.choice.ng}")
+
+    # input network at the design corner
+    local = densities[0] * factors[design_corner.name]
+    stack, point = corner_point(table, design_corner, density.ratio, local)
+    load = m2_load(table, design_corner, stack, local, n1, n2)
+    network = second_input(intent, point, n1, views["design"], design_corner.temp, load)
+
+    # enable bound at the worst corner
+    tau_limit = intent.input["enable_time_constant_ns"] * 1e-9
+    loads = []
+    for corner in corners:
+        local_c = densities[0] * factors[corner.name]
+        cgs1 = n1 * corner_point(table, corner, density.ratio, local_c)[1].cgs
+        loads.append(((network.ci + network.cgs) * cap_factor(limits, corner) + cgs1, corner.name))
+    capacitance, enable_corner = max(loads)
+    rb1 = _round_down(tau_limit / capacitance, 100.0)
+
+    # stage 2 and the output at the design corner
+    caps = cap_factor(limits, design_corner)
+    upstream = upstream_parts(intent, table, design_corner, factors[design_corner.name], density.ratio,
+                              densities[0], n1, n2, network, views["design"], rb1, caps)
+    stage_2, m3, m4 = stage_2_parts(table, design_corner, factors[design_corner.name], density.ratio, densities[1],
+                                    n3, n4)
+    output = size_output(intent, upstream, stage_2, m3, m4, n3, n4, design_corner.temp)
+
+    counts = (n1, n2, n3, n4)
+    predictions, estimates, decks = [], [], []
+    for corner in corners:
+        for view in ("kit", "junction"):
+            arguments = (table, corner, factors[corner.name], density.ratio, densities, counts, network, output,
+                         views[view], rb1, cap_factor(limits, corner))
+            predictions.append(predict(intent, table, corner, factors[corner.name], density.ratio, densities[0],
+                                       n1, n2, network, views[view], rb1, cap_factor(limits, corner)))
+            estimates.append(whole(intent, *arguments))
+            decks.append((two_stage_deck(*arguments, intent.frequency), corner, view))
+    executor = ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = [executor.submit(simulate_both, deck, corner, view, run_root, timeout_s)
+                   for deck, corner, view in decks]
+        wholes = [future.result() for future in futures]
+    finally:
+        executor.shutdown(wait=True, cancel_futures=True)
+    return Build(share_1, share_2, (i1, i2), counts, densities, split, network, rb1,
+                 (rb1 * capacitance, enable_corner), output, tuple(predictions), tuple(wholes), tuple(estimates),
+                 split.runs + len(decks))
+
+
+def choose_build(builds, s21_limit):
+    """Of the splits whose worst-corner S21 holds the limit, the one of least worst-corner NF; when none
+    holds it, the one of highest worst-corner S21."""
+    holding = [item for item in builds if item.worst("s21_db").s21_db >= s21_limit]
+    if holding:
+        return least(holding, lambda item: item.worst("nf_db", low=False).nf_db, lambda item: item.share_1), True
+    return least(builds, lambda item: -item.worst("s21_db").s21_db, lambda item: item.share_1), False
+
+
+def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None, workers=1):
     log = log or Log()
     omega, frequency = intent.omega, intent.frequency
     corners = limits.corners
@@ -846,7 +1093,6 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None
     runs = table.runs
 
     log.step("1. operating points")
-    unit_width = table.width
     log(f"sg13_lv_nmos, L {table.length_um:g} um, rfmode 1, unit instance of {table.ng} fingers of "
         f"{table.finger_um:g} um; {table.runs} ngspice runs over {len(corners)} corners")
     log(f"noise parameters at {frequency / 1e9:g} GHz fitted from NF at {table.sources} source admittances, the "
@@ -874,36 +1120,44 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None
             f"headroom {item.headroom * 1e3:.0f} mV, NFmin {item.fmin_db:.2f} dB; ngspice's own NFmin "
             f"{point.nfmin_sp_db:.2f} dB, {referred_db(point.nfmin_sp_db, corner.temp):.2f} dB referred to 290 K")
 
-    log.step("3. widths")
+    views = pads(diodes)
+    log.step("3. stage currents")
     current_limit = limits.power_mw * 1e-3 / limits.power_vdd
     worst_factor = max(factors.values())
-    i1 = intent.power["stage_1"] * current_limit / worst_factor
-    i2 = intent.power["stage_2"] * current_limit / worst_factor
-    n1 = max(1, round(i1 / (density.density * unit_width)))
-    n2 = max(1, round(density.ratio * n1))
-    n3 = max(1, round(i2 / (density.density * unit_width)))
-    n4 = max(1, round(density.ratio * n3))
     reference = intent.power["reference"] * current_limit / worst_factor
-    log(f"power row {limits.power_mw:g} mW at {limits.power_vdd:g} V gives {current_limit * 1e3:.2f} mA; the bias "
-        f"factor {worst_factor:g} at its worst corner leaves stage 1 {i1 * 1e3:.2f} mA, stage 2 "
-        f"{i2 * 1e3:.2f} mA and the reference and mirror {reference * 1e3:.2f} mA")
-    log(f"M1 {n1} instances ({n1 * unit_width:g} um), M2 {n2} ({n2 * unit_width:g} um), "
-        f"M3 {n3} ({n3 * unit_width:g} um), M4 {n4} ({n4 * unit_width:g} um)")
-    density_1 = i1 / (n1 * unit_width)
-
-    fingers = n1 * table.ng
-    split = gate.split(fingers, table.finger_um, table.length_um, intent.device["gate_ends"],
-                       intent.device["gate_contacts_per_end"], design_corner, run_root, timeout_s)
-    runs += split.runs
-    log(f"gate of M1: drawn {fingers} fingers read {split.drawn_ohm:.2f} ohm; split into {split.choice.instances} "
-        f"instances of ng {split.choice.ng}, the model reads {split.choice.model_ohm:.2f} ohm with Cgg "
-        f"{split.choice.cgg * 1e15:.1f} fF, the nearest of {len(split.candidates)} splits")
-    if split.choice.ng != table.ng:
-        raise SizingError(f"the nearest split has ng {split.choice.ng}, but the operating points were swept with "
-                          f"ng {table.ng}; sweep again with device.unit_fingers = {split.choice.ng}")
+    log(f"power row {limits.power_mw:g} mW at {limits.power_vdd:g} V gives {current_limit * 1e3:.2f} mA; divided by "
+        f"the bias factor {worst_factor:g} of its worst corner, the reference and mirror take {reference * 1e3:.2f} "
+        f"mA and the stages share {intent.power['stages']:g} of the limit")
+    builds = []
+    for share_1 in intent.power["stage_1"]:
+        share_2 = intent.power["stages"] - share_1
+        item = build(intent, limits, table, density, views, share_1, share_2, run_root, timeout_s, workers)
+        runs += item.runs
+        builds.append(item)
+        low, noisy = item.worst("s21_db"), item.worst("nf_db", low=False)
+        log(f"stage 1 {share_1:g}, stage 2 {share_2:g}: {item.currents[0] * 1e3:.2f} and {item.currents[1] * 1e3:.2f} "
+            f"mA; worst S21 {low.s21_db:.1f} dB ({low.corner}, {low.view}), worst NF {noisy.nf_db:.2f} dB "
+            f"({noisy.corner}, {noisy.view}), both stages simulated")
+    chosen, holds = choose_build(builds, limits.s21_db)
+    if holds:
+        log(f"chosen: stage 1 {chosen.share_1:g}, the least worst-corner NF of the splits whose worst S21 holds "
+            f"{limits.s21_db:g} dB")
+    else:
+        log(f"chosen: stage 1 {chosen.share_1:g}, the highest worst-corner S21, as no split holds {limits.s21_db:g} "
+            f"dB at every corner")
+    i1, i2 = chosen.currents
+    n1, n2, n3, n4 = chosen.counts
+    density_1 = chosen.densities[0]
+    network, rb1, output, split = chosen.network, chosen.rb1, chosen.output, chosen.split
+    width = table.width
+    log(f"M1 {n1} instances ({n1 * width:g} um), M2 {n2} ({n2 * width:g} um), M3 {n3} ({n3 * width:g} um), "
+        f"M4 {n4} ({n4 * width:g} um)")
+    log(f"gate of M1: drawn {split.fingers} fingers read {split.drawn_ohm:.2f} ohm at {design_corner.name}; split "
+        f"into {split.choice.instances} instances of ng {split.choice.ng}, the model reads "
+        f"{split.choice.model_ohm:.2f} ohm with Cgg {split.choice.cgg * 1e15:.1f} fF, the nearest of "
+        f"{len(split.candidates)} splits")
 
     log.step("4. pad capacitance")
-    views = pads(diodes)
     for cell, row in diodes.items():
         log(f"{cell}: {row['fingers']} fingers, junction {row['junction_ff']:.1f} fF, wiring {row['wiring_ff']:.1f} "
             f"fF, kit model at 24 GHz {row['model_24g_ff']:.2f} fF and {row['model_24g_kohm']:.2f} kohm, HBM "
@@ -927,7 +1181,6 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None
             f"ohm")
     except SizingError as failure:
         log(str(failure))
-    network = second_input(intent, point, n1, views["design"], design_corner.temp, load)
     log(f"second pass on the equations (losses of LG, LS and CI, gate resistance, spirals at "
         f"{design_corner.temp:g} C): LS {network.equation_ls * 1e12:.1f} pH, LG {network.equation_lg * 1e12:.1f} "
         f"pH, Re(Zin) target {50 / (1 + (50 * omega * views['design'].c1) ** 2):.1f} ohm before losses")
@@ -938,42 +1191,34 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None
         f"{network.source_at_gate.real:.1f}{network.source_at_gate.imag:+.1f}j ohm seen from the gate")
 
     log.step("6. enable bound")
-    tau_limit = intent.input["enable_time_constant_ns"] * 1e-9
-    worst = []
-    for corner in corners:
-        cgs1 = n1 * table.point(corner.name, corner_point(table, corner, density.ratio,
-                                                           density_1 * factors[corner.name])[0].vds1,
-                                density_1 * factors[corner.name]).cgs
-        worst.append(((network.ci + network.cgs) * cap_factor(limits, corner) + cgs1, corner.name))
-    capacitance, worst_corner = max(worst)
-    rb1 = _round_down(tau_limit / capacitance, 100.0)
-    log(f"RB1 {rb1 / 1e3:.1f} kohm: RB1 (CI + CGS + Cgs1) = {rb1 * capacitance * 1e9:.2f} ns at {worst_corner}, "
-        f"within the {tau_limit * 1e9:g} ns allocation of the {limits.enable_ns:g} ns enable row")
+    tau, enable_corner = chosen.enable
+    log(f"RB1 {rb1 / 1e3:.1f} kohm: RB1 (CI + CGS + Cgs1) = {tau * 1e9:.2f} ns at {enable_corner}, within the "
+        f"{intent.input['enable_time_constant_ns']:g} ns allocation of the {limits.enable_ns:g} ns enable row")
 
-    log.step("7. stage 2 and output")
-    output = size_output(intent, point, n2, n3, n4)
-    log(f"CC {output.cc * 1e15:.1f} fF (five times M3's Cgg), LD1 {output.ld1_target * 1e12:.1f} pH, LD2 "
-        f"{output.ld2_target * 1e12:.1f} pH with a parallel loss of {output.parallel_ohm:.0f} ohm, COUT "
-        f"{output.cout * 1e15:.1f} fF in series to 50 ohm")
+    log.step(f"7. stage 2 and output at {design_corner.name}")
+    log(f"CC {output.cc * 1e15:.1f} fF (five times M3's Cgg); LD1 {output.ld1_target * 1e12:.1f} pH resonates the "
+        f"M2 drain with CC and M3's input; LD2 {output.ld2_target * 1e12:.1f} pH and COUT "
+        f"{output.cout * 1e15:.1f} fF match 50 ohm to the {output.parallel_ohm:.0f} ohm loss at the M4 drain")
 
     log.step("8. spirals")
     spirals = {"LG": network.gate_spiral, "LS": network.source_spiral, "LD1": output.ld1, "LD2": output.ld2}
-    for name, chosen in spirals.items():
-        shape = chosen.geometry
-        qs = ", ".join(f"{spiral_q(chosen.model, frequency, corner.temp):.1f} at {corner.name}" for corner in corners)
+    for name, found in spirals.items():
+        shape = found.geometry
+        qs = ", ".join(f"{spiral_q(found.model, frequency, corner.temp):.1f} at {corner.name}" for corner in corners)
         log(f"{name}: w {shape.w:g} um, s {shape.s:g} um, d {shape.d:g} um, nr_r {shape.turns}, "
-            f"{chosen.inductance * 1e12:.1f} pH; Q {qs}")
+            f"{found.inductance * 1e12:.1f} pH; Q {qs}")
 
     log.step("9. predicted S11 and NF at 24 GHz, input stage")
-    predictions = []
-    for corner in corners:
-        for view in ("kit", "junction"):
-            item = predict(intent, table, corner, factors[corner.name], density.ratio, density_1, n1, n2, network,
-                           views[view], rb1, cap_factor(limits, corner))
-            predictions.append(item)
-            log(f"{corner.name}, {view}: S11 {item.s11_db:.1f} dB ({item.s11_equation_db:.1f} dB by the equations), "
-                f"NF {item.nf_db:.2f} dB, NFmin {item.fmin_db:.2f} dB, VDS1 {item.vds1:.3f} V")
-    log(f"NF here is M1 with its input network; M2, the bias and stage 2 come in with the schematic")
+    for item in chosen.predictions:
+        log(f"{item.corner}, {item.view}: S11 {item.s11_db:.1f} dB ({item.s11_equation_db:.1f} dB by the equations), "
+            f"NF {item.nf_db:.2f} dB, NFmin {item.fmin_db:.2f} dB, VDS1 {item.vds1:.3f} V")
+    log("the input stage is M1 with its input network, loaded by M2's source")
+    log("both stages simulated in ngspice with the bulk of every transistor at VSS, the gates at the table's "
+        "VGS and ideal capacitors, beside the two-port algebra of the table's devices, whose bulk is on their "
+        "source:")
+    for item, estimate in zip(chosen.wholes, chosen.estimates):
+        log(f"{item.corner}, {item.view}: S21 {item.s21_db:.1f} dB ({estimate.s21_db:.1f}), S11 {item.s11_db:.1f} "
+            f"dB ({estimate.s11_db:.1f}), NF {item.nf_db:.2f} dB ({estimate.nf_db:.2f})")
 
     trade = []
     if sets:
@@ -994,9 +1239,10 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None
             trade.append({"fingers": count, "c1_design": options["design"].c1, "nf_db": hot, "s11_db": s11.s11_db,
                           "hbm_kv": hbm})
             log(f"{count} fingers: C1 {options['kit'].c1 * 1e15:.1f} to {options['junction'].c1 * 1e15:.1f} fF, NF "
-                f"{hot:.2f} dB at {design_corner.name}, worst S11 {s11.s11_db:.1f} dB ({s11.corner}, {s11.view}), "
-                f"HBM {hbm:.2f} kV (transferred)")
+                f"{hot:.2f} dB of the input stage at {design_corner.name}, worst S11 {s11.s11_db:.1f} dB "
+                f"({s11.corner}, {s11.view}), HBM {hbm:.2f} kV (transferred)")
         log("the pad cells are the design intent's; this trade is reported, not chosen")
+
     log.step("design")
     rows = [("M1", f"{n1} x ng {table.ng} of {table.finger_um:g}/{table.length_um:g} um", f"{i1 * 1e3:.2f} mA"),
             ("M2", f"{n2} x ng {table.ng}", f"M2/M1 {density.ratio:g}"),
@@ -1007,18 +1253,19 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None
             ("RB1", f"{rb1 / 1e3:.1f} kohm", "enable bound"),
             ("CC", f"{output.cc * 1e15:.1f} fF", "interstage"),
             ("COUT", f"{output.cout * 1e15:.1f} fF", "L-match")]
-    for name, chosen in (("LG", network.gate_spiral), ("LS", network.source_spiral), ("LD1", output.ld1),
-                         ("LD2", output.ld2)):
-        shape = chosen.geometry
-        rows.append((name, f"{chosen.inductance * 1e12:.1f} pH",
+    for name, found in spirals.items():
+        shape = found.geometry
+        rows.append((name, f"{found.inductance * 1e12:.1f} pH",
                      f"w {shape.w:g}, s {shape.s:g}, d {shape.d:g} um, nr_r {shape.turns}"))
     for name, value, note in rows:
         log(f"{name:<5} {value:<28} {note}")
     log(f"ngspice runs: {runs}")
 
+    complex_pair = lambda value: [value.real, value.imag] if isinstance(value, complex) else value
     design = {
         "frequency_hz": frequency, "design_corner": design_corner.name, "runs": runs,
         "density_a_per_um": density.density, "m2_ratio": density.ratio,
+        "shares": {"stage_1": chosen.share_1, "stage_2": chosen.share_2, "reference": intent.power["reference"]},
         "instances": {"M1": n1, "M2": n2, "M3": n3, "M4": n4},
         "unit": {"ng": table.ng, "finger_um": table.finger_um, "length_um": table.length_um},
         "currents_a": {"stage_1": i1, "stage_2": i2, "reference": reference},
@@ -1027,18 +1274,22 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None
         "pad": {name: asdict(view) for name, view in views.items()},
         "first_pass": None if first is None else {"cgs": first_cgs, "ls": first.ls, "lg": first.lg},
         "input": {"cgs": network.cgs, "ls": network.ls, "lg": network.lg, "ci": network.ci, "rb1": rb1,
-                  "enable_time_constant": {"seconds": rb1 * capacitance, "corner": worst_corner}},
+                  "enable_time_constant": {"seconds": tau, "corner": enable_corner}},
         "output": {"cc": output.cc, "ld1": output.ld1_target, "ld2": output.ld2_target, "cout": output.cout},
-        "spirals": {name: {"w": chosen.geometry.w, "s": chosen.geometry.s, "d": chosen.geometry.d,
-                           "nr_r": chosen.geometry.turns, "inductance": chosen.inductance,
-                           "q": {corner.name: spiral_q(chosen.model, frequency, corner.temp) for corner in corners}}
-                    for name, chosen in spirals.items()},
+        "spirals": {name: {"w": found.geometry.w, "s": found.geometry.s, "d": found.geometry.d,
+                           "nr_r": found.geometry.turns, "inductance": found.inductance,
+                           "q": {corner.name: spiral_q(found.model, frequency, corner.temp) for corner in corners}}
+                    for name, found in spirals.items()},
+        "splits": [{"stage_1": item.share_1, "stage_2": item.share_2, "worst_s21_db": item.worst("s21_db").s21_db,
+                    "worst_nf_db": item.worst("nf_db", low=False).nf_db} for item in builds],
         "diode_trade": trade,
-        "predictions": [{key: (value if not isinstance(value, complex) else [value.real, value.imag])
-                         for key, value in asdict(item).items()} for item in predictions],
+        "predictions": [{key: complex_pair(value) for key, value in asdict(item).items()}
+                        for item in chosen.predictions],
+        "both_stages": [asdict(item) for item in chosen.wholes],
+        "both_stages_algebra": [asdict(item) for item in chosen.estimates],
         "steps": log.steps,
     }
-    found = misses(predictions, limits, intent.allowance)
+    found = misses(chosen.predictions, limits, intent.allowance)
     if found:
         raise SizingError("the predictions miss:\n  " + "\n  ".join(found))
     return design
@@ -1073,7 +1324,7 @@ def run(spec, output, workers, timeout_s, table_path=None, log=None):
                                     intent.device["length_um"], intent.frequency, output / "runs", workers,
                                     timeout_s, generated=f"plumb-guard size {spec}")
             table.save(output / "operating.json")
-        design = size(intent, limits, table, diodes, output / "runs", timeout_s, log, sets)
+        design = size(intent, limits, table, diodes, output / "runs", timeout_s, log, sets, workers)
     except (operating.OperatingError, gate.GateError, noise.NoiseError, spice.SpiceError) as failure:
         raise SizingError(str(failure)) from None
     output.mkdir(parents=True, exist_ok=True)

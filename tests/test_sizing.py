@@ -132,7 +132,7 @@ def test_least_fails_on_nothing_and_on_a_nan():
 
 # predictions against the limits
 
-LIMIT_VALUES = sizing.Limits((), -10.0, 5.5, 12.0, 1.2, 100.0, {})
+LIMIT_VALUES = sizing.Limits((), -10.0, 5.5, 12.0, 1.2, 100.0, {}, 10.0)
 ALLOWANCE = {"s11_db": 3.0, "nf_db": 0.5}
 
 
@@ -171,7 +171,10 @@ def test_a_garbled_intent_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("frequency_ghz = 24\n", "", "missing frequency_ghz"),
-    ("stage_2 = 0.30", "stage_2 = 0.60", "add up to"),
+    ("stages = 0.75", "stages = 0.96", "add up to"),
+    ("stage_1 = [0.35, 0.40, 0.45, 0.50, 0.55]", "stage_1 = [0.35, 0.75]", "leaves stage 2 nothing"),
+    ("stage_1 = [0.35, 0.40, 0.45, 0.50, 0.55]", "stage_1 = [0.35, 0.35]", "lists a share twice"),
+    ("stage_1 = [0.35, 0.40, 0.45, 0.50, 0.55]", "stage_1 = []", "shares of stage 1 to try"),
     ("unit_fingers = 3", "unit_fingers = 2", "3 or more"),
     ("unit_fingers = 3", "unit_fingers = 3.0", "whole number"),
     ("s11_db = 3.0", "s11_db = \"3\"", "must be a number"),
@@ -265,17 +268,67 @@ def small_intent(tmp_path, text=None):
     return path
 
 
-def test_the_whole_order_on_the_small_table(tmp_path, capsys):
-    design = sizing.run(small_intent(tmp_path), tmp_path / "out", 2, 120, SIZING_TABLE)
-    assert (tmp_path / "out" / "design.json").is_file()
-    assert design["runs"] == 21
-    printed = capsys.readouterr().out
-    for step in ("1. operating points", "2. current density", "3. widths", "4. pad capacitance",
+@pytest.fixture(scope="module")
+def small_design(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("small")
+    text = SPEC.read_text().replace("stage_1 = [0.35, 0.40, 0.45, 0.50, 0.55]", "stage_1 = [0.45, 0.55]")
+    printed = []
+    intent_path = small_intent(folder, text)
+    design = sizing.run(intent_path, folder / "out", 2, 120, SIZING_TABLE, sizing.Log(printed.append))
+    return design, "\n".join(printed), folder, intent_path
+
+
+def test_the_whole_order_on_the_small_table(small_design):
+    design, printed, folder, _ = small_design
+    assert (folder / "out" / "design.json").is_file()
+    # 20 runs made the table, and each of the two splits of the power ran a gate split and eight runs of both
+    # stages
+    assert design["runs"] == 38
+    for step in ("1. operating points", "2. current density", "3. stage currents", "4. pad capacitance",
                  "5. input network", "6. enable bound", "7. stage 2 and output", "8. spirals", "9. predicted"):
         assert step in printed
-    assert len(design["predictions"]) == 8
+    assert len(design["predictions"]) == 8 and len(design["both_stages"]) == 8
     assert all(item["s11_db"] <= -13 for item in design["predictions"])
     assert design["input"]["enable_time_constant"]["seconds"] <= 14e-9
+
+
+@pytest.fixture(scope="module")
+def small_build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    intent = sizing.load_intent(small_intent(folder))
+    limits = sizing.load_limits(LIMITS)
+    table = operating.load(SIZING_TABLE)
+    factors = {corner.name: sizing.corner_factor(intent, corner) for corner in limits.corners}
+    ratios = [count / table.m1_count for count in intent.sweep["m2_instances"]]
+    grid = sizing.density_grid(table, limits.corners, factors)
+    density = sizing.choose_density(table, limits.corners, factors, ratios, grid, intent.frequency)
+    views = sizing.pads(sizing.load_diodes(DIODE_TABLE, ["esd_dp", "esd_dn"], 0.0, 1.2))
+    found = sizing.build(intent, limits, table, density, views, 0.45, 0.30, folder, 120, 2)
+    return intent, limits, table, density, views, found, folder
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
+def test_both_stages_against_ngspice(small_build, corner_name):
+    intent, limits, table, density, views, found, folder = small_build
+    corner = limits.corner(corner_name)
+    factor = sizing.corner_factor(intent, corner)
+    caps = sizing.cap_factor(limits, corner)
+    arguments = (table, corner, factor, density.ratio, found.densities, found.counts, found.network, found.output,
+                 views["kit"], found.rb1, caps)
+    estimate = sizing.whole(intent, *arguments)
+    # with every bulk on its source the deck holds the devices that the algebra's table holds
+    deck = sizing.two_stage_deck(*arguments, intent.frequency, bulk="source")
+    simulated = sizing.simulate_both(deck, corner, "kit", folder, 120)
+    # the deck biases each gate at the VGS that the table interpolates, so its currents differ a little
+    assert abs(estimate.s21_db - simulated.s21_db) < 1.0
+    assert abs(estimate.s11_db - simulated.s11_db) < 2.0
+    assert abs(estimate.nf_db - simulated.nf_db) < 0.3
+
+
+def test_the_cascodes_body_costs_gain(small_build):
+    intent, limits, table, density, views, found, folder = small_build
+    for item, estimate in zip(found.wholes, found.estimates):
+        assert estimate.s21_db - item.s21_db > 2.0, item
 
 
 def stale_design(tmp_path):
@@ -343,18 +396,23 @@ def test_a_resonated_spiral_in_ngspice(tmp_path):
     assert abs(intent.omega * capacitance + y11.imag) < 0.01 * intent.omega * capacitance
 
 
-def test_the_output_match_by_hand():
-    intent = sizing.load_intent(SPEC)
-    table = operating.load(SIZING_TABLE)
-    point = table.point("tt", 0.5, 20e-6)
-    output = sizing.size_output(intent, point, 12, 8, 8)
-    omega = intent.omega
-    # the drain node with LD2 and the series COUT into 50 ohm sees twice the LD2 loss, and no reactance
-    node = 8 * point.y[1][1].imag / omega
-    load = 1 / (50 + 1 / (1j * omega * output.cout))
-    total = 1j * omega * node + output.ld2.model.admittance(24e9)[0, 0, 0] + load
+def test_the_output_match_by_hand(small_build):
+    intent, limits, table, density, views, found, folder = small_build
+    corner = limits.corner(intent.input["design_corner"])
+    n1, n2, n3, n4 = found.counts
+    omega, temp_c, output = intent.omega, corner.temp, found.output
+    factor = sizing.corner_factor(intent, corner)
+    parts = sizing.upstream_parts(intent, table, corner, factor, density.ratio, found.densities[0], n1, n2,
+                                  found.network, views["design"], found.rb1, sizing.cap_factor(limits, corner))
+    stage_2, _, _ = sizing.stage_2_parts(table, corner, factor, density.ratio, found.densities[1], n3, n4)
+    parts += [sizing.spiral_shunt(output.ld1.model, 24e9, temp_c), sizing.capacitor(omega, output.cc, temp_c),
+              *stage_2]
+    back = 1 / sizing.output_impedance(noise.cascade(*parts)[0], 50.0)
+    # the M4 drain with LD2 and the series COUT into 50 ohm sees twice its own loss, and no reactance
+    load = 1 / (sizing.CMIM_SERIES_OHM + 1 / (1j * omega * output.cout) + 50)
+    total = back + output.ld2.model.admittance(24e9, temp_c)[0, 0, 0] + load
     # the spiral's d sits on the drawing grid, so the resonance holds to its 0.2 %
-    assert abs(total.imag) < 0.005 * omega * node
+    assert abs(total.imag) < 0.005 * back.imag
     assert abs(1 / total.real - output.parallel_ohm / 2) < 0.01 * output.parallel_ohm
 
 

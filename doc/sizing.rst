@@ -22,8 +22,8 @@ The design intent
      - 2
      - the tool sizes the two-stage block only
    * - ``power``
-     - stage 1 0.45, stage 2 0.30, reference 0.05
-     - shares of the power row's limit; the rest is kept for the bias spread and the clamp
+     - both stages 0.75, stage 1 tried at 0.35 to 0.55 in steps of 0.05, reference 0.05
+     - shares of the power row's limit, stage 2 taking the rest of the stages' share; the rest is kept for the bias spread and the clamp
    * - ``bias.current_factor``
      - tt 1.0, ss 0.9, ff 1.1
      - the reference's current against tt at each process corner, the estimate of about 10 % for a V_GS/R reference at 1.2 V, used until the bias is simulated
@@ -108,8 +108,8 @@ The order
      - current density and M2's width
      - for each M2 ratio, the density of least worst-corner NFmin, each corner at its own current (the bias factor) and its own VDS1 from the stack, among the densities with fT at or above 24 GHz and M1's VDS1 at or above VDSAT1 at every corner; the least M2 whose saturation bound does not cut that density
    * - 3
-     - widths and the gate split
-     - the stage currents from the power row divided by the largest bias factor; M1 = I1 / density in whole instances, M2 and M4 by the ratio, M3 at the same density
+     - stage currents, widths and the gate split
+     - the stages' current from the power row divided by the largest bias factor; for each share of stage 1, M1 = I1 / density in whole instances, M3 at the same density, M2 and M4 by the ratio, steps 5 to 9 run, and both stages simulated at every corner in both views; the split kept is the one of least worst-corner NF among those whose worst-corner S21 holds 10 dB, or of highest worst-corner S21 when none does
    * - 4
      - C1
      - the kit view (the diode models at 24 GHz and the extracted wiring), the junction view (junction at bias and wiring) and their midpoint, to which the match is sized
@@ -121,22 +121,60 @@ The order
      - the largest 100 ohm step with RB1 (CI + CGS + Cgs1) within 14 ns at the worst corner, the MIM capacitors at their corner value
    * - 7
      - CC, LD1, LD2, COUT
-     - CC five times M3's Cgg; LD1 resonates M2's drain with CC in series with M3's gate; the series COUT and LD2 match 50 ohm to LD2's parallel loss
+     - at the design corner, CC five times M3's Cgg; LD1 resonates the admittance at M2's drain (the chain from the pad through M2, and CC in series with M3's input); LD2 resonates the M4 drain and, with the series COUT, matches 50 ohm to that node's loss
    * - 8
      - spirals
      - each inductance inverted for the highest Q with 125 C metal within the area; Q printed at every corner
    * - 9
      - predictions
-     - S11 and NF at 24 GHz at every corner in both views, by the noise-correlation algebra of M1 with its network, and S11 by the lossy equations beside it
+     - S11 and NF at 24 GHz of the input stage at every corner in both views, by the noise-correlation algebra of M1 with its network, and S11 by the lossy equations beside it; S21, S11 and NF of both stages from their ngspice run, beside their two-port algebra
 
 The equations carry M1's input capacitance as Cgs plus Cgd times one plus the gain into M2's source, because Cgd is 37 % of Cgg at the chosen density. Even so they leave out Cgd's feedback on Re(Zin), which is why the second pass finishes on the two-port, and why the equations' S11 reads 6 to 10 dB worse than the two-port's in the run below.
 
-A prediction fails when S11 lies less than 3 dB under -10 dB or the input stage's NF less than 0.5 dB under 5.5 dB, at any corner in either view. The NF is that of M1 with its input network. M2, the bias and stage 2 add to it, and the probes of the design review put the whole block at ss_hot near 6.6 to 7 dB (S14), so this prediction is a lower bound that the schematic's benches will replace.
+A prediction fails when S11 of the input stage lies less than 3 dB under -10 dB or its NF less than 0.5 dB under 5.5 dB, at any corner in either view. The input stage is M1 with its input network, loaded by M2's source. M2, the bias and stage 2 add to its NF, so this prediction is a lower bound.
+
+Both stages are simulated in ngspice (``benches/two_stage.spice``): M1 to M4 as the kit's devices with every bulk at VSS, the spirals as the project's model, CI, CGS, CC and COUT as ideal capacitors with the MIM plate resistance, RB1 at the corner's temperature, each gate biased at the VGS that the table gives for its stage's density, stage 2's gate fed through a noiseless 1 Mohm, and 50 ohm ports, the load noiseless and the source at 290 K. The two-port algebra of the same circuit is printed beside it. Its devices come from the table, whose bulk is on the source, so it leaves out the body effect of M2 and M4, whose sources sit at VDS1 above the bulk. The simulation reads 5.1 to 5.5 dB less S21 and 0.2 to 0.9 dB more NF than the algebra in the run below. With every bulk on its source the deck agrees with the algebra within 1 dB of S21 and 0.3 dB of NF at tt and ss_hot (``tests/test_sizing.py``), so the difference is the body effect, which the kit's model holds and the table's device does not. These runs stand in for the schematic's benches until the schematic exists, and they decide the split of the stages' current, because S21 at the slow, hot corner is what the split moves.
 
 Results
 -------
 
-The figures below are from ``make size`` at commit 2bdd5df on 2026-12-22, 37 ngspice runs (36 for the table, one for the gate split).
+The figures below are from ``make size`` at commit 35e4931 on 2026-12-22, 81 ngspice runs (36 for the table, and for each of the five splits one gate split and eight runs of both stages).
+
+.. list-table:: Splits of the stages' current, both stages simulated
+   :header-rows: 1
+
+   * - Stage 1
+     - Stage 2
+     - Currents (mA)
+     - Worst S21 (dB)
+     - Worst NF (dB)
+   * - 0.35
+     - 0.40
+     - 3.18, 3.64
+     - 9.3 (ss_hot)
+     - 8.16 (ss_hot)
+   * - 0.40
+     - 0.35
+     - 3.64, 3.18
+     - 9.3 (ss_hot)
+     - 8.01 (ss_hot)
+   * - 0.45
+     - 0.30
+     - 4.09, 2.73
+     - 9.6 (ss_hot)
+     - 7.96 (ss_hot)
+   * - 0.50
+     - 0.25
+     - 4.55, 2.27
+     - 9.3 (ss_hot)
+     - 8.03 (ss_hot)
+   * - 0.55
+     - 0.20
+     - 5.00, 1.82
+     - 8.7 (ss_hot)
+     - 8.04 (ss_hot)
+
+No split holds 10 dB of S21 at ss_hot, so the one of highest worst-corner S21 is kept, 0.45 and 0.30.
 
 .. list-table::
    :header-rows: 1
@@ -169,11 +207,11 @@ The figures below are from ``make size`` at commit 2bdd5df on 2026-12-22, 37 ngs
      - 1.326 pF, 9.0 kohm
      - 13.87 ns at ss_hot
    * - CC, COUT
-     - 431.4 fF, 24.4 fF
-     - LD2's parallel loss is 1528 ohm
+     - 431.4 fF, 32.6 fF
+     - the M4 drain's loss is 876 ohm
    * - LD1, LD2
-     - 277.8 pH, 519.4 pH
-     - resonances at 24 GHz
+     - 278.5 pH, 500.9 pH
+     - resonances at 24 GHz at ss_hot
 
 .. list-table:: Spirals, inverted within 200 x 200 um
    :header-rows: 1
@@ -197,17 +235,17 @@ The figures below are from ``make size`` at commit 2bdd5df on 2026-12-22, 37 ngs
      - 20.4
      - 14.7
    * - LD1
-     - 8, 5, 117.84, 1
-     - 24.1
-     - 20.3
-     - 28.2
-     - 20.3
+     - 7.5, 5, 117.3, 1
+     - 23.2
+     - 19.5
+     - 27.2
+     - 19.5
    * - LD2
-     - 7, 2.1, 69.78, 2
-     - 22.4
-     - 19.4
-     - 25.6
-     - 19.4
+     - 6.5, 2.1, 67.23, 2
+     - 21.4
+     - 18.5
+     - 24.4
+     - 18.5
 
 .. list-table:: Predicted at 24 GHz, input stage
    :header-rows: 1
@@ -248,12 +286,48 @@ The figures below are from ``make size`` at commit 2bdd5df on 2026-12-22, 37 ngs
      - 3.39
      - 3.47
 
-The same run sized the input network again for the other finger counts of the diode table. Two 25-finger cells give 0.53 dB less NF at ss_hot (3.10 dB) and a worst S11 of -19.1 dB at half the transferred HBM level (1.35 kV against 2.70 kV). The 75-finger cells leave no LS and LG that match the device to 50 ohm. The pad cells stay those of the design intent, and the trade is reported only.
+.. list-table:: Both stages simulated at 24 GHz, the two-port algebra in parentheses
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+     - S11 kit (dB)
+     - S11 junction (dB)
+     - NF kit (dB)
+     - NF junction (dB)
+   * - tt
+     - 14.8 (20.2)
+     - -33.7 (-17.0)
+     - -15.6 (-12.6)
+     - 5.30 (4.86)
+     - 5.42 (4.97)
+   * - ss_hot
+     - 9.6 (14.7)
+     - -35.5 (-20.2)
+     - -16.5 (-15.3)
+     - 7.86 (7.00)
+     - 7.96 (7.08)
+   * - ff_cold
+     - 17.7 (23.2)
+     - -27.5 (-14.5)
+     - -15.0 (-10.8)
+     - 3.91 (3.67)
+     - 4.02 (3.77)
+   * - ff_hot
+     - 12.5 (17.8)
+     - -35.6 (-18.0)
+     - -14.9 (-12.8)
+     - 6.60 (6.13)
+     - 6.74 (6.26)
+
+S21 is the same in both views within 0.1 dB. At ss_hot S21 misses 10 dB by 0.4 dB and NF misses 5.5 dB by 2.4 dB, as the design review's probes found (S14), and NF misses at ff_hot too. At tt NF holds 5.5 dB by 0.1 dB. These are rows of the specification that the schematic's benches will judge. The sizing's own stop rule looks at the input stage alone, as above, and holds.
+
+The same run sized the input network again for the other finger counts of the diode table. Two 25-finger cells give 0.53 dB less NF of the input stage at ss_hot (3.10 dB) and a worst S11 of -19.1 dB at half the transferred HBM level (1.35 kV against 2.70 kV). The 75-finger cells leave no LS and LG that match the device to 50 ohm. The pad cells stay those of the design intent, and the trade is reported only.
 
 Benchmark
 ---------
 
-``make perf`` (``perf/differential_evolution.py``, outside CI) sizes the same input stage with scipy's differential evolution over VGS, the instance count, CGS, LS and LG, one ngspice run of M1's unit per evaluation, at the corner and view of the tool's highest predicted NF. It stops at the first evaluation that meets the tool's worst S11 and NF over all corners and views, within the tool's M1 current and with fT at or above 24 GHz. In the run of commit 2bdd5df on 2026-12-22 (seed 1, population 75, 8 workers) it took 1576 ngspice runs against the tool's 37, a ratio of 42.6, and stopped at NF 3.36 dB and S11 -19.5 dB with 20 instances at 0.030 mA/um. That is 0.27 dB below the tool's NF at that one corner and view, because the solver holds one corner and trades match for noise where the tool matches its design view exactly. The count does not depend on the worker count. Without the fT bound an earlier version of the script met the targets after 386 runs at 0.005 mA/um, where fT is 9 GHz, which is the reason for the bound.
+``make perf`` (``perf/differential_evolution.py``, outside CI) sizes the same input stage with scipy's differential evolution over VGS, the instance count, CGS, LS and LG, one ngspice run of M1's unit per evaluation, at the corner and view of the tool's highest predicted input-stage NF. It stops at the first evaluation that meets the tool's worst input-stage S11 and NF over all corners and views, within the tool's M1 current and with fT at or above 24 GHz. In the run of commit 35e4931 on 2026-12-22 (seed 1, population 75, 8 workers) it took 1576 ngspice runs against the tool's 81, a ratio of 19.5, and stopped at NF 3.36 dB and S11 -19.5 dB with 20 instances at 0.030 mA/um. That is 0.27 dB below the tool's NF at that one corner and view, because the solver holds one corner and trades match for noise where the tool matches its design view exactly. The tool's 81 runs include the 45 that size stage 2 and simulate both stages, which the solver does not do. The count does not depend on the worker count. Without the fT bound an earlier version of the script met the targets after 386 runs at 0.005 mA/um, where fT is 9 GHz, which is the reason for the bound.
 
 Checks
 ------
@@ -297,5 +371,8 @@ Checks
    * - ngspice's NFmin referred to 290 K
      - a hand case at 27 C and 125 C
      - 1e-3 dB
+   * - S21, S11 and NF of both stages
+     - the two-port algebra against the two-stage deck with every bulk on its source, at tt and ss_hot
+     - held to 1 dB, 2 dB and 0.3 dB; the deck with the bulk at VSS reads more than 2 dB less S21 at every corner
 
-The table's device has its bulk on its source, while in the stage the bulk stays at VSS and LS lifts the source. That moves Zs by about 3 % in the check above and is not in the prediction. The junction view leaves out the drawn series resistance of the diode fingers and contacts. The stage currents come from the power row alone. The worst-corner gain, which the plan also sets them by, and the loop on simulated figures need the schematic's benches, and ``plumb:sizing`` stays in ``signoff/pending`` for them.
+The table's device has its bulk on its source, while in the stage the bulk stays at VSS and LS lifts M1's source. That moves the input stage's Zs by about 3 % in the check above and is not in its prediction. The junction view leaves out the drawn series resistance of the diode fingers and contacts. Stage 2's bias resistor is left out of both the algebra and the two-stage deck. The comparison of the middle-node treatments (Lm and the merged cascode), the noise split and the loop on the schematic's figures come with the schematic.

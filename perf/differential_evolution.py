@@ -63,14 +63,10 @@ def _name(path):
 
 
 def _number(data, path, where, positive=False, whole=False):
-    value = _field(data, path, where)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BenchmarkError(f"{where}: {_name(path)} must be a finite number, got {value!r}")
-    if whole and not isinstance(value, int):
-        raise BenchmarkError(f"{where}: {_name(path)} must be a whole number, got {value!r}")
-    if positive and value <= 0:
-        raise BenchmarkError(f"{where}: {_name(path)} must be above zero, got {value!r}")
-    return value
+    try:
+        return sizing._number(_field(data, path, where), f"{where}: {_name(path)}", positive, whole)
+    except sizing.SizingError as failure:
+        raise BenchmarkError(str(failure)) from None
 
 
 @dataclass(frozen=True)

@@ -70,16 +70,6 @@ def _number(data, path, where, positive=False, whole=False):
 
 
 @dataclass(frozen=True)
-class Prediction:
-    corner: str
-    view: str
-    density: float
-    vds1: float
-    s11_db: float
-    nf_db: float
-
-
-@dataclass(frozen=True)
 class Design:
     runs: int
     n1: int
@@ -131,9 +121,10 @@ def read_design(path):
         corner, view = (_field(data, ("predictions", index, key), where) for key in ("corner", "view"))
         if not isinstance(corner, str) or view not in pads:
             raise BenchmarkError(f"{where}: predictions[{index}] names corner {corner!r} and view {view!r}")
-        predictions.append(Prediction(corner, view, *(
-            _number(data, ("predictions", index, key), where, positive=key != "s11_db")
-            for key in ("density", "vds1", "s11_db", "nf_db"))))
+        figures = {key: _number(data, ("predictions", index, key), where, positive=key in ("density", "vds1", "nf_db"))
+                   for key in ("density", "vds1", "s11_db", "s11_equation_db", "nf_db", "fmin_db")}
+        zs = [_number(data, ("predictions", index, "zs", part), where) for part in (0, 1)]
+        predictions.append(sizing.Prediction(corner, view, zs=complex(*zs), **figures))
 
     return Design(
         runs=_number(data, ("runs",), where, positive=True, whole=True),

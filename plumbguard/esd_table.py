@@ -1,10 +1,9 @@
 import json
 import math
-import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import diode, junction, reference, spice
+from . import diode, junction, parameters, reference, spice
 from .rst import list_table
 
 KEYS = {"cells", "fingers", "comb_metals", "pad_dc_v", "limits", "corner", "reference"}
@@ -54,13 +53,7 @@ class Row:
 
 
 def _toml(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise DiodeTableError(f"{what} {path} does not exist")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DiodeTableError(f"{path}: not readable as TOML ({error})") from None
+    return parameters.toml(path, what, DiodeTableError)
 
 
 def _corner_vdd(path, name):

@@ -27,6 +27,10 @@ GROUND = ("0", "gnd")
 IDLE_CAPACITANCE_F = 1e-9
 
 
+def kelvin(temp_c):
+    return temp_c + 273.15
+
+
 class NoiseError(Exception):
     pass
 
@@ -392,7 +396,7 @@ def measure(body, input_node, output_node, impedances, frequency_hz, run_root,
         "output": output_node,
         "load": repr(float(load_ohm)),
         "temp": repr(float(temp_c)),
-        "source_dtemp": repr(T0 - 273.15 - float(temp_c)),
+        "source_dtemp": repr(T0 - kelvin(float(temp_c))),
         "points": _points(impedances, float(frequency_hz), output_node),
     })
     wanted = [f"inoise_{index}" for index in range(len(impedances))]

@@ -1,14 +1,13 @@
 import bisect
 import json
 import math
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import noise, spice
+from . import noise, parameters, spice
 from .kit import KitError, check_kit
 from .noise import NoiseError
 from .spice import SpiceError
@@ -95,12 +94,7 @@ def _corner(entry, where):
 
 def corners(limits_path):
     path = Path(limits_path)
-    if not path.is_file():
-        raise OperatingError(f"limits file {path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as failure:
-        raise OperatingError(f"{path}: not readable as TOML ({failure})") from None
+    data = parameters.toml(path, "limits file", OperatingError)
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:
         raise OperatingError(f"{path}: no [[corner]] entries")
@@ -186,8 +180,9 @@ def _gate_voltages(values):
     return values
 
 
-def _devices(prefix, drain, gate, source, count, ng, finger_um, length_um):
-    return "\n".join(f"x{prefix}{index} {drain} {gate} {source} 0 sg13_lv_nmos w={ng * finger_um!r}u "
+def instances(prefix, drain, gate, source, count, ng, finger_um, length_um, bulk="0"):
+    """count instance lines of the unit under rfmode 1."""
+    return "\n".join(f"x{prefix}{index} {drain} {gate} {source} {bulk} sg13_lv_nmos w={ng * finger_um!r}u "
                      f"l={length_um!r}u ng={ng} rfmode=1" for index in range(1, count + 1))
 
 
@@ -265,10 +260,10 @@ def sweep(corner, vds, vgs_values, ng, finger_um, length_um, frequency, run_root
         "process": corner.process,
         "temp": repr(corner.temp),
         "vds": repr(vds),
-        "y_devices": _devices("y", "dy", "gy", "0", count, ng, finger_um, length_um),
-        "noise_devices": _devices("n", "dn", "gn", "0", count, ng, finger_um, length_um),
-        "sp_devices": _devices("s", "dp", "gp", "0", count, ng, finger_um, length_um),
-        "source_dtemp": repr(noise.T0 - 273.15 - corner.temp),
+        "y_devices": instances("y", "dy", "gy", "0", count, ng, finger_um, length_um),
+        "noise_devices": instances("n", "dn", "gn", "0", count, ng, finger_um, length_um),
+        "sp_devices": instances("s", "dp", "gp", "0", count, ng, finger_um, length_um),
+        "source_dtemp": repr(noise.T0 - noise.kelvin(corner.temp)),
         "check_ohm": repr(CHECK_OHM),
         "vgs_values": " ".join(repr(value) for value in vgs_values),
         "source_radius": " ".join(repr(value) for value in SOURCE_RADIUS),
@@ -331,8 +326,8 @@ def stack(corner, m2_count, vgs_values, ng, finger_um, length_um, run_root, time
         "process": corner.process,
         "temp": repr(corner.temp),
         "vdd": repr(corner.vdd),
-        "lower_devices": _devices("lower", "mid", "lower_gate", "0", m1_count, ng, finger_um, length_um),
-        "upper_devices": _devices("upper", "drain", "upper_gate", "mid", m2_count, ng, finger_um, length_um),
+        "lower_devices": instances("lower", "mid", "lower_gate", "0", m1_count, ng, finger_um, length_um),
+        "upper_devices": instances("upper", "drain", "upper_gate", "mid", m2_count, ng, finger_um, length_um),
         "vgs_values": " ".join(repr(value) for value in vgs_values),
         "frequency": repr(frequency),
         "points": " ".join(str(point) for point in range(len(vgs_values))),

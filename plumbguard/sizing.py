@@ -1,6 +1,5 @@
 import json
 import math
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 from scipy.optimize import brentq, root
 
 from . import equations, esd_table, gate, noise, operating, spice, spiral
-from .parameters import read
+from .parameters import exactly, read, toml
 
 KEYS = ("limits", "frequency_ghz", "pad_dc_v", "stages", "power", "bias", "diodes", "device", "sweep", "input",
         "spirals", "allowance")
@@ -92,14 +91,7 @@ def _section(data, name, path):
     section = data[name]
     if not isinstance(section, dict):
         raise SizingError(f"{path}: [{name}] must be a table")
-    keys = SECTIONS[name]
-    missing = [key for key in keys if key not in section]
-    unknown = sorted(set(section) - set(keys))
-    if missing or unknown:
-        raise SizingError(f"{path}: [{name}] needs exactly {', '.join(keys)}"
-                          f"{'; missing ' + ', '.join(missing) if missing else ''}"
-                          f"{'; unknown ' + ', '.join(unknown) if unknown else ''}")
-    return section
+    return exactly(section, SECTIONS[name], f"{path}: [{name}]", SizingError)
 
 
 def load_intent(path, root=None):
@@ -172,12 +164,7 @@ def load_intent(path, root=None):
 
 def load_limits(path):
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"limits file {path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as failure:
-        raise SizingError(f"{path}: not readable as TOML ({failure})") from None
+    data = toml(path, "limits file", SizingError)
     try:
         corners = tuple(operating.corners(path))
     except operating.OperatingError as failure:
@@ -463,10 +450,6 @@ def choose_density(table, corners, factors, ratios, grid, frequency):
 ZERO = np.zeros((2, 2), dtype=complex)
 
 
-def kelvin(temp_c):
-    return temp_c + 273.15
-
-
 def device_port(point, count):
     """Y and noise correlation of count instances in parallel, common source."""
     y = count * np.asarray(point.y, dtype=complex)
@@ -481,22 +464,21 @@ def input_stage(omega, point, count, cgs, source_impedance, temp_c):
     capacitor = np.array([[1j * omega * cgs, 0], [0, 0]], dtype=complex)
     y, correlation = noise.parallel((y, correlation), (capacitor, ZERO))
     z, correlation = noise.convert(y, correlation, "y", "z")
-    z, correlation = noise.series((z, correlation), noise.feedback_element(source_impedance, kelvin(temp_c)))
+    z, correlation = noise.series((z, correlation), noise.feedback_element(source_impedance, noise.kelvin(temp_c)))
     return noise.convert(z, correlation, "z", "chain")
 
 
 def spiral_chain(model, frequency, temp_c):
     y = model.admittance(frequency, temp_c)[0]
-    return noise.convert(y, noise.passive(y, "y", kelvin(temp_c)), "y", "chain")
+    return noise.convert(y, noise.passive(y, "y", noise.kelvin(temp_c)), "y", "chain")
 
 
-def front(omega, pad, ci, gate_spiral, frequency, temp_c, rb1=None):
-    """Pad shunt, DC block and LG as two-ports, and RB1 across the gate when given."""
-    parts = [noise.shunt_element(pad.g1 + 1j * omega * pad.c1, kelvin(temp_c)),
-             noise.series_element(CMIM_SERIES_OHM + 1 / (1j * omega * ci), kelvin(temp_c)),
-             spiral_chain(gate_spiral, frequency, temp_c)]
+def front(omega, pad, ci, gate_inductor, temp_c, rb1=None):
+    """Pad shunt, DC block and the gate inductor's two-port, and RB1 across the gate when given."""
+    parts = [noise.shunt_element(pad.g1 + 1j * omega * pad.c1, noise.kelvin(temp_c)), capacitor(omega, ci, temp_c),
+             gate_inductor]
     if rb1 is not None:
-        parts.append(noise.shunt_element(1 / rb1, kelvin(temp_c)))
+        parts.append(noise.shunt_element(1 / rb1, noise.kelvin(temp_c)))
     return parts
 
 
@@ -509,14 +491,22 @@ def output_impedance(chain, source):
 
 
 def optimum_impedance(chain_correlation):
-    return 1 / noise.parameters_from_chain(chain_correlation).yopt
+    return noise.parameters_from_chain(chain_correlation).zopt
 
 
 def spiral_impedance(model, frequency, temp_c):
     return complex(model.series(frequency, temp_c))
 
 
-def spiral_q(model, frequency, temp_c):
+def scaled_series(model, frequency, temp_c, inductance):
+    """An inductance with the spiral's own series loss per henry."""
+    series = spiral_impedance(model, frequency, temp_c)
+    omega = 2 * math.pi * frequency
+    return complex(inductance * series.real / (series.imag / omega), omega * inductance)
+
+
+def series_q(model, frequency, temp_c):
+    """Q of the series branch alone, omega L over R, as the equations take a spiral's loss."""
     series = spiral_impedance(model, frequency, temp_c)
     return series.imag / series.real
 
@@ -589,10 +579,9 @@ def gate_inductor(omega, spiral_model, frequency, temp_c, inductance):
     branches, so LG can move while the geometry stays."""
     y = spiral_model.admittance(frequency, temp_c)[0]
     shunt = y[0, 0] + y[0, 1]
-    series = spiral_impedance(spiral_model, frequency, temp_c)
-    impedance = complex(inductance * series.real / (series.imag / omega), omega * inductance)
-    parts = [noise.shunt_element(shunt, kelvin(temp_c)), noise.series_element(impedance, kelvin(temp_c)),
-             noise.shunt_element(shunt, kelvin(temp_c))]
+    impedance = scaled_series(spiral_model, frequency, temp_c, inductance)
+    parts = [noise.shunt_element(shunt, noise.kelvin(temp_c)), noise.series_element(impedance, noise.kelvin(temp_c)),
+             noise.shunt_element(shunt, noise.kelvin(temp_c))]
     return noise.cascade(*parts)
 
 
@@ -600,15 +589,9 @@ def pad_chain(intent, point, count, cgs, pad, ci, gate_spiral, source_spiral, te
     """Chain matrix and noise correlation from the pad to M1's drain, with LS and LG free to move while
     their spirals' geometry, and so their loss per henry and LG's shunt branches, stay."""
     omega, frequency = intent.omega, intent.frequency
-    series = spiral_impedance(source_spiral, frequency, temp_c)
-    source = complex(ls * series.real / (series.imag / omega), omega * ls)
-    parts = [noise.shunt_element(pad.g1 + 1j * omega * pad.c1, kelvin(temp_c)),
-             noise.series_element(CMIM_SERIES_OHM + 1 / (1j * omega * ci), kelvin(temp_c)),
-             gate_inductor(omega, gate_spiral, frequency, temp_c, lg)]
-    if rb1 is not None:
-        parts.append(noise.shunt_element(1 / rb1, kelvin(temp_c)))
-    parts.append(input_stage(omega, point, count, cgs, source, temp_c))
-    return noise.cascade(*parts)
+    source = scaled_series(source_spiral, frequency, temp_c, ls)
+    return noise.cascade(*front(omega, pad, ci, gate_inductor(omega, gate_spiral, frequency, temp_c, lg), temp_c, rb1),
+                         input_stage(omega, point, count, cgs, source, temp_c))
 
 
 def pad_impedance(intent, point, count, cgs, pad, ci, gate_spiral, source_spiral, temp_c, load, ls, lg,
@@ -646,8 +629,8 @@ def second_input(intent, point, count, pad, temp_c, load):
     cgs, ls, lg = 0.0, None, None
     gate_spiral = source_spiral = None
     for passes in range(1, PASSES + 1):
-        q_ls = spiral_q(source_spiral.model, frequency, temp_c) if source_spiral else intent.spirals["wanted_q"]
-        q_lg = spiral_q(gate_spiral.model, frequency, temp_c) if gate_spiral else intent.spirals["wanted_q"]
+        q_ls = series_q(source_spiral.model, frequency, temp_c) if source_spiral else intent.spirals["wanted_q"]
+        q_lg = series_q(gate_spiral.model, frequency, temp_c) if gate_spiral else intent.spirals["wanted_q"]
         equation = second_pass(omega, count * point.gm, cgs + miller(point, count, load), pad.c1, pad.g1, ci,
                                CMIM_SERIES_OHM, r_g, q_ls, q_lg)
         new_ls, new_lg = equation.ls, equation.lg
@@ -666,7 +649,7 @@ def second_input(intent, point, count, pad, temp_c, load):
             new_ls, new_lg = (value * 1e-12 for value in solution.x)
         gate_spiral = refit_spiral(new_lg, intent, "LG", gate_spiral)
         source_spiral = refit_spiral(new_ls, intent, "LS", source_spiral)
-        chain, _ = noise.cascade(*front(omega, pad, ci, gate_spiral.model, frequency, temp_c))
+        chain, _ = noise.cascade(*front(omega, pad, ci, spiral_chain(gate_spiral.model, frequency, temp_c), temp_c))
         seen = output_impedance(chain, REFERENCE_OHM)
         source = spiral_impedance(source_spiral.model, frequency, temp_c)
         new_cgs, note = solve_cgs(omega, point, count, source, temp_c, seen.real)
@@ -723,11 +706,11 @@ def device_chain(point, count, gate_common=False):
 
 def spiral_shunt(model, frequency, temp_c):
     """A spiral from the signal node to AC ground, its far end and substrate grounded."""
-    return noise.shunt_element(model.admittance(frequency, temp_c)[0, 0, 0], kelvin(temp_c))
+    return noise.shunt_element(model.admittance(frequency, temp_c)[0, 0, 0], noise.kelvin(temp_c))
 
 
 def capacitor(omega, capacitance, temp_c):
-    return noise.series_element(CMIM_SERIES_OHM + 1 / (1j * omega * capacitance), kelvin(temp_c))
+    return noise.series_element(CMIM_SERIES_OHM + 1 / (1j * omega * capacitance), noise.kelvin(temp_c))
 
 
 @dataclass(frozen=True)
@@ -747,8 +730,7 @@ def size_output(intent, upstream, stage_2, m3, m4, n3, n4, temp_c):
     its middle node and M4, and m3 and m4 their points, all at one corner."""
     omega, frequency = intent.omega, intent.frequency
     cc = 5 * n3 * m3.cgg
-    m3_chain = device_chain(m3, n3)
-    m3_input = 1 / input_impedance(m3_chain[0], 1 / (n4 * m4.gm))
+    m3_input = 1 / input_impedance(stage_2[0][0], 1 / (n4 * m4.gm))
     back = 1 / output_impedance(noise.cascade(*upstream)[0], REFERENCE_OHM)
     forward = 1 / (CMIM_SERIES_OHM + 1 / (1j * omega * cc) + 1 / m3_input)
     node = (back + forward).imag / omega
@@ -793,12 +775,10 @@ class Prediction:
     zs: complex
 
 
-def m2_load(table, corner, stack, density, n1, n2):
-    """M2's source as the load on M1's drain, 1 / gm2; gm2 is read from M1's own sweep at M2's density,
-    its drain voltage held to the swept range, which is close enough for a load."""
-    vds_values = table.vds_values(corner.name)
-    vds2 = min(max(corner.vdd - stack.vds1, min(vds_values)), max(vds_values))
-    return 1 / (n2 * table.point(corner.name, vds2, density * n1 / n2).gm)
+def m2_load(table, corner, factor, ratio, density, n1, n2):
+    """M2's source as the load on M1's drain, 1 / gm2 at M2's own density and drain voltage; the table's
+    device has its bulk on its source, so M2's body effect is left out of this load."""
+    return 1 / (n2 * cascode_points(table, corner, factor, ratio, density, n1, n2)[2].gm)
 
 
 def stage_figures(intent, point, n1, cgs, ci, gate_model, source_model, pad, rb1, load, temp_c):
@@ -807,7 +787,7 @@ def stage_figures(intent, point, n1, cgs, ci, gate_model, source_model, pad, rb1
     omega, frequency = intent.omega, intent.frequency
     source = spiral_impedance(source_model, frequency, temp_c)
     gate = spiral_impedance(gate_model, frequency, temp_c)
-    chain, correlation = noise.cascade(*front(omega, pad, ci, gate_model, frequency, temp_c, rb1),
+    chain, correlation = noise.cascade(*front(omega, pad, ci, spiral_chain(gate_model, frequency, temp_c), temp_c, rb1),
                                        input_stage(omega, point, n1, cgs, source, temp_c))
     zs = complex(input_impedance(chain, load))
     nf = 10 * math.log10(noise.factor_from_chain(correlation, REFERENCE_OHM))
@@ -821,7 +801,7 @@ def stage_figures(intent, point, n1, cgs, ci, gate_model, source_model, pad, rb1
 def predict(intent, table, corner, factor, ratio, density, n1, n2, network, pad, rb1, caps=1.0):
     local = density * factor
     stack, point = corner_point(table, corner, ratio, local)
-    load = m2_load(table, corner, stack, local, n1, n2)
+    load = m2_load(table, corner, factor, ratio, density, n1, n2)
     zs, nf, zs_equation = stage_figures(intent, point, n1, network.cgs * caps, network.ci * caps,
                                         network.gate_spiral.model, network.source_spiral.model, pad, rb1, load,
                                         corner.temp)
@@ -856,7 +836,8 @@ def upstream_parts(intent, table, corner, factor, ratio, density_1, n1, n2, netw
     omega, frequency, temp_c = intent.omega, intent.frequency, corner.temp
     stack, lower, upper = cascode_points(table, corner, factor, ratio, density_1, n1, n2)
     source = spiral_impedance(network.source_spiral.model, frequency, temp_c)
-    return front(omega, pad, network.ci * caps, network.gate_spiral.model, frequency, temp_c, rb1) + [
+    gate = spiral_chain(network.gate_spiral.model, frequency, temp_c)
+    return front(omega, pad, network.ci * caps, gate, temp_c, rb1) + [
         input_stage(omega, lower, n1, network.cgs * caps, source, temp_c), device_chain(upper, n2, gate_common=True)]
 
 
@@ -878,8 +859,7 @@ def whole(intent, table, corner, factor, ratio, densities, counts, network, outp
     a, b, c, d = chain[0, 0], chain[0, 1], chain[1, 0], chain[1, 1]
     z0 = REFERENCE_OHM
     s21 = 2 / (a + b / z0 + c * z0 + d)
-    reflection = lambda impedance: (impedance - z0) / (impedance + z0)
-    return Whole(corner.name, pad.view, db(s21), db(reflection(input_impedance(chain, z0))),
+    return Whole(corner.name, pad.view, db(s21), float(equations.reflection_db(input_impedance(chain, z0), z0)),
                  10 * math.log10(noise.factor_from_chain(correlation, z0)))
 
 
@@ -888,8 +868,7 @@ TWO_STAGE_FIGURES = ("s21_real", "s21_imag", "z_real", "z_imag", "input_noise")
 
 
 def _devices(name, drain, gate, source, bulk, count, table):
-    return "\n".join(f"x{name}{index} {drain} {gate} {source} {bulk} sg13_lv_nmos w={table.width!r}u "
-                     f"l={table.length_um!r}u ng={table.ng} rfmode=1" for index in range(count))
+    return operating.instances(name, drain, gate, source, count, table.ng, table.finger_um, table.length_um, bulk)
 
 
 def two_stage_deck(table, corner, factor, ratio, densities, counts, network, output, pad, rb1, caps, frequency,
@@ -901,7 +880,7 @@ def two_stage_deck(table, corner, factor, ratio, densities, counts, network, out
     _, lower_3, _ = cascode_points(table, corner, factor, ratio, densities[1], n3, n4)
     bulks = {"0": ("0", "0", "0", "0"), "source": ("source1", "middle1", "0", "middle3")}[bulk]
     values = {"process": corner.process, "spiral_model": spiral.MODEL_PATH,
-              "source_dtemp": repr(noise.T0 - 273.15 - corner.temp), "vdd": repr(corner.vdd),
+              "source_dtemp": repr(noise.T0 - noise.kelvin(corner.temp)), "vdd": repr(corner.vdd),
               "c1": repr(pad.c1), "r1": repr(1 / pad.g1) if pad.g1 > 0 else "1e15", "r_cmim": repr(CMIM_SERIES_OHM),
               "ci": repr(network.ci * caps), "rb1": repr(rb1), "vgs1": repr(lower_1.vgs),
               "cgs": repr(max(network.cgs * caps, 1e-18)), "vgs3": repr(lower_3.vgs), "cc": repr(output.cc * caps),
@@ -925,7 +904,7 @@ def simulate_both(deck, corner, view, run_root, timeout_s):
     z0 = REFERENCE_OHM
     impedance = complex(found["z_real"], found["z_imag"])
     return Whole(corner.name, view, db(complex(found["s21_real"], found["s21_imag"])),
-                 db((impedance - z0) / (impedance + z0)),
+                 float(equations.reflection_db(impedance, z0)),
                  10 * math.log10(noise.factor_from_input_noise(found["input_noise"], z0)))
 
 
@@ -975,7 +954,7 @@ class Log:
 def referred_db(figure_db, temp_c):
     """ngspice's .sp noise figure refers the added noise to the circuit temperature; this refers it to
     290 K."""
-    return 10 * math.log10(1 + (10 ** (figure_db / 10) - 1) * kelvin(temp_c) / noise.T0)
+    return 10 * math.log10(1 + (10 ** (figure_db / 10) - 1) * noise.kelvin(temp_c) / noise.T0)
 
 
 def density_grid(table, corners, factors, count=61):
@@ -1032,7 +1011,7 @@ def build(intent, limits, table, density, views, share_1, share_2, run_root, tim
     # input network at the design corner
     local = densities[0] * factors[design_corner.name]
     stack, point = corner_point(table, design_corner, density.ratio, local)
-    load = m2_load(table, design_corner, stack, local, n1, n2)
+    load = m2_load(table, design_corner, factors[design_corner.name], density.ratio, densities[0], n1, n2)
     network = second_input(intent, point, n1, views["design"], design_corner.temp, load)
 
     # enable bound at the worst corner
@@ -1168,7 +1147,7 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None
     log.step(f"5. input network at {design_corner.name}")
     local = density_1 * factors[design_corner.name]
     stack, point = corner_point(table, design_corner, density.ratio, local)
-    load = m2_load(table, design_corner, stack, local, n1, n2)
+    load = m2_load(table, design_corner, factors[design_corner.name], density.ratio, density_1, n1, n2)
     log(f"M1 at {local * 1e3:.3f} mA/um and VDS1 {stack.vds1:.3f} V: gm {n1 * point.gm * 1e3:.1f} mS, Cgs "
         f"{n1 * point.cgs * 1e15:.1f} fF, Cgd {n1 * point.cgd * 1e15:.1f} fF, with the Miller gain into M2 "
         f"{miller(point, n1, load) * 1e15:.1f} fF, model gate resistance {point.rg / n1:.2f} ohm")
@@ -1204,9 +1183,11 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None
     spirals = {"LG": network.gate_spiral, "LS": network.source_spiral, "LD1": output.ld1, "LD2": output.ld2}
     for name, found in spirals.items():
         shape = found.geometry
-        qs = ", ".join(f"{spiral_q(found.model, frequency, corner.temp):.1f} at {corner.name}" for corner in corners)
+        qs = ", ".join(f"{found.model.q(frequency, corner.temp):.1f} at {corner.name}" for corner in corners)
+        short = "" if found.q_hot >= intent.spirals["wanted_q"] else \
+            f"; below the wanted {intent.spirals['wanted_q']:g} at {spiral.HOT_C:g} C within the area"
         log(f"{name}: w {shape.w:g} um, s {shape.s:g} um, d {shape.d:g} um, nr_r {shape.turns}, "
-            f"{found.inductance * 1e12:.1f} pH; Q {qs}")
+            f"{found.inductance * 1e12:.1f} pH; Q from one end, the other grounded, {qs}{short}")
 
     log.step("9. predicted S11 and NF at 24 GHz, input stage")
     for item in chosen.predictions:
@@ -1278,7 +1259,7 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None
         "output": {"cc": output.cc, "ld1": output.ld1_target, "ld2": output.ld2_target, "cout": output.cout},
         "spirals": {name: {"w": found.geometry.w, "s": found.geometry.s, "d": found.geometry.d,
                            "nr_r": found.geometry.turns, "inductance": found.inductance,
-                           "q": {corner.name: spiral_q(found.model, frequency, corner.temp) for corner in corners}}
+                           "q": {corner.name: found.model.q(frequency, corner.temp) for corner in corners}}
                     for name, found in spirals.items()},
         "splits": [{"stage_1": item.share_1, "stage_2": item.share_2, "worst_s21_db": item.worst("s21_db").s21_db,
                     "worst_nf_db": item.worst("nf_db", low=False).nf_db} for item in builds],

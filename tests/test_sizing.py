@@ -178,7 +178,7 @@ def test_a_garbled_intent_fails(tmp_path):
     ("unit_fingers = 3", "unit_fingers = 2", "3 or more"),
     ("unit_fingers = 3", "unit_fingers = 3.0", "whole number"),
     ("s11_db = 3.0", "s11_db = \"3\"", "must be a number"),
-    ("wanted_q = 15", "wanted_q = 15\nspare = 1", "unknown spare"),
+    ("wanted_q = 15", "wanted_q = 15\nspare = 1", "unknown keys spare"),
 ])
 def test_a_wrong_intent_fails(tmp_path, old, new, message):
     path = tmp_path / "lna_a.toml"

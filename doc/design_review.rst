@@ -31,12 +31,12 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - A reference of (VDD - V_SD - V_GS)/R follows supply, threshold and rppd, so the power row fails at ff with rppd bcs and the currents fall to about 0.63 of tt at ss_hot.
      - serious
      - A self-biased reference with start-up, gated by EN, chosen between V_GS/R and constant-gm by the spread over the four corners.
-     - The sizing sets the stage currents from the power row divided by the largest bias factor of the design intent (1.1, the plan's estimate until the reference is simulated): 4.09 and 2.73 mA in ``make size`` of commit 35e4931 (2026-12-22). The reference and its runs at four corners are not built yet (``plumb:enable``).
+     - The sizing sets the stage currents from the power row divided by the largest bias factor of the design intent (1.1, the plan's estimate until the reference is simulated): 4.09 and 2.73 mA in ``make size`` of commit ec4b005 (2026-12-22). The reference and its runs at four corners are not built yet (``plumb:enable``).
    * - R5
      - gm at ss_hot falls to 0.58 to 0.65 of tt, and with TopMetal2 at 125 C the two-stage S21 is 5.7 to 9.6 dB while the tool checked tt only.
      - serious
      - The fixed reference, and the tool's check and loop at four corners with 125 C metal at ss_hot.
-     - The sizing sizes the input network at ss_hot with 125 C metal, predicts S11 and NF at the four corners, and simulates both stages at the four corners to choose the split of the stages' current by the worst-corner S21. In ``make size`` of commit 35e4931 (2026-12-22) S21 is 9.6 dB and NF 7.96 dB at ss_hot with every bulk at VSS, against 14.7 dB and 7.08 dB by the two-port algebra of devices whose bulk is on their source. The loop on the schematic's figures is not built yet (``lna_a:spec:*``).
+     - The sizing sizes the input network at ss_hot with 125 C metal, predicts S11 and NF at the four corners, and simulates both stages at the four corners to choose the split of the stages' current by the worst-corner S21. In ``make size`` of commit ec4b005 (2026-12-22) S21 is 9.6 dB and NF 7.96 dB at ss_hot with every bulk at VSS, against 14.7 dB and 7.08 dB by the two-port algebra of devices whose bulk is on their source. The loop on the schematic's figures is not built yet (``lna_a:spec:*``).
    * - R6
      - The disabled budget gave all 2 uA to the clamp, while the core, inverter, switches and timer leak 2.0 to 2.2 uA at ff_hot.
      - serious
@@ -46,7 +46,7 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - Cancelling Im(Zs) with Re(Zin) = 50 ohm leaves Re(Zs) = (R^2 + X^2)/R, 91 ohm at C1 = 66 fF, and the larger root gives hundreds of ohms.
      - serious
      - The smaller root is taken, and a second pass solves LS and LG together for Zs = 50 ohm with the losses included. The guard is a predicted S11, not a root.
-     - ``tests/test_equations.py``: C1 just below and just above 66.3 fF, the smaller root (60.35 ohm at 50 fF), the second pass's closed form and Zs = 50 ohm with losses, and the equations against an ngspice ``.sp`` of the ideal network within 1e-4. ``tests/test_sizing.py``: a prediction just inside and just past the 3 dB allowance. In ``make size`` of commit 35e4931 (2026-12-22) the first pass has no root at C1 = 131.7 fF, the second pass matches 50 ohm, and S11 is -17.9 to -24.2 dB at four corners in both views.
+     - ``tests/test_equations.py``: C1 just below and just above 66.3 fF, the smaller root (60.35 ohm at 50 fF), the second pass's closed form and Zs = 50 ohm with losses, and the equations against an ngspice ``.sp`` of the ideal network within 1e-4. ``tests/test_sizing.py``: a prediction just inside and just past the 3 dB allowance. In ``make size`` of commit ec4b005 (2026-12-22) the first pass has no root at C1 = 131.7 fF, the second pass matches 50 ohm, and S11 is -17.9 to -24.2 dB at four corners in both views.
    * - R8
      - A layout-only LS short turns ``spec:s11_db`` into an error, because signoff simulates an own extraction only when it matches the schematic.
      - serious
@@ -96,7 +96,7 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - Nothing bounded RB1 against CI, and 10 kohm with 2 pF is 120 ns even at tt.
      - minor
      - RB1 (CI + CGS + Cgs1) below about 14 ns at ss_hot, as a sizing step.
-     - Step 6 of the sizing: RB1 of 9.0 kohm gives 13.87 ns at ss_hot with the MIM capacitors at their wcs value (``make size`` of commit 35e4931 (2026-12-22)); ``tests/test_sizing.py`` holds the time constant within 14 ns in the whole order on the committed tables.
+     - Step 6 of the sizing: RB1 of 9.0 kohm gives 13.87 ns at ss_hot with the MIM capacitors at their wcs value (``make size`` of commit ec4b005 (2026-12-22)); ``tests/test_sizing.py`` holds the time constant within 14 ns in the whole order on the committed tables.
    * - M8
      - The clamp that the leakage row allows conducts 0.15 to 0.3 A, so It2 x 1.5 kohm overstates the PS and ND modes.
      - minor
@@ -111,7 +111,7 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - The finger combs of the diode cells add metal at the pad that the kit model does not hold.
      - minor
      - C1 includes the extraction of the drawn cells. The finger strips run on Metal1 only, and every metal is stacked on the buses.
-     - The diode table of 2026-12-21: 54.8 fF at RFIN for each 50-finger cell (144.1 fF with strips on every metal up to Metal5), from ``signoff extract``. This is about twice the estimate of 10 to 30 fF. The sizing takes it into both views of C1, 109.9 fF with the kit models and 153.6 fF as junction and wiring (``make size`` of commit 35e4931 (2026-12-22)).
+     - The diode table of 2026-12-21: 54.8 fF at RFIN for each 50-finger cell (144.1 fF with strips on every metal up to Metal5), from ``signoff extract``. This is about twice the estimate of 10 to 30 fF. The sizing takes it into both views of C1, 109.9 fF with the kit models and 153.6 fF as junction and wiring (``make size`` of commit ec4b005 (2026-12-22)).
    * - S1
      - With kit diodes, an extracted input at 1 + j0.62 reads S11 = -10.6 dB and passes. The real junctions add about 7.5 mS (j0.38), which gives 1 + j1.0 and -7.0 dB, and no gate sees it because the junction-only check runs before layout. The case holds for the plan: the diode table shows that each 50-finger diode keeps 0.14 fF of its 18.8 to 25.2 fF at 24 GHz in the kit model, so about 44 fF is missing from an extracted netlist.
      - serious
@@ -126,17 +126,17 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - With the kit's default ``rfmode = 0`` the lv NMOS has no gate resistance, and under ``rfmode = 1`` the model's 40 ohm offset is counted per instance, so NF and S11 depend on how the device is split into instances.
      - serious
      - The gate resistance of M1 and M3 is computed from the drawn gate and the instance split is chosen to match it; both figures are stated.
-     - ``plumbguard/gate.py``: the drawn gate of M1's 45 fingers reads 0.43 ohm at 125 C, and the split nearest it is 15 instances of ng 3 at 3.89 ohm in the model, with Cgg 115.9 fF (``make size`` of commit 35e4931 (2026-12-22)). ``tests/test_gate.py`` holds the model's rg to the PSP formula within 1e-6 and the drawn formula to a hand case. NF under ``rfmode = 0`` is not quoted, since that mode has no induced gate noise.
+     - ``plumbguard/gate.py``: the drawn gate of M1's 45 fingers reads 0.43 ohm at 125 C, and the split nearest it is 15 instances of ng 3 at 3.89 ohm in the model, with Cgg 115.9 fF (``make size`` of commit ec4b005 (2026-12-22)). ``tests/test_gate.py`` holds the model's rg to the PSP formula within 1e-6 and the drawn formula to a hand case. NF under ``rfmode = 0`` is not quoted, since that mode has no induced gate noise.
    * - S4
      - At ss_hot the cascode leaves M1 about 0.24 V of VDS at 3.45 mA, so NFmin rises about 1.5 dB and a single stage gives 8 dB.
      - serious
      - VDS1 - VDSAT1 at ss_hot is a sizing step, M2's width is traded against its capacitance, and the density is picked from the worst corner.
-     - Step 2 of the sizing reads VDS1 and VDSAT1 at every corner from the stack sweep and bounds the density by them, for M2 of one to 2.5 times M1. ``tests/test_sizing.py`` holds the bound with a density just inside and just outside. In ``make size`` of commit 35e4931 (2026-12-22) the headroom is 100 mV at ss_hot with M2 = M1, and the density comes from the worst corner (0.045 mA/um, where tt alone would take 0.072 mA/um).
+     - Step 2 of the sizing reads VDS1 and VDSAT1 at every corner from the stack sweep and bounds the density by them, for M2 of one to 2.5 times M1. ``tests/test_sizing.py`` holds the bound with a density just inside and just outside. In ``make size`` of commit ec4b005 (2026-12-22) the headroom is 100 mV at ss_hot with M2 = M1, and the density comes from the worst corner (0.045 mA/um, where tt alone would take 0.072 mA/um).
    * - S5
      - The drawn diode cells put 110 fF at the pad with the kit models and 154 fF in silicon.
      - serious
      - The sizing takes both views and chooses the finger count by NF at ss_hot against the HBM level.
-     - Both views are sized for and predicted. The finger count stays the design intent's, and the trade is reported: in ``make size`` of commit 35e4931 (2026-12-22) two 25-finger cells give 0.53 dB less NF at ss_hot (3.10 against 3.63 dB) for half the transferred HBM level, and 75-finger cells leave no match.
+     - Both views are sized for and predicted. The finger count stays the design intent's, and the trade is reported: in ``make size`` of commit ec4b005 (2026-12-22) two 25-finger cells give 0.53 dB less NF at ss_hot (3.10 against 3.63 dB) for half the transferred HBM level, and 75-finger cells leave no match.
    * - S6
      - Within a 1 uA leakage share a two-high clamp holds the rail at 4 V to about 0.43 A at ss_hot, far from 1.33 A.
      - minor
@@ -166,7 +166,7 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - TopMetal2 at 125 C lowers a spiral's Q of 20 to 14.6 to 17.1.
      - serious
      - Spirals are inverted for Q with 125 C metal, and each spiral's Q is stated at every corner.
-     - ``plumb-guard spiral-invert`` takes the highest Q at 125 C and prints Q at -40, 27 and 125 C; the runs of 2026-12-21 give 15.2 at 125 C for 500 pH in a 200 um square (spiral model page). The sizing prints every spiral's Q at every corner: LG 14.0, LS 14.7, LD1 19.5 and LD2 18.5 at ss_hot (``make size`` of commit 35e4931 (2026-12-22)).
+     - ``plumb-guard spiral-invert`` takes the highest Q at 125 C and prints Q at -40, 27 and 125 C; the runs of 2026-12-21 give 15.2 at 125 C for 500 pH in a 200 um square (spiral model page). The sizing prints every spiral's Q at every corner and names those below the wanted 15 at 125 C: LG 12.3, LS 14.5, LD1 17.1 and LD2 15.0 at ss_hot (``make size`` of commit ec4b005 (2026-12-22)).
    * - S12
      - ngspice's NFmin of ``.sp ... donoise`` reads below 0 dB.
      - serious
@@ -176,12 +176,12 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - Under ``rfmode = 0`` there is no induced gate noise, and the instance split moves NFmin and Cgg.
      - serious
      - RF devices run under ``rfmode = 1`` with ng of 3 or more, and the split is printed.
-     - The sweep runs every device under ``rfmode = 1`` with ng of 3 or more (``operating.py`` refuses fewer), and the split nearest the drawn gate is printed with its Cgg (``make size`` of commit 35e4931 (2026-12-22)). The ``pre_layout`` switch stays at the kit's 1 until the extraction merge exists (``plumb:extraction``).
+     - The sweep runs every device under ``rfmode = 1`` with ng of 3 or more (``operating.py`` refuses fewer), and the split nearest the drawn gate is printed with its Cgg (``make size`` of commit ec4b005 (2026-12-22)). The ``pre_layout`` switch stays at the kit's 1 until the extraction merge exists (``plumb:extraction``).
    * - S14
      - The best worst-corner search held NF 6.6 dB and S21 9.1 dB at ss_hot, with VDS1 at VDSAT1.
      - serious
      - None within the specification's conditions; the rows at ss_hot are expected unmet after three recorded attempts, with own per-corner rows for the rest.
-     - The sizing's simulation of both stages, with M2/M1 of one and no Lm or merged cascode yet, gives S21 9.6 dB and NF 7.96 dB at ss_hot and S21 12.5 dB and NF 6.74 dB at ff_hot (``make size`` of commit 35e4931 (2026-12-22)). The attempt records and the own per-corner rows are not built yet (``lna_a:spec:*``).
+     - The sizing's simulation of both stages, with M2/M1 of one and no Lm or merged cascode yet, gives S21 9.6 dB and NF 7.96 dB at ss_hot and S21 12.5 dB and NF 6.74 dB at ff_hot (``make size`` of commit ec4b005 (2026-12-22)). The attempt records and the own per-corner rows are not built yet (``lna_a:spec:*``).
    * - S15
      - Magic cannot extract the inductor and klayout-pex writes no netlist for it, so signoff refuses an extraction without the spiral body's capacitance.
      - serious

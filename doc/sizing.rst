@@ -138,7 +138,7 @@ Both stages are simulated in ngspice (``benches/two_stage.spice``): M1 to M4 as 
 Results
 -------
 
-The figures below are from ``make size`` at commit 35e4931 on 2026-12-22, 81 ngspice runs (36 for the table, and for each of the five splits one gate split and eight runs of both stages).
+The figures below are from ``make size`` at commit ec4b005 on 2026-12-22, 81 ngspice runs (36 for the table, and for each of the five splits one gate split and eight runs of both stages).
 
 .. list-table:: Splits of the stages' current, both stages simulated
    :header-rows: 1
@@ -213,7 +213,7 @@ No split holds 10 dB of S21 at ss_hot, so the one of highest worst-corner S21 is
      - 278.5 pH, 500.9 pH
      - resonances at 24 GHz at ss_hot
 
-.. list-table:: Spirals, inverted within 200 x 200 um
+.. list-table:: Spirals, inverted within 200 x 200 um, Q from one end with the other grounded
    :header-rows: 1
 
    * - Spiral
@@ -224,28 +224,30 @@ No split holds 10 dB of S21 at ss_hot, so the one of highest worst-corner S21 is
      - Q ff_hot
    * - LG
      - 5.5, 2.1, 57.79, 2
-     - 15.8
-     - 14.0
-     - 17.7
-     - 14.0
+     - 13.8
+     - 12.3
+     - 15.3
+     - 12.3
    * - LS
      - 8.5, 2.1, 46.24, 1
-     - 17.5
-     - 14.7
-     - 20.4
-     - 14.7
+     - 17.1
+     - 14.5
+     - 19.9
+     - 14.5
    * - LD1
      - 7.5, 5, 117.3, 1
+     - 20.1
+     - 17.1
      - 23.2
-     - 19.5
-     - 27.2
-     - 19.5
+     - 17.1
    * - LD2
      - 6.5, 2.1, 67.23, 2
-     - 21.4
-     - 18.5
-     - 24.4
-     - 18.5
+     - 17.1
+     - 15.0
+     - 19.2
+     - 15.0
+
+Q is the inversion's own figure, -Im(Y11)/Re(Y11) with the oxide and substrate branch, as on the spiral model page. LG, LS and LD2 stay below the wanted 15 at 125 C (LD2 by less than 0.05), because no geometry of their inductance reaches it within the area. The equations take the loss of the series branch alone.
 
 .. list-table:: Predicted at 24 GHz, input stage
    :header-rows: 1
@@ -327,7 +329,7 @@ The same run sized the input network again for the other finger counts of the di
 Benchmark
 ---------
 
-``make perf`` (``perf/differential_evolution.py``, outside CI) sizes the same input stage with scipy's differential evolution over VGS, the instance count, CGS, LS and LG, one ngspice run of M1's unit per evaluation, at the corner and view of the tool's highest predicted input-stage NF. It stops at the first evaluation that meets the tool's worst input-stage S11 and NF over all corners and views, within the tool's M1 current and with fT at or above 24 GHz. In the run of commit 35e4931 on 2026-12-22 (seed 1, population 75, 8 workers) it took 1576 ngspice runs against the tool's 81, a ratio of 19.5, and stopped at NF 3.36 dB and S11 -19.5 dB with 20 instances at 0.030 mA/um. That is 0.27 dB below the tool's NF at that one corner and view, because the solver holds one corner and trades match for noise where the tool matches its design view exactly. The tool's 81 runs include the 45 that size stage 2 and simulate both stages, which the solver does not do. The count does not depend on the worker count. Without the fT bound an earlier version of the script met the targets after 386 runs at 0.005 mA/um, where fT is 9 GHz, which is the reason for the bound.
+``make perf`` (``perf/differential_evolution.py``, outside CI) sizes the same input stage with scipy's differential evolution over VGS, the instance count, CGS, LS and LG, one ngspice run of M1's unit per evaluation, at the corner and view of the tool's highest predicted input-stage NF. It stops at the first evaluation that meets the tool's worst input-stage S11 and NF over all corners and views, within the tool's M1 current and with fT at or above 24 GHz. In the run of commit ec4b005 on 2026-12-22 (seed 1, population 75, 8 workers) it took 1576 ngspice runs against the tool's 81, a ratio of 19.5, and stopped at NF 3.36 dB and S11 -19.5 dB with 20 instances at 0.030 mA/um. That is 0.27 dB below the tool's NF at that one corner and view, because the solver holds one corner and trades match for noise where the tool matches its design view exactly. The tool's 81 runs include the 45 that size stage 2 and simulate both stages, which the solver does not do. The count does not depend on the worker count. Without the fT bound an earlier version of the script met the targets after 386 runs at 0.005 mA/um, where fT is 9 GHz, which is the reason for the bound.
 
 Checks
 ------

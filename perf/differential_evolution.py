@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import json
 import math
 import shutil
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from plumbguard import equations, noise, operating, sizing, spice, spiral
+from plumbguard import equations, noise, operating, parameters, sizing, spice, spiral
 
 # the variables as the solver sees them: V, instances, fF, pH, pH
 NAMES = ("vgs", "n1", "cgs", "ls", "lg")
@@ -90,12 +89,7 @@ class Design:
 def read_design(path):
     path = Path(path)
     where = str(path)
-    if not path.is_file():
-        raise BenchmarkError(f"{where} does not exist (plumb-guard size specs/lna_a.toml --workers N writes it)")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as failure:
-        raise BenchmarkError(f"{where}: not readable as JSON ({failure})") from None
+    data = parameters.json_file(path, "design", BenchmarkError, "plumb-guard size specs/lna_a.toml --workers N writes it")
     if not isinstance(data, dict):
         raise BenchmarkError(f"{where}: expected a table of the design")
 

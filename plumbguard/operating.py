@@ -63,11 +63,7 @@ class Corner:
 
 
 def _number(value, what, positive=False):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise OperatingError(f"{what} must be a finite number, got {value!r}")
-    if positive and value <= 0:
-        raise OperatingError(f"{what} must be above zero, got {value!r}")
-    return float(value)
+    return float(parameters.number(value, what, OperatingError, positive))
 
 
 def _whole(value, what, least=1):
@@ -578,12 +574,7 @@ def _stack_record(point, m1_count):
 def _keys(data, keys, where):
     if not isinstance(data, dict):
         raise OperatingError(f"{where}: expected a table of {', '.join(keys)}")
-    missing = [key for key in keys if key not in data]
-    if missing:
-        raise OperatingError(f"{where}: missing {', '.join(missing)}")
-    unknown = sorted(set(data) - set(keys))
-    if unknown:
-        raise OperatingError(f"{where}: unknown fields {', '.join(unknown)}")
+    parameters.exactly(data, keys, where, OperatingError)
 
 
 def _field(data, key, where, positive=False):

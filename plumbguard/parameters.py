@@ -1,3 +1,5 @@
+import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -27,3 +29,26 @@ def exactly(data, fields, where, error):
 def read(path, fields, error):
     """A parameter file's table, holding exactly the fields given; error is raised with the reason."""
     return exactly(toml(path, "parameter file", error), fields, str(path), error)
+
+
+def json_file(path, what, error, hint=None):
+    """A JSON file's data; error is raised when it is missing or not readable, with hint on how to make it."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{what} {path} does not exist{f' ({hint})' if hint else ''}")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as failure:
+        raise error(f"{path}: not readable as JSON ({failure})") from None
+
+
+def number(value, where, error, positive=False, whole=False):
+    """value, unless it is not a finite number, not whole where whole is asked, or not above zero where
+    positive is asked."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise error(f"{where} must be a finite number, got {value!r}")
+    if whole and not isinstance(value, int):
+        raise error(f"{where} must be a whole number, got {value!r}")
+    if positive and value <= 0:
+        raise error(f"{where} must be above zero, got {value!r}")
+    return value

@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import brentq, root
 
 from . import equations, esd_table, gate, noise, operating, spice, spiral
-from .parameters import exactly, read, toml
+from .parameters import exactly, json_file, number, read, toml
 
 KEYS = ("limits", "frequency_ghz", "pad_dc_v", "stages", "power", "bias", "diodes", "device", "sweep", "input",
         "spirals", "allowance")
@@ -78,13 +78,7 @@ class Limits:
 
 
 def _number(value, where, positive=False, whole=False):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"{where} must be a number, got {value!r}")
-    if whole and not isinstance(value, int):
-        raise SizingError(f"{where} must be a whole number, got {value!r}")
-    if positive and value <= 0:
-        raise SizingError(f"{where} must be above zero, got {value!r}")
-    return value
+    return number(value, where, SizingError, positive, whole)
 
 
 def _section(data, name, path):
@@ -263,12 +257,7 @@ class Pad:
 def load_diodes(path, cells, pad_v, vdd_v):
     """The table's rows of the pad's cells, each at the reverse bias that the pad's DC level gives."""
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"diode table {path} does not exist (make esd-table builds it)")
-    try:
-        rows = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as failure:
-        raise SizingError(f"{path}: not readable as JSON ({failure})") from None
+    rows = json_file(path, "diode table", SizingError, "make esd-table builds it")
     if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
         raise SizingError(f"{path}: expected a list of rows")
     found = {}

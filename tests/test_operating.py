@@ -1,12 +1,12 @@
 import json
 import time
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from misses import listed, of
 from plumbguard import noise, operating
 from plumbguard.operating import Corner, OperatingError, Table
 
@@ -28,15 +28,6 @@ SCALING = 1e-6
 REFERRED = 1e-4
 
 HERE_ID = "tests/test_operating.py::"
-MISSES = [miss for miss in tomllib.loads((Path(__file__).parent / "misses.toml").read_text()).get("miss", [])
-          if miss.get("test", "").startswith(HERE_ID)]
-
-
-def listed(test, case):
-    name = f"{HERE_ID}{test}[{case}]"
-    marks = [pytest.mark.xfail(strict=True, reason=f"{miss['figure']}: {miss['reason']}")
-             for miss in MISSES if miss["test"] == name]
-    return pytest.param(case, id=case, marks=marks)
 
 
 def relative(value, reference):
@@ -92,7 +83,14 @@ def test_missing_limits_file_fails(tmp_path):
 
 # one sweep against its second methods
 
-@pytest.mark.parametrize("figure", [listed("test_y_against_op_values", figure) for figure in ("gm", "cgg", "ft")])
+def test_misses_name_cases_of_this_file():
+    for miss in of(HERE_ID):
+        assert {"test", "case", "figure", "reason"} <= set(miss), miss
+        name, _, case = miss["test"][len(HERE_ID):].partition("[")
+        assert name in globals() and case == f"{miss['case']}]", miss
+
+
+@pytest.mark.parametrize("figure", [listed(f"{HERE_ID}test_y_against_op_values", figure, figure) for figure in ("gm", "cgg", "ft")])
 def test_y_against_op_values(tt_sweep, figure):
     point = tt_sweep[0]
     assert relative(getattr(point, figure), getattr(point, f"{figure}_op")) < AGREEMENT
@@ -249,7 +247,7 @@ def edited(tmp_path, change):
     (lambda data: data.pop("generated"), "missing generated"),
     (lambda data: data.update(kit="nokit"), "unknown kit 'nokit'"),
     (lambda data: data["points"][5].update(corner="nokit"), "corner 'nokit' is not among"),
-    (lambda data: data["points"][0].update(extra=1), "unknown fields extra"),
+    (lambda data: data["points"][0].update(extra=1), "unknown keys extra"),
 ], ids=["missing", "nan", "infinite", "shape", "generated", "kit", "corner", "extra"])
 def test_bad_table_fails(tmp_path, change, message):
     with pytest.raises(OperatingError, match=message):

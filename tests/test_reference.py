@@ -1,11 +1,11 @@
 import subprocess
 import sys
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from misses import listed, of
 from plumbguard.reference import (
     RATIO_TOLERANCE_V_PER_FF,
     R_HBM_OHM,
@@ -24,20 +24,10 @@ SCRIPT = HERE.parent / "scripts" / "copy_reference_table.py"
 RATIO_TEST = "tests/test_reference.py::test_ratio"
 
 ROWS = load(TABLE)
-MISSES = [miss for miss in tomllib.loads((HERE / "misses.toml").read_text()).get("miss", [])
-          if miss.get("test", "").startswith(RATIO_TEST + "[")]
 
 
 def ratio_cases():
-    listed = {miss["test"]: miss for miss in MISSES}
-    cases = []
-    for row in ROWS:
-        miss = listed.get(f"{RATIO_TEST}[{row.name}]")
-        marks = ()
-        if miss:
-            marks = pytest.mark.xfail(strict=True, reason=f"{miss['figure']}: {miss['reason']}")
-        cases.append(pytest.param(row, id=row.name, marks=marks))
-    return cases
+    return [listed(RATIO_TEST, row, row.name) for row in ROWS]
 
 
 # printed ratio column
@@ -50,7 +40,7 @@ def test_ratio(row):
 
 def test_misses_name_table_rows():
     names = {row.name for row in ROWS}
-    for miss in MISSES:
+    for miss in of(RATIO_TEST + "["):
         assert {"test", "case", "figure", "reason"} <= set(miss), miss
         assert miss["test"] == f"{RATIO_TEST}[{miss['case']}]", miss
         assert miss["case"] in names, miss

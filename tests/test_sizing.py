@@ -177,7 +177,7 @@ def test_a_garbled_intent_fails(tmp_path):
     ("stage_1 = [0.35, 0.40, 0.45, 0.50, 0.55]", "stage_1 = []", "shares of stage 1 to try"),
     ("unit_fingers = 3", "unit_fingers = 2", "3 or more"),
     ("unit_fingers = 3", "unit_fingers = 3.0", "whole number"),
-    ("s11_db = 3.0", "s11_db = \"3\"", "must be a number"),
+    ("s11_db = 3.0", "s11_db = \"3\"", "must be a finite number"),
     ("wanted_q = 15", "wanted_q = 15\nspare = 1", "unknown keys spare"),
 ])
 def test_a_wrong_intent_fails(tmp_path, old, new, message):

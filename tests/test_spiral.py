@@ -1,6 +1,5 @@
 import math
 import re
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 import pytest
 from scipy.special import jv
 
+from misses import listed, of
 from plumbguard import cli, filament, greenhouse, pcell, spiral, spiral_table
 from plumbguard.kit import KitError
 from plumbguard.spiral import SpiralError
@@ -16,8 +16,6 @@ from plumbguard.spiral import SpiralError
 TIMEOUT_S = 120
 AGREEMENT = 0.01
 HERE_ID = "tests/test_spiral.py::"
-MISSES = [miss for miss in tomllib.loads((Path(__file__).parent / "misses.toml").read_text()).get("miss", [])
-          if miss.get("test", "").startswith(HERE_ID)]
 
 # three geometries of one, two and three turns, each above the PCell's smallest d
 GEOMETRIES = [(10.0, 2.1, 80.0, 1), (5.0, 2.1, 60.0, 2), (8.0, 2.1, 130.0, 3)]
@@ -28,12 +26,8 @@ def case_id(shape):
     return f"w{w:g}_s{s:g}_d{d:g}_n{turns}"
 
 
-def listed(test, shape):
-    """A case of a test, marked as an expected failure when tests/misses.toml lists it."""
-    name = f"{HERE_ID}{test}[{case_id(shape)}]"
-    found = [miss for miss in MISSES if miss["test"] == name]
-    marks = [pytest.mark.xfail(strict=True, reason=f"{miss['figure']}: {miss['reason']}") for miss in found]
-    return pytest.param(shape, id=case_id(shape), marks=marks)
+def case(test, shape):
+    return listed(f"{HERE_ID}{test}", shape, case_id(shape))
 
 
 def relative(a, b):
@@ -328,7 +322,7 @@ def test_inductance_against_the_greenhouse_sum(greenhouse_sums, shape):
         f"model {ours * 1e12:.1f} pH against Greenhouse {greenhouse_sums[shape] * 1e12:.1f} pH"
 
 
-@pytest.mark.parametrize("shape", [listed("test_wheeler_against_the_greenhouse_sum", shape) for shape in DRAWN])
+@pytest.mark.parametrize("shape", [case("test_wheeler_against_the_greenhouse_sum", shape) for shape in DRAWN])
 def test_wheeler_against_the_greenhouse_sum(greenhouse_sums, shape):
     model = spiral.model(*shape)
     wheeler = spiral.wheeler(model.geometry) + model.inductance - spiral.loops(model.geometry)
@@ -356,18 +350,18 @@ def test_wheeler_body_against_the_kits_estimate():
     assert relative(spiral.wheeler(spiral.geometry(*KIT_DEFAULT)), KIT_INDUCTANCE) < KIT_TOLERANCE
 
 
-@pytest.mark.parametrize("shape", [listed("test_inductance_against_the_kits_estimate", KIT_DEFAULT)])
+@pytest.mark.parametrize("shape", [case("test_inductance_against_the_kits_estimate", KIT_DEFAULT)])
 def test_inductance_against_the_kits_estimate(shape):
     assert relative(spiral.model(*shape).inductance, KIT_INDUCTANCE) < KIT_TOLERANCE
 
 
-@pytest.mark.parametrize("shape", [listed("test_resistance_against_the_kits_estimate", KIT_DEFAULT)])
+@pytest.mark.parametrize("shape", [case("test_resistance_against_the_kits_estimate", KIT_DEFAULT)])
 def test_resistance_against_the_kits_estimate(shape):
     assert relative(spiral.model(*shape).dc_resistance, KIT_RESISTANCE) < KIT_TOLERANCE
 
 
 def test_misses_name_cases_of_this_file():
-    for miss in MISSES:
+    for miss in of(HERE_ID):
         assert {"test", "case", "figure", "reason"} <= set(miss), miss
         name, _, case = miss["test"][len(HERE_ID):].partition("[")
         assert name in globals() and case == f"{miss['case']}]", miss

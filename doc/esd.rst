@@ -82,6 +82,8 @@ The columns are found as follows.
 - Wiring at RFIN: the sum of every capacitor with one end on RFIN in the Magic extraction that ``signoff extract`` writes. Extracted cell: the same testbench run on that extracted netlist at 1 MHz, which must read the kit model and the wiring again within 2 %.
 - It2 is transferred from the reference's Table I by junction perimeter. The row of the same finger width and the nearest finger count is taken, and its It2 is scaled by the drawn perimeter over the row's own N x 2 x (W + L). All three 1 um rows give 12.2 mA per um of perimeter. This is a transfer from the reference's 65 nm process, not a measurement of a diode on this kit. The HBM level is It2 x 1.5 kohm.
 
+The kit-model columns have a second method in the tests: one row is measured on a 2-finger ``esd_dp`` case written in ``tests/cases/diode_measure``, and its 24 GHz figures (0.0057 fF and 108.5 kohm in ``make test`` on 2026-12-22) agree within 2 % with Y = sum of 1 / (rs / A + 1 / (j omega C)) over the area and perimeter cards at 1.2 V reverse bias, computed in the test from the cards' numbers.
+
 The table was made by ``make esd-table`` on 2026-12-21 with ngspice 45 and Magic 8.3.629 (through ``signoff extract`` of signoff 1.6c). The copy here is ``doc/esd_table.rst``, and the ``rebuilt`` check of every ``signoff run`` compares it with the table just built.
 
 Shunt capacitance at the pad

@@ -162,6 +162,44 @@ def test_every_metal_reaches_top_metal_on_both_buses():
         assert region(rects, via).count() > 0
 
 
+def metal1_net(rects, labels, name):
+    # the Metal1 polygon under the TopMetal1 bus that carries the port label
+    (x, y), = [point for label, point in labels if label == name]
+    bus = region(rects, "topmetal1").interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+    assert bus.count() == 1, f"label {name} is not on one TopMetal1 bus"
+    net = region(rects, "metal1").interacting(bus)
+    assert net.count() == 1
+    return net
+
+
+@pytest.mark.parametrize("device", ["dantenna", "dpantenna"])
+@pytest.mark.parametrize("fingers", [1, 2, 50])
+def test_every_strip_reaches_its_bus_on_metal1(device, fingers):
+    cell = diode.make("cell", device, 1.0, 0.48, fingers, 1)
+    rects, labels = diode.shapes(cell)
+    assert sorted(label for label, _ in labels) == sorted([cell.junction_port, cell.tie_port])
+    junction_net = metal1_net(rects, labels, cell.junction_port)
+    tie_net = metal1_net(rects, labels, cell.tie_port)
+    assert (junction_net & tie_net).is_empty()
+    contacts = region(rects, "cont")
+    on_fingers = contacts.interacting(region(rects, "diode"))
+    ties = contacts - on_fingers
+    assert on_fingers.count() == 3 * fingers
+    assert (on_fingers - junction_net).is_empty()
+    assert not ties.is_empty()
+    assert (ties - tie_net).is_empty()
+
+
+@pytest.mark.parametrize("device", ["dantenna", "dpantenna"])
+def test_labels_of_one_finger_lie_on_top_metal(device):
+    cell = diode.make("cell", device, 1.0, 0.48, 1, 1)
+    rects, labels = diode.shapes(cell)
+    top = region(rects, "topmetal1")
+    buses = [top.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))) for _, (x, y) in labels]
+    assert [bus.count() for bus in buses] == [1, 1]
+    assert (buses[0] & buses[1]).is_empty()
+
+
 @pytest.mark.parametrize("name", ["esd_dp", "esd_dn"])
 def test_committed_schematic_follows_the_spec(name):
     cell = diode.load(f"specs/{name}.toml")

@@ -1,9 +1,10 @@
 import math
 import shutil
+from pathlib import Path
 
 import pytest
 
-from plumbguard import esd_table, junction, spice
+from plumbguard import diode, esd_table, junction, reference, spice
 from plumbguard.esd_table import DiodeTableError, read_table_spec, rfin_wiring_farads, table_variants
 
 TABLE = """cells = ["esd_dn"]
@@ -14,6 +15,7 @@ limits = "signoff/lna_a.limits.toml"
 corner = "tt"
 reference = "tests/fixtures/reference_table_1.txt"
 """
+MEASURE_CASE = Path("tests/cases/diode_measure")
 
 
 def project(tmp_path, text=TABLE):
@@ -46,6 +48,10 @@ def test_supply_comes_from_the_typical_corner(tmp_path):
     (("cells = [\"esd_dn\"]", "cells = [\"esd_dn\""), "not readable as TOML"),
     (('corner = "tt"', 'corner = "typical"'), "no single corner 'typical'"),
     (("pad_dc_v = 0.0", 'pad_dc_v = "0"'), "pad_dc_v must be a number"),
+    (("fingers = [25, 50, 75]", "fingers = [25.0, 50]"), "fingers must be a list of whole numbers"),
+    (("fingers = [25, 50, 75]", 'fingers = [25, "50", 75]'), "fingers must be a list of whole numbers"),
+    (("comb_metals = [1, 5]", "comb_metals = [1, 5.0]"), "comb_metals must be a list of whole numbers"),
+    (("comb_metals = [1, 5]", 'comb_metals = ["1", 5]'), "comb_metals must be a list of whole numbers"),
 ])
 def test_bad_table_spec_fails(tmp_path, change, message):
     with pytest.raises(DiodeTableError, match=message):
@@ -104,3 +110,29 @@ def test_bias_sense_of_each_diode():
     pad, vdd = 0.3, spec.vdd_v
     assert esd_table.reverse_bias("dpantenna", pad, vdd) == pytest.approx(vdd - pad)
     assert esd_table.reverse_bias("dantenna", pad, vdd) == pytest.approx(pad)
+
+
+def test_measured_row_against_the_kit_cards(tmp_path):
+    # one row from the committed 2-finger case; each kit card is its junction at bias in
+    # series with rs over its area factor, so Y = sum of 1 / (rs + 1 / (j w C)) over the cards
+    spec = read_table_spec("specs/esd_table.toml")
+    cell = diode.load("specs/esd_dp.toml").resized(fingers=2)
+    rows = reference.load(spec.reference)
+    row = esd_table.measure(cell, spec, MEASURE_CASE / "schematic", MEASURE_CASE / "extracted",
+                            tmp_path / "runs", rows)
+    cards = junction.kit_library().cards
+    reverse_v = spec.vdd_v - spec.pad_dc_v
+    omega = 2 * math.pi * 24e9
+    farads, admittance = 0.0, 0.0
+    for name, factor in (("dparea", 2 * 1.0 * 0.48), ("dpperim", 2 * 2 * (1.0 + 0.48))):
+        card = cards[name].values
+        capacitance = card["cj0"] * factor / (1 + reverse_v / card["vj"]) ** card["m"]
+        farads += capacitance
+        admittance += 1 / (card["rs"] / factor + 1 / (1j * omega * capacitance))
+    assert row.reverse_v == pytest.approx(1.2)
+    assert row.junction_ff == pytest.approx(farads * 1e15, rel=1e-6)
+    assert row.model_1meg_ff == pytest.approx(farads * 1e15, rel=0.02)
+    assert row.model_24g_ff == pytest.approx(admittance.imag / omega * 1e15, rel=0.02)
+    assert row.model_24g_kohm == pytest.approx(1e-3 / admittance.real, rel=0.02)
+    assert row.wiring_ff == pytest.approx(3.5)
+    assert row.extracted_1meg_ff == pytest.approx(row.model_1meg_ff + 3.5, rel=0.02)

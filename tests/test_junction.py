@@ -145,6 +145,15 @@ def test_corner_card_with_capacitance_fails(tmp_path, kit_text):
         junction.junction("dantenna", AREA_UM2, PERIMETER_UM, 0.0, library=library)
 
 
+def test_file_cut_inside_a_subcircuit_fails(tmp_path, kit_text):
+    lines = kit_text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt dpantenna"))
+    path = tmp_path / "diodes.lib"
+    path.write_text("\n".join(lines[:start + 2]) + "\n")
+    with pytest.raises(JunctionError, match="subckt dpantenna is never closed"):
+        junction.read_library(path)
+
+
 def test_unknown_kit_fails():
     with pytest.raises(JunctionError):
         junction.kit_library("nokit")
@@ -171,3 +180,20 @@ def test_error_line_fails_despite_clean_exit(tmp_path):
     body = "let voltage = v(a)\nlet wrong = voltage[5]\nprint voltage"
     with pytest.raises(SpiceError, match="reported"):
         spice.run(RESISTOR_DECK.format(body=body), tmp_path, TIMEOUT_S, ["voltage"])
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_printed_value_not_finite_fails(tmp_path, fake_ngspice, text):
+    fake_ngspice([f"voltage = {text}"])
+    with pytest.raises(SpiceError, match=f"printed voltage = {text} "):
+        spice.run(RESISTOR_DECK.format(body="print voltage"), tmp_path, TIMEOUT_S, ["voltage"])
+
+
+@pytest.mark.parametrize("head", [".subckt esd_dp RFIN VDD VSS", ".subckt esd_dp PAD VDD"])
+def test_cell_without_two_ports_one_rfin_fails(tmp_path, head):
+    netlist = tmp_path / "esd_dp.spice"
+    netlist.write_text(f"{head}\nXD0 RFIN VDD dpantenna l=0.48u w=1u\n.ends\n")
+    with pytest.raises(SpiceError, match="must have two ports, one of them RFIN"):
+        spice.cell_ports(netlist)
+    with pytest.raises(SpiceError, match="must have two ports, one of them RFIN"):
+        spice.diode_cap(netlist, 0.0, VDD, tmp_path / "runs", TIMEOUT_S)

@@ -5,6 +5,7 @@ Inputs that the tests read, each made by the project itself.
 | File | Made by |
 |---|---|
 | `extracted_two_caps.spice` | written for the wiring-capacitance reader's test |
+| `diode_measure/schematic/esd_dp_n2.spice`, `diode_measure/extracted/esd_dp_n2.spice` | written for the test of one diode-table row, in the forms xschem and Magic write |
 | `operating_small.json` | `plumb-guard operating`, with the exact command in its `generated` entry |
 | `operating_sizing.json` | `plumb-guard operating`, with the exact command in its `generated` entry, for the whole sizing order |
 | `diode_table.json` | a copy of `build/esd/table.json` from `make esd-table`, held equal to it by a `[[rebuilt]]` entry of `signoff/lna_a.toml` |

@@ -9,13 +9,15 @@ TOOL := $(PY) -m plumbguard
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := esd_dp esd_dn
+BENCHES := clamp_leak clamp_ramp clamp_pulse
+SYMBOLS := xschem/clamp.sym
 VARIANTS := esd_dp_n25 esd_dp_n75 esd_dp_comb5 esd_dn_n25 esd_dn_n75 esd_dn_comb5
 SOURCES := $(wildcard plumbguard/*.py)
 WORKERS ?= $(shell nproc)
 
-.PHONY: lna_a test layouts netlists esd-table spiral-table size fixtures lock clean
+.PHONY: lna_a test layouts netlists esd-table spiral-table size clamp-study guard-rings fixtures lock clean
 
-lna_a: layouts netlists esd-table spiral-table size
+lna_a: layouts netlists esd-table spiral-table size clamp-study guard-rings
 	signoff run signoff/lna_a.toml
 
 test: $(VENV)/.done
@@ -26,12 +28,28 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]' --config-settings editable_mode=compat
 	touch $@
 
-layouts: $(CELLS:%=build/gds/%.gds) build/variants.done
+layouts: $(CELLS:%=build/gds/%.gds) build/variants.done build/gds/clamp.gds
 
-netlists: $(CELLS:%=build/netlist/%.spice) $(VARIANTS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice) $(VARIANTS:%=build/netlist/%.spice) build/netlist/clamp.spice \
+  build/xschem/clamp.sch $(BENCHES:%=build/benches/%.spice)
+
+build/gds/clamp.gds: specs/clamp.toml $(SOURCES) $(VENV)/.done
+	$(TOOL) draw-clamp $< -o $@
 
 build/gds/%.gds: specs/%.toml $(SOURCES) $(VENV)/.done
 	$(TOOL) draw $< -o $@
+
+# the supply clamp's schematic as the tool writes it, held equal to the committed one
+build/xschem/clamp.sch: specs/clamp.toml $(SOURCES) $(VENV)/.done
+	$(TOOL) clamp-schematic $< -o $@
+
+# the leakage budget and the clamp's candidates, for the reference manual
+clamp-study: size
+	$(TOOL) clamp-study specs/clamp_study.toml --output build/clamp --workers $(WORKERS)
+
+# every MOS and diode of the drawn cells in a closed guard ring on its supply
+guard-rings: $(CELLS:%=build/gds/%.gds) build/gds/clamp.gds
+	$(TOOL) guard-rings $^
 
 # the table's other finger counts are drawn with their schematics from the cells' specs
 build/variants.done: specs/esd_table.toml $(CELLS:%=specs/%.toml) $(SOURCES) $(VENV)/.done
@@ -52,6 +70,14 @@ endef
 
 build/netlist/%.spice: xschem/%.sch
 	$(call netlist,0,$*)
+
+# testbenches find the project's own symbols through XSCHEM_USER_LIBRARY_PATH
+build/benches/%.spice: xschem/%.sch $(SYMBOLS)
+	mkdir -p "$(HOME)/.xschem" $(dir $@)
+	PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(abspath xschem) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 0; set undo_type memory; set lvs_netlist 0' \
+	  -o $(abspath $(dir $@)) --netlist_filename $(notdir $@) $< > /dev/null 2>&1
+	grep -q '^xdut ' $@
 
 build/netlist/%.spice: build/xschem/%.sch
 	$(call netlist,0,$*)

@@ -2,12 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import diode, spiral, spiral_table
+from . import clamp, diode, guard_rings, spiral, spiral_table
 from . import esd_table as esd_table_module
 from . import spiral_cell as spiral_cell_module
 from .esd_table import DiodeTableError, table_variants
 from .junction import JunctionError, number
-from .kit import KitError
+from .kit import KitError, check_kit
 from .spiral import SpiralError
 from .spiral_cell import SpiralCellError
 
@@ -17,6 +17,23 @@ def draw(arguments):
     diode.draw(cell, arguments.output)
     print(f"{cell.cell}: {cell.fingers} fingers of {cell.width_nm / 1000:g} x {cell.length_nm / 1000:g} um, "
           f"junction {cell.area_um2:.2f} um2 and {cell.perimeter_um:.2f} um, written to {arguments.output}")
+
+
+def draw_clamp(arguments):
+    from . import clamp_layout
+
+    design = clamp.load(arguments.spec)
+    clamp_layout.draw(design, arguments.output)
+    print(f"{design.cell}: {design.stack} high, {design.fingers} fingers of {design.finger_width_um:g} um a device, "
+          f"written to {arguments.output}")
+
+
+def clamp_schematic(arguments):
+    design = clamp.load(arguments.spec)
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(clamp.schematic(design, arguments.spec))
+    print(f"{design.cell}: schematic written to {output}")
 
 
 def variants(arguments):
@@ -154,6 +171,50 @@ def size(arguments):
     print(f"\ndesign written to {Path(arguments.output) / 'design.json'} after {design['runs']} ngspice runs")
 
 
+def clamp_study_command(arguments):
+    import time
+
+    from . import clamp_study
+
+    start = time.monotonic()
+    try:
+        result = clamp_study.run(arguments.spec, arguments.output, arguments.workers, arguments.timeout)
+    except clamp_study.ClampStudyError as error:
+        print(f"plumb-guard: {error}", file=sys.stderr)
+        return 1
+    clamp_study.save(result, arguments.output)
+    for line in clamp_study.summary(result):
+        print(line)
+    print(f"{result.runs} ngspice runs on {arguments.workers} workers in {time.monotonic() - start:.1f} s, tables "
+          f"and study.json written to {arguments.output}")
+    problems = result.problems()
+    for problem in problems:
+        print(f"plumb-guard: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+def guard_rings_command(arguments):
+    check_kit(arguments.kit)
+    failed = False
+    for path in arguments.gds:
+        try:
+            result = guard_rings.check(path, arguments.kit)
+        except guard_rings.GuardRingError as error:
+            print(f"plumb-guard: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for finding in result.findings:
+            verdict = "pass" if finding.passed else "FAIL"
+            print(f"{result.cell}  {finding.device}  at ({finding.x_um:.3f}, {finding.y_um:.3f}) um  "
+                  f"{verdict}: {finding.verdict}")
+        count = f"{len(result.findings)} device{'s' if len(result.findings) > 1 else ''}"
+        if result.passed:
+            print(f"{result.cell}: PASS, {count} checked, each in its guard ring")
+        else:
+            print(f"{result.cell}: FAIL, {len(result.failures)} of {count} without a proper guard ring")
+            failed = True
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plumb-guard")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -161,6 +222,14 @@ def main(argv=None):
     command.add_argument("spec")
     command.add_argument("-o", "--output", required=True)
     command.set_defaults(run=draw)
+    command = commands.add_parser("draw-clamp", help="draw the supply clamp from its design")
+    command.add_argument("spec")
+    command.add_argument("-o", "--output", required=True)
+    command.set_defaults(run=draw_clamp)
+    command = commands.add_parser("clamp-schematic", help="write the supply clamp's schematic from its design")
+    command.add_argument("spec")
+    command.add_argument("-o", "--output", required=True)
+    command.set_defaults(run=clamp_schematic)
     command = commands.add_parser("variants", help="draw the diode table's other finger counts")
     command.add_argument("table")
     command.add_argument("--gds", required=True)
@@ -225,10 +294,21 @@ def main(argv=None):
     command.add_argument("--workers", type=int, required=True, help="ngspice runs at a time")
     command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
     command.set_defaults(run=size)
+    command = commands.add_parser("clamp-study", help="leakage budget, discharge device and timer of the supply clamp")
+    command.add_argument("spec", help="study inputs, such as specs/clamp_study.toml")
+    command.add_argument("--output", required=True, help="folder of the tables, study.json and the runs")
+    command.add_argument("--workers", type=int, required=True, help="ngspice runs at a time")
+    command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
+    command.set_defaults(run=clamp_study_command)
+    command = commands.add_parser("guard-rings", help="check that every MOS and diode sits in a closed, tied "
+                                  "guard ring")
+    command.add_argument("gds", nargs="+", help="GDS files, each with one top cell")
+    command.add_argument("--kit", default="ihp-sg13g2")
+    command.set_defaults(run=guard_rings_command)
     arguments = parser.parse_args(argv)
     try:
         status = arguments.run(arguments)
-    except (diode.DiodeError, KitError, DiodeTableError, SpiralCellError, SpiralError) as error:
+    except (clamp.ClampError, diode.DiodeError, KitError, DiodeTableError, SpiralCellError, SpiralError) as error:
         print(f"plumb-guard: {error}", file=sys.stderr)
         return 1
     return status or 0

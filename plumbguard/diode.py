@@ -1,10 +1,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
-
-from . import parameters
-from .kit import DIODE_MIN_SIDE_NM, DIODE_RECOG_OVERLAP_NM, LAYERS, RULES, check_kit
+from . import gds, parameters
+from .kit import DIODE_MIN_SIDE_NM, DIODE_RECOG_OVERLAP_NM, RULES, check_kit
 from .xschem import HEADER
 
 # device: anode and cathode ports of the cell
@@ -251,27 +249,7 @@ def shapes(diode):
 
 def draw(diode, path):
     rects, labels = shapes(diode)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(diode.cell)
-    regions = {}
-    for layer, box in rects:
-        regions.setdefault(layer, db.Region()).insert(db.Box(*box))
-    for layer, region in regions.items():
-        index = layout.layer(*LAYERS[layer])
-        if layer in ("cont", "via1", "via2", "via3", "via4", "topvia1"):
-            top.shapes(index).insert(region)
-        else:
-            top.shapes(index).insert(region.merged())
-    text = layout.layer(*LAYERS["topmetal1_text"])
-    for name, (x, y) in labels:
-        top.shapes(text).insert(db.Text(name, db.Trans(x, y)))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial.gds")
-    layout.write(str(partial))
-    partial.replace(path)
-    return path
+    return gds.write(diode.cell, rects, [(name, "topmetal1_text", point) for name, point in labels], path)
 
 
 def schematic(diode):

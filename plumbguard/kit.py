@@ -35,10 +35,17 @@ def ngspice_models(name="ihp-sg13g2"):
 # gds layers (layer, datatype) from the kit's layer table
 LAYERS = {
     "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "nsd": (7, 0),
     "psd": (14, 0),
+    "salblock": (28, 0),
+    "extblock": (111, 0),
+    "polyres": (128, 0),
     "nwell": (31, 0),
     "cont": (6, 0),
     "metal1": (8, 0),
+    "metal1_pin": (8, 2),
+    "metal1_text": (8, 25),
     "via1": (19, 0),
     "metal2": (10, 0),
     "via2": (29, 0),
@@ -51,6 +58,10 @@ LAYERS = {
     "topmetal1": (126, 0),
     "topmetal1_pin": (126, 2),
     "topmetal1_text": (126, 25),
+    "metal2_text": (10, 25),
+    "metal3_text": (30, 25),
+    "metal4_text": (50, 25),
+    "metal5_text": (67, 25),
     "diode": (99, 31),
 }
 
@@ -82,6 +93,21 @@ RULES = {
     "topmetal1_width": 1640,         # TM1.a
     "topmetal1_space": 1640,         # TM1.b
     "grid": 5,
+    "gatpoly_space": 180,            # Gat.b
+    "gatpoly_endcap": 180,           # Gat.c
+    "gatpoly_activ_space": 70,       # Gat.d
+    "cont_gatpoly_enclosure": 70,    # Cnt.d
+    "cont_gatpoly_space": 110,       # Cnt.f
+    "metal1_area": 90000,            # M1.d, nm2
+    "nwell_space_other_net": 1800,   # NW.b1
+    "nwell_space": 620,              # NW.b
+    "psd_pfet_gate_enclosure": 300,  # pSD.i
+    "psd_nfet_gate_space": 300,      # pSD.j
+    "rppd_psd_enclosure": 180,       # Rppd.b
+    "rppd_salblock_cont_space": 200,  # Rppd.c
+    "rppd_extblock_enclosure": 180,  # Rppd.d
+    "salblock_extension": 200,       # Sal.c
+    "extblock_psd_space": 310,       # EXTB.c
 }
 
 # smallest finger of the kit's dantenna and dpantenna devices (its PCell limits)

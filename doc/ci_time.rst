@@ -1,7 +1,7 @@
 CI time
 =======
 
-``.ci/run`` times each of its steps and prints the times at the end. The figures below are from one run on a fresh clone of commit 6b5c7a6, limited to 2 cores (``taskset -c 0,1``) and started with an empty HOME, on 2026-12-22.
+``.ci/run`` times each of its steps and prints the times at the end. The figures below are from one run on a fresh clone of commit 8fc43c5, limited to 2 cores (``taskset -c 0,1``) and started with an empty HOME, on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -13,16 +13,16 @@ CI time
      - ``make .venv/.done`` (venv and the pinned PyPI packages; no apt package was missing)
      - 33
    * - tests
-     - ``make test`` (565 tests, among them the ngspice runs of the spiral model, the noise-parameter fit, the operating-point sweep, the input stage and both stages, and two runs of the kit's LVS deck on the spiral test cell)
-     - 52
+     - ``make test`` (740 tests, among them the ngspice runs of the spiral model, the noise-parameter fit, the operating-point sweep, the input stage and both stages, the clamp study's hand calculation and second simulation, and two runs of the kit's LVS deck on the spiral test cell)
+     - 64
    * - build
-     - ``make layouts netlists esd-table spiral-table`` (eight diode cells, their netlists, ``signoff extract``, the diode table and the spiral table)
-     - 12
+     - ``make layouts netlists esd-table spiral-table`` (eight diode cells and the clamp, their netlists and the clamp's testbenches, ``signoff extract``, the diode table and the spiral table)
+     - 13
    * - signoff
-     - ``make lna_a``, which sizes ``lna_a`` (``make size``) and runs ``signoff run signoff/lna_a.toml`` (drc, lvs and pex of eight cells, two faults, three rebuilt files)
-     - 123
+     - ``make lna_a``, which sizes ``lna_a`` (``make size``), runs the clamp study and the guard-ring check, and runs ``signoff run signoff/lna_a.toml`` (drc, lvs and pex of nine cells, the clamp's rows at four corners, three faults, five rebuilt files)
+     - 407
    * - total
      -
-     - 220
+     - 517
 
-``make size`` alone took 82 s on the same 2 cores in a separate run of the same clone: 81 ngspice runs on two workers (36 for the operating-point table, and for each of five splits of the stages' current a gate split and eight runs of both stages) and the spiral inversions of the sizing. Its ``design.json`` equals that of the same commit sized on 8 workers. The kit's DRC deck and the two faults take most of the rest of the signoff step. The budget for the whole of CI is 60 minutes.
+Inside the signoff step, the clamp study took 8.1 s for 81 ngspice runs on two workers, and signoff reported 118 s for drc (most of it the clamp) and 280 s for the spec check, which runs the clamp's three testbenches on its extraction at four corners. ``make size`` took 82 s on the same 2 cores in a run of commit 6b5c7a6: 81 ngspice runs on two workers and the spiral inversions of the sizing. The budget for the whole of CI is 60 minutes.

@@ -41,7 +41,7 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - The disabled budget gave all 2 uA to the clamp, while the core, inverter, switches and timer leak 2.0 to 2.2 uA at ff_hot.
      - serious
      - EN low also opens the cascode gate feeds, every leaker is tabulated at ff_hot with 30 % margin, and the clamp is sized from what remains.
-     - not built yet
+     - The leakage table of ``make clamp-study`` at commit 8fc43c5 (the clamp page): 504.9 nA outside the clamp at ff_hot, leaving the clamp 1034 nA of the 1538 nA that the margin allows, and the clamp's own row ``clamp_leak_ua`` (1.03 uA, met at every corner on the extraction, 1.026 uA at ff_hot). The bias entries are estimates until the bias is drawn, and the block's ``disabled_ua`` row waits for ``lna_a`` (``lna_a:spec:*``).
    * - R7
      - Cancelling Im(Zs) with Re(Zin) = 50 ohm leaves Re(Zs) = (R^2 + X^2)/R, 91 ohm at C1 = 66 fF, and the larger root gives hundreds of ohms.
      - serious
@@ -101,7 +101,7 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - The clamp that the leakage row allows conducts 0.15 to 0.3 A, so It2 x 1.5 kohm overstates the PS and ND modes.
      - minor
      - The datasheet states the clamp-limited level beside the diodes' estimate.
-     - not built yet
+     - The clamp page states the clamp-limited level beside the diodes' estimate: the rail stays within 4 V up to 0.795 A at ss_hot (1.19 kV), against 1.80 A (2.70 kV) transferred for the 50-finger diodes (``make clamp-study`` at commit 8fc43c5). The datasheet itself is not written yet (``plumb:views``).
    * - M9
      - NF at ss_hot is about 4.6 to 4.9 dB even with the fixed reference.
      - minor
@@ -141,7 +141,7 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - Within a 1 uA leakage share a two-high clamp holds the rail at 4 V to about 0.43 A at ss_hot, far from 1.33 A.
      - minor
      - Finger width and stack are swept, and the datasheet states the clamp-limited level beside the diodes' estimate; the 4 V pad rows are expected unmet.
-     - not built yet (``plumb:clamp``)
+     - The candidates table of ``make clamp-study`` at commit 8fc43c5: a two-high stack of 612 x 1 um fingers conducts 0.617 A at 3 V at ss_hot within 1.03 uA, against 0.201 A for the best single device, and the stretch row ``clamp_rail_v`` reads 4.2 to 5.2 V under 1.33 A on the extraction. The narrow-finger gain rests on the kit model.
    * - S7
      - A two-stage cascode found by a worst-corner search reaches NF 7.0 dB and S21 9.35 dB at ss_hot.
      - serious

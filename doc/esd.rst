@@ -100,5 +100,5 @@ Not covered
 -----------
 
 - No TLP or HBM pulse is simulated. The kit's diode models are fitted for reverse bias, and the It2 column is the transfer above.
-- The guard ring of each cell is drawn closed and tested as such by the generator's tests, but the project's own guard-ring check for RF and clamp devices is not written yet (``plumb:guard_ring_check``).
+- The guard ring of each cell is drawn closed, and the project's guard-ring check passes every finger of both cells (described on the clamp page).
 - The current density in the Metal1 strips during a pulse is not computed.

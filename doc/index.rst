@@ -5,6 +5,7 @@ plumb-guard
    :maxdepth: 1
 
    esd
+   clamp
    spiral
    sizing
    design_review

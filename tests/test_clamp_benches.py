@@ -1,13 +1,8 @@
-import os
-import subprocess
-from pathlib import Path
-
 import pytest
 
+from netlist import ROOT, xschem
 from plumbguard import spice
-from plumbguard.kit import kit_root
 
-ROOT = Path(__file__).resolve().parents[1]
 TIMEOUT_S = 60
 
 # stand-ins for the clamp whose figures are known by hand
@@ -22,16 +17,9 @@ rtrig trig VSS 1meg
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
     home = tmp_path_factory.mktemp("home")
-    (home / ".xschem").mkdir()
     folder = tmp_path_factory.mktemp("benches")
-    rcfile = kit_root() / "libs.tech" / "xschem" / "xschemrc"
-    environment = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2", XSCHEM_USER_LIBRARY_PATH=str(ROOT / "xschem"))
     for bench in ("clamp_leak", "clamp_ramp", "clamp_pulse"):
-        subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-                        "--tcl", "set top_is_subckt 0; set undo_type memory; set lvs_netlist 0",
-                        "-o", str(folder), "--netlist_filename", f"{bench}.spice",
-                        str(ROOT / "xschem" / f"{bench}.sch")],
-                       cwd=ROOT, env=environment, check=True, timeout=TIMEOUT_S, capture_output=True)
+        xschem(ROOT / "xschem" / f"{bench}.sch", folder, home, 0, TIMEOUT_S)
     return folder
 
 

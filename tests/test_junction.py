@@ -1,13 +1,12 @@
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from netlist import xschem
 from plumbguard import junction, spice
 from plumbguard.junction import JunctionError
-from plumbguard.kit import kit_root, ngspice_models
+from plumbguard.kit import ngspice_models
 from plumbguard.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,16 +30,9 @@ op
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     home = tmp_path_factory.mktemp("home")
-    (home / ".xschem").mkdir()
     folder = tmp_path_factory.mktemp("netlist")
-    rcfile = kit_root() / "libs.tech" / "xschem" / "xschemrc"
     for cell in ("esd_dp", "esd_dn"):
-        subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-                        "--tcl", "set top_is_subckt 1", "-o", str(folder),
-                        "--netlist_filename", f"{cell}.spice", str(ROOT / "xschem" / f"{cell}.sch")],
-                       cwd=ROOT, env=dict(os.environ, HOME=str(home)), check=True, timeout=TIMEOUT_S,
-                       capture_output=True)
-        assert (folder / f"{cell}.spice").is_file(), f"xschem wrote no netlist for {cell}"
+        xschem(ROOT / "xschem" / f"{cell}.sch", folder, home, 1, TIMEOUT_S)
     return folder
 
 

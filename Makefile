@@ -9,15 +9,15 @@ TOOL := $(PY) -m plumbguard
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := esd_dp esd_dn
-BENCHES := clamp_leak clamp_ramp clamp_pulse
-SYMBOLS := xschem/clamp.sym
+BENCHES := clamp_leak clamp_ramp clamp_pulse sparam noise bias_bench
+SYMBOLS := $(wildcard xschem/*.sym)
 VARIANTS := esd_dp_n25 esd_dp_n75 esd_dp_comb5 esd_dn_n25 esd_dn_n75 esd_dn_comb5
 SOURCES := $(wildcard plumbguard/*.py)
 WORKERS ?= $(shell nproc)
 
-.PHONY: lna_a test layouts netlists esd-table spiral-table size clamp-study guard-rings fixtures lock clean
+.PHONY: lna_a test layouts netlists esd-table spiral-table size bias-study clamp-study guard-rings fixtures lock clean
 
-lna_a: layouts netlists esd-table spiral-table size clamp-study guard-rings
+lna_a: layouts netlists esd-table spiral-table size bias-study clamp-study guard-rings
 	signoff run signoff/lna_a.toml
 
 test: $(VENV)/.done
@@ -31,7 +31,7 @@ $(VENV)/.done: pyproject.toml
 layouts: $(CELLS:%=build/gds/%.gds) build/variants.done build/gds/clamp.gds
 
 netlists: $(CELLS:%=build/netlist/%.spice) $(VARIANTS:%=build/netlist/%.spice) build/netlist/clamp.spice \
-  build/xschem/clamp.sch $(BENCHES:%=build/benches/%.spice)
+  build/netlist/bias.spice build/netlist/lna_a.spice build/xschem/clamp.sch $(BENCHES:%=build/benches/%.spice)
 
 build/gds/clamp.gds: specs/clamp.toml $(SOURCES) $(VENV)/.done
 	$(TOOL) draw-clamp $< -o $@
@@ -42,6 +42,10 @@ build/gds/%.gds: specs/%.toml $(SOURCES) $(VENV)/.done
 # the supply clamp's schematic as the tool writes it, held equal to the committed one
 build/xschem/clamp.sch: specs/clamp.toml $(SOURCES) $(VENV)/.done
 	$(TOOL) clamp-schematic $< -o $@
+
+# the two bias references over the corners, for the reference manual
+bias-study: size
+	$(TOOL) bias-study specs/bias_study.toml --output build/bias --workers $(WORKERS)
 
 # the leakage budget and the clamp's candidates, for the reference manual
 clamp-study: size
@@ -60,15 +64,17 @@ build/xschem/%.sch: build/variants.done
 	test -f $@
 
 # xschem wants ~/.xschem, parallel runs need the undo buffer in memory, the kit's xschemrc reads
-# PDK, which names another kit on this machine, and lvs_netlist 1 writes each symbol's lvs_format
+# PDK, which names another kit on this machine, lvs_netlist 1 writes each symbol's lvs_format, and the
+# project's own symbols are found through XSCHEM_USER_LIBRARY_PATH
 define netlist
 	mkdir -p "$(HOME)/.xschem" $(dir $@)
-	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_netlist $(1)' \
+	PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(abspath xschem) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_netlist $(1)' \
 	  -o $(abspath $(dir $@)) --netlist_filename $(notdir $@) $< > /dev/null 2>&1
 	grep -q '^\.subckt $(2)' $@
 endef
 
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch $(SYMBOLS)
 	$(call netlist,0,$*)
 
 # testbenches find the project's own symbols through XSCHEM_USER_LIBRARY_PATH
@@ -95,6 +101,7 @@ build/spiral/table.rst: specs/spiral_table.toml models/spiral.spice $(SOURCES) $
 # the sizing order of lna_a, from the design intent, the locked limits and the diode table
 size: esd-table
 	$(TOOL) size specs/lna_a.toml --output build/lna_a --workers $(WORKERS)
+	$(TOOL) schematic build/lna_a/design.json -o build/xschem/lna_a.sch
 
 # the sizing's ngspice runs against differential evolution, a benchmark run by hand and never in CI
 PERF_WORKERS ?= $(WORKERS)

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import clamp, diode, guard_rings, spiral, spiral_table
+from . import clamp, diode, guard_rings, schematic, spiral, spiral_table
 from . import esd_table as esd_table_module
 from . import spiral_cell as spiral_cell_module
 from .esd_table import DiodeTableError, table_variants
@@ -10,6 +10,7 @@ from .junction import JunctionError, number
 from .kit import KitError, check_kit
 from .spiral import SpiralError
 from .spiral_cell import SpiralCellError
+from .xschem import XschemError
 
 
 def draw(arguments):
@@ -34,6 +35,29 @@ def clamp_schematic(arguments):
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(clamp.schematic(design, arguments.spec))
     print(f"{design.cell}: schematic written to {output}")
+
+
+def bias_schematic(arguments):
+    from . import bias
+
+    try:
+        design = bias.load(arguments.spec)
+    except bias.BiasError as error:
+        print(f"plumb-guard: {error}", file=sys.stderr)
+        return 1
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(bias.schematic(design, arguments.spec))
+    print(f"{design.cell}: {design.reference.kind} reference, schematic written to {output}")
+
+
+def lna_schematic(arguments):
+    design = schematic.load(arguments.design)
+    text = schematic.lna_a(design, arguments.design)
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    print(f"lna_a: schematic written to {output}")
 
 
 def variants(arguments):
@@ -192,6 +216,28 @@ def clamp_study_command(arguments):
         print(f"plumb-guard: {problem}", file=sys.stderr)
     return 1 if problems else 0
 
+
+def bias_study_command(arguments):
+    import time
+
+    from . import bias_study
+
+    start = time.monotonic()
+    try:
+        result = bias_study.run(arguments.spec, arguments.output, arguments.workers, arguments.timeout)
+    except bias_study.BiasStudyError as error:
+        print(f"plumb-guard: {error}", file=sys.stderr)
+        return 1
+    bias_study.save(result, arguments.output)
+    for line in bias_study.summary(result):
+        print(line)
+    print(f"{result.runs} ngspice runs on {arguments.workers} workers in {time.monotonic() - start:.1f} s, table.rst "
+          f"and study.json written to {arguments.output}")
+    problems = result.problems()
+    for problem in problems:
+        print(f"plumb-guard: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
 def guard_rings_command(arguments):
     check_kit(arguments.kit)
     failed = False
@@ -230,6 +276,14 @@ def main(argv=None):
     command.add_argument("spec")
     command.add_argument("-o", "--output", required=True)
     command.set_defaults(run=clamp_schematic)
+    command = commands.add_parser("bias-schematic", help="write the bias cell's schematic from its design")
+    command.add_argument("spec")
+    command.add_argument("-o", "--output", required=True)
+    command.set_defaults(run=bias_schematic)
+    command = commands.add_parser("schematic", help="write the schematic of lna_a from the sized design")
+    command.add_argument("design", help="design.json of plumb-guard size")
+    command.add_argument("-o", "--output", required=True)
+    command.set_defaults(run=lna_schematic)
     command = commands.add_parser("variants", help="draw the diode table's other finger counts")
     command.add_argument("table")
     command.add_argument("--gds", required=True)
@@ -300,6 +354,12 @@ def main(argv=None):
     command.add_argument("--workers", type=int, required=True, help="ngspice runs at a time")
     command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
     command.set_defaults(run=clamp_study_command)
+    command = commands.add_parser("bias-study", help="the bias cell's two references over the corners, and the choice")
+    command.add_argument("spec", help="study inputs, such as specs/bias_study.toml")
+    command.add_argument("--output", required=True, help="folder of table.rst, study.json and the runs")
+    command.add_argument("--workers", type=int, required=True, help="ngspice runs at a time")
+    command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
+    command.set_defaults(run=bias_study_command)
     command = commands.add_parser("guard-rings", help="check that every MOS and diode sits in a closed, tied "
                                   "guard ring")
     command.add_argument("gds", nargs="+", help="GDS files, each with one top cell")
@@ -308,7 +368,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         status = arguments.run(arguments)
-    except (clamp.ClampError, diode.DiodeError, KitError, DiodeTableError, SpiralCellError, SpiralError) as error:
+    except (schematic.SchematicError, XschemError, clamp.ClampError, diode.DiodeError, KitError, DiodeTableError,
+            SpiralCellError, SpiralError) as error:
         print(f"plumb-guard: {error}", file=sys.stderr)
         return 1
     return status or 0

@@ -1,0 +1,20 @@
+bias_disabled testbench: the bias cell alone with EN low, its supply current and the voltage of every node it pulls down
+.lib cornerMOSlv.lib mos_{{process}}
+.lib cornerRES.lib res_{{res}}
+
+{{bias_cell}}
+
+vdd vdd 0 dc {{vdd}}
+xbias vdd 0 0 bias1 bias3 casc1 casc2 {{cell}}
+
+.temp {{temp}}
+
+.control
+set numdgt=12
+op
+let leakage = -i(vdd)
+print leakage
+{{nodes}}
+.endc
+
+.end

@@ -15,9 +15,9 @@ VARIANTS := esd_dp_n25 esd_dp_n75 esd_dp_comb5 esd_dn_n25 esd_dn_n75 esd_dn_comb
 SOURCES := $(wildcard plumbguard/*.py)
 WORKERS ?= $(shell nproc)
 
-.PHONY: lna_a test layouts netlists esd-table spiral-table size bias-study clamp-study guard-rings fixtures lock clean
+.PHONY: lna_a test layouts netlists esd-table spiral-table size check bias-study clamp-study guard-rings fixtures lock clean
 
-lna_a: layouts netlists esd-table spiral-table size bias-study clamp-study guard-rings
+lna_a: layouts netlists esd-table spiral-table size bias-study clamp-study guard-rings check
 	signoff run signoff/lna_a.toml
 
 test: $(VENV)/.done
@@ -42,6 +42,11 @@ build/gds/%.gds: specs/%.toml $(SOURCES) $(VENV)/.done
 # the supply clamp's schematic as the tool writes it, held equal to the committed one
 build/xschem/clamp.sch: specs/clamp.toml $(SOURCES) $(VENV)/.done
 	$(TOOL) clamp-schematic $< -o $@
+
+# lna_a's benches at every corner with the extracted diode cells, as drawn and junction-only
+check: netlists esd-table
+	$(TOOL) check signoff/lna_a.limits.toml --config signoff/lna_a.toml --netlist build/netlist/lna_a.spice \
+	  --extracted build/extracted --output build/lna_a/check --workers $(WORKERS)
 
 # the two bias references over the corners, for the reference manual
 bias-study: size

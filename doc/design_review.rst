@@ -26,12 +26,14 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - With no capacitor between the M2 drain and the M3 gate, LD1 puts M3's gate at VDD, stage 2 draws about 6.6 mA and EN low cannot turn it off.
      - serious
      - A cap_cmim CC couples the stages and RB3 biases M3 from the mirror.
-     - not built yet
+     - The schematic of ``lna_a`` (``plumb-guard schematic``, commit 1e8d451) couples the stages through CC (431.4 fF) and biases M3 through RB3 from BIAS3 of the bias cell, whose pull-downs take BIAS3 to VSS when EN is low. The disabled bench that would show it is not built yet (``plumb:enable``).
+
    * - R4
      - A reference of (VDD - V_SD - V_GS)/R follows supply, threshold and rppd, so the power row fails at ff with rppd bcs and the currents fall to about 0.63 of tt at ss_hot.
      - serious
      - A self-biased reference with start-up, gated by EN, chosen between V_GS/R and constant-gm by the spread over the four corners.
-     - The sizing sets the stage currents from the power row divided by the largest bias factor of the design intent (1.1, the plan's estimate until the reference is simulated): 4.09 and 2.73 mA in ``make size`` of commit ec4b005 (2026-12-22). The reference and its runs at four corners are not built yet (``plumb:enable``).
+     - ``make bias-study`` at commit 1e8d451 (the ``lna_a`` page): at 1.2 V the V_GS/R reference spreads 1.37 mW and 6.40 dB of S21 over the four corners, the constant-gm reference 3.76 mW and 5.84 dB and 12.36 mW at ff_hot, so V_GS/R is taken. On the schematic the power row reads 8.02 to 9.39 mW at 1.2 V (``signoff sim`` of the same commit). The stage currents in the sizing still come from its bias factor of 1.1, not from the simulated reference.
+
    * - R5
      - gm at ss_hot falls to 0.58 to 0.65 of tt, and with TopMetal2 at 125 C the two-stage S21 is 5.7 to 9.6 dB while the tool checked tt only.
      - serious
@@ -106,7 +108,8 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - NF at ss_hot is about 4.6 to 4.9 dB even with the fixed reference.
      - minor
      - The 4 dB stretch row is expected unmet at ss_hot.
-     - not built yet
+     - On the schematic at commit 1e8d451 NF reads 8.48 dB at ss_hot and 4.24 dB at ff_cold (the ``lna_a`` page), so the 4 dB stretch row is missed at every corner. The schematic's pad lacks the drawn wiring, so these are not the extracted figures.
+
    * - M10
      - The finger combs of the diode cells add metal at the pad that the kit model does not hold.
      - minor

@@ -4,6 +4,7 @@ plumb-guard
 .. toctree::
    :maxdepth: 1
 
+   lna_a
    esd
    clamp
    spiral

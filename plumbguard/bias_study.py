@@ -21,7 +21,6 @@ SECTIONS = {
 PADS = ("kit", "junction", "design")
 SPIRALS = ("LG", "LS", "LD1", "LD2")
 CORE = ("M1", "M2", "M3", "M4")
-RESISTOR_CORNERS = ("typ", "bcs", "wcs")
 
 TWO_STAGE_BENCH = spice.BENCHES / "bias_two_stage.spice"
 START_BENCH = spice.BENCHES / "bias_start.spice"
@@ -34,6 +33,9 @@ START_FIGURES = ("stage_1", "stage_2", "cell", "reference", "reference_v", "last
 COMMAND = "plumb-guard bias-study"
 REFERENCE_OHM = 50.0
 LABELS = {"vgs_r": "V_GS/R", "constant_gm": "constant-gm"}
+
+
+Corner = operating.Corner
 
 
 class BiasStudyError(Exception):
@@ -147,34 +149,12 @@ def load(path, root=None):
     )
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
-
-
 def read_corners(path):
     """The limits file's corners, each with the resistor and capacitor corner it names (typ where none is)."""
     try:
-        found = operating.corners(path)
+        return operating.corners(path)
     except operating.OperatingError as error:
         raise BiasStudyError(str(error)) from None
-    entries = {entry.get("name"): entry for entry in parameters.toml(path, "limits file", BiasStudyError)["corner"]}
-    corners = []
-    for corner in found:
-        res, cap = (entries[corner.name].get(key, "typ") for key in ("res", "cap"))
-        if res not in RESISTOR_CORNERS:
-            raise BiasStudyError(f"{path}: corner {corner.name} names the resistor corner {res!r}, which is not one "
-                                 f"of {', '.join(RESISTOR_CORNERS)}")
-        if cap not in CAP_FACTORS:
-            raise BiasStudyError(f"{path}: corner {corner.name} names the capacitor corner {cap!r}, which is not one "
-                                 f"of {', '.join(CAP_FACTORS)}")
-        corners.append(Corner(corner.name, corner.process, corner.vdd, corner.temp, res, cap))
-    return corners
 
 
 @dataclass(frozen=True)
@@ -627,7 +607,7 @@ def table_rst(result):
     ]
     text += list_table(f"spread over the corners at {study.supply_v:g} V", columns, result.spreads)
     text += (f"\nThe relative spread is the ratio of highest to lowest power less one plus the same for the voltage "
-             f"gain |S21|. The candidate of the smaller figure is chosen. {result.reason}.\n\n")
+             f"gain, the magnitude of S21. The candidate of the smaller figure is chosen. {result.reason}.\n\n")
 
     columns = [
         ("Reference", lambda item: LABELS[item.candidate]),

@@ -22,7 +22,6 @@ SECTIONS = {
 ESTIMATE_KEYS = ("name", "about", "device", "finger_width_um", "fingers", "length_um")
 CORE = ("M1", "M2", "M3", "M4")
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-RESISTOR_CORNERS = ("typ", "bcs", "wcs")
 
 LEAKAGE_BENCH = spice.BENCHES / "clamp_leakage.spice"
 CANDIDATE_BENCH = spice.BENCHES / "clamp_candidate.spice"
@@ -39,6 +38,9 @@ RAMP_AFTER_S = 2e-6
 DIGITS = 4
 
 COMMAND = "plumb-guard clamp-study"
+
+
+Corner = operating.Corner
 
 
 class ClampStudyError(Exception):
@@ -266,30 +268,12 @@ def load(path, root=None):
     )
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-
-
 def read_corners(path):
-    """The limits file's corners with the resistor corner each names (typ where none is named)."""
+    """The limits file's corners by name, each with the resistor corner it names (typ where none is)."""
     try:
-        found = operating.corners(path)
+        return {corner.name: corner for corner in operating.corners(path)}
     except operating.OperatingError as error:
         raise ClampStudyError(str(error)) from None
-    entries = {entry.get("name"): entry for entry in parameters.toml(path, "limits file", ClampStudyError)["corner"]}
-    corners = {}
-    for corner in found:
-        res = entries[corner.name].get("res", "typ")
-        if res not in RESISTOR_CORNERS:
-            raise ClampStudyError(f"{path}: corner {corner.name} names the resistor corner {res!r}, which is not one "
-                                  f"of {', '.join(RESISTOR_CORNERS)}")
-        corners[corner.name] = Corner(corner.name, corner.process, corner.vdd, corner.temp, res)
-    return corners
 
 
 def row_max(path, name, unit):

@@ -60,6 +60,42 @@ def lna_schematic(arguments):
     print(f"lna_a: schematic written to {output}")
 
 
+def lna_check(arguments):
+    from . import check
+
+    generated = (f"plumb-guard check {arguments.limits} --config {arguments.config} --netlist {arguments.netlist} "
+                 f"--extracted {arguments.extracted} --output {arguments.output}")
+    try:
+        rows, corners, figures, runs = check.run(arguments.limits, arguments.config, arguments.netlist,
+                                                 arguments.extracted, arguments.output, arguments.workers,
+                                                 arguments.timeout)
+
+        # the planted fault m1_half_width, predicted in the kit view
+        text, _ = check.half_width_m1(Path(arguments.netlist).read_text())
+        faulted_netlist = Path(arguments.output) / "m1_half_width.spice"
+        faulted_netlist.parent.mkdir(parents=True, exist_ok=True)
+        faulted_netlist.write_text(text)
+        _, _, faulted, fault_runs = check.run(arguments.limits, arguments.config, faulted_netlist,
+                                              arguments.extracted, arguments.output, arguments.workers,
+                                              arguments.timeout, views=("kit",))
+    except (check.CheckError, JunctionError, SpiralError) as error:
+        print(f"plumb-guard: {error}", file=sys.stderr)
+        return 1
+    clean = [item for item in figures if item.view == "kit"]
+    named = check.fault_row(rows, clean, faulted)
+    check.save(rows, corners, figures, runs + fault_runs, arguments.output, generated, faulted, named)
+    for item in figures:
+        row = next(row for row in rows if row.name == item.row)
+        verdict = "holds" if item.holds else "misses"
+        print(f"{item.row} at {item.corner}, {item.view} view: {item.value:.3f} against {row.limit}, {verdict}")
+    for item in faulted:
+        if item.row in ("s11_db", "nf_db"):
+            print(f"m1_half_width: {item.row} at {item.corner}: {item.value:.3f}")
+    print(f"m1_half_width will be caught by spec:{named}" if named else
+          "m1_half_width: no row that the clean design meets at every corner misses with it")
+    print(f"{runs + fault_runs} ngspice runs; the table is in {Path(arguments.output) / 'check.rst'}")
+
+
 def variants(arguments):
     for cell in table_variants(arguments.table):
         diode.draw(cell, Path(arguments.gds) / f"{cell.cell}.gds")
@@ -284,6 +320,16 @@ def main(argv=None):
     command.add_argument("design", help="design.json of plumb-guard size")
     command.add_argument("-o", "--output", required=True)
     command.set_defaults(run=lna_schematic)
+    command = commands.add_parser("check", help="run lna_a's benches at every corner with the extracted diode "
+                                  "cells, as drawn and junction-only")
+    command.add_argument("limits")
+    command.add_argument("--config", required=True)
+    command.add_argument("--netlist", required=True, help="schematic netlist of lna_a")
+    command.add_argument("--extracted", required=True, help="folder of the diode cells' extractions")
+    command.add_argument("--output", required=True)
+    command.add_argument("--workers", type=int, default=2)
+    command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
+    command.set_defaults(run=lna_check)
     command = commands.add_parser("variants", help="draw the diode table's other finger counts")
     command.add_argument("table")
     command.add_argument("--gds", required=True)

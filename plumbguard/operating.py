@@ -50,12 +50,17 @@ class OperatingError(Exception):
 
 # corners
 
+# the kit's resistor and capacitor libraries, typical where a corner names none
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+
 @dataclass(frozen=True)
 class Corner:
     name: str
     process: str
     vdd: float
     temp: float
+    res: str = "typ"
+    cap: str = "typ"
 
     @property
     def library(self):
@@ -84,8 +89,13 @@ def _corner(entry, where):
     if process not in PROCESSES:
         raise OperatingError(f"{where}: corner {name} has process {process!r}, which is not one of "
                              f"{', '.join(PROCESSES)}")
+    passives = {key: entry.get(key, "typ") for key in ("res", "cap")}
+    for key, value in passives.items():
+        if value not in PASSIVE_CORNERS:
+            raise OperatingError(f"{where}: corner {name} names the {key} corner {value!r}, which is not one of "
+                                 f"{', '.join(PASSIVE_CORNERS)}")
     return Corner(name, process, _number(entry["vdd"], f"{where}: corner {name} vdd", positive=True),
-                  _number(entry["temp"], f"{where}: corner {name} temp"))
+                  _number(entry["temp"], f"{where}: corner {name} temp"), **passives)
 
 
 def corners(limits_path):

@@ -9,15 +9,15 @@ TOOL := $(PY) -m plumbguard
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := esd_dp esd_dn
-BENCHES := clamp_leak clamp_ramp clamp_pulse sparam noise bias_bench
+BENCHES := clamp_leak clamp_ramp clamp_pulse sparam noise bias_bench enable disabled
 SYMBOLS := $(wildcard xschem/*.sym)
 VARIANTS := esd_dp_n25 esd_dp_n75 esd_dp_comb5 esd_dn_n25 esd_dn_n75 esd_dn_comb5
 SOURCES := $(wildcard plumbguard/*.py)
 WORKERS ?= $(shell nproc)
 
-.PHONY: lna_a test layouts netlists esd-table spiral-table size check bias-study clamp-study guard-rings fixtures lock clean
+.PHONY: lna_a test layouts netlists esd-table spiral-table size check middle-node bias-study clamp-study guard-rings fixtures lock clean
 
-lna_a: layouts netlists esd-table spiral-table size bias-study clamp-study guard-rings check
+lna_a: layouts netlists esd-table spiral-table size bias-study clamp-study guard-rings check middle-node
 	signoff run signoff/lna_a.toml
 
 test: $(VENV)/.done
@@ -47,6 +47,10 @@ build/xschem/clamp.sch: specs/clamp.toml $(SOURCES) $(VENV)/.done
 check: netlists esd-table
 	$(TOOL) check signoff/lna_a.limits.toml --config signoff/lna_a.toml --netlist build/netlist/lna_a.spice \
 	  --extracted build/extracted --output build/lna_a/check --workers $(WORKERS)
+
+# stage 1's middle node as sized, with an interstage spiral and as a merged cascode, and the noise split
+middle-node: size
+	$(TOOL) middle-node build/lna_a/design.json --output build/middle --workers $(WORKERS)
 
 # the two bias references over the corners, for the reference manual
 bias-study: size

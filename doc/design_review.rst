@@ -149,17 +149,20 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - A two-stage cascode found by a worst-corner search reaches NF 7.0 dB and S21 9.35 dB at ss_hot.
      - serious
      - Lm is compared with a merged cascode, spirals are inverted for the highest Q, stage 2 stays a cascode, and the noise split is printed.
-     - The inversion for the highest Q with 125 C metal is built (spiral model page), and stage 2 stays a cascode in the sizing. The comparison of Lm with a merged cascode and the noise split are not built yet (``lna_a:spec:*``).
+     - The inversion for the highest Q with 125 C metal is built (spiral model page), and stage 2 stays a cascode. ``make middle-node`` (the ``lna_a`` page) compares the plain cascode, an interstage Lm of 283.5 pH and a merged cascode on the sized design, and prints the noise split at ss_hot: NF there is 7.86, 6.78 and 7.15 dB, and M2's share of F - 1 falls from 42.5 % to 30.6 % with Lm. The options are not yet re-sized from step 2 (S9), and the sizing does not choose between them yet.
+
    * - S8
      - A merged cascode extracts as one stack an island, which a schematic with one M1 and one M2 cannot match.
      - serious
      - The merged option is netlisted as repeated unit stacks with all four areas given.
-     - not built yet (``lna_a:spec:*``)
+     - ``make middle-node`` netlists the merged option as 15 unit stacks on private middle nets with as, ad, ps and pd from the rules (0.34, 0.38 and 0.18 um diffusions, the first two checked against the kit's z1 and z2). It is simulated, not drawn, so LVS of it waits for the layout.
+
    * - S9
      - Step 2 fixed M2's width before step 6 chose the middle-node option, and the loop went back to step 4 only.
      - serious
      - Each option is sized from step 2 onward and the loop restarts at step 2.
-     - not built yet (``lna_a:spec:*``)
+     - not built yet: the options of ``make middle-node`` keep the sized design from the density on (``lna_a:spec:*``)
+
    * - S10
      - ``out_of_reach`` belongs to a whole row, so an unmet NF at ss_hot leaves the other corners ungated.
      - serious

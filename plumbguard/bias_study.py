@@ -1,7 +1,5 @@
 import json
 import math
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -176,12 +174,7 @@ class Design:
 
 
 def _value(data, keys, path, positive=True, whole=False):
-    found = data
-    for key in keys:
-        if not isinstance(found, dict) or key not in found:
-            raise BiasStudyError(f"{path}: design has no {'.'.join(keys)}")
-        found = found[key]
-    return parameters.number(found, f"{path}: {'.'.join(keys)}", BiasStudyError, positive=positive, whole=whole)
+    return parameters.entry(data, keys, path, BiasStudyError, positive=positive, whole=whole)
 
 
 def load_design(path, pad):
@@ -303,32 +296,10 @@ def _filled(bench, values):
 
 # runs
 
-class Runner:
+class Runner(spice.Runner):
     """ngspice runs of one study, counted."""
 
-    def __init__(self, run_root, timeout_s, kit):
-        self.run_root = Path(run_root)
-        self.timeout_s = timeout_s
-        self.kit = kit
-        self.runs = 0
-        self._lock = threading.Lock()
-
-    def run(self, deck, wanted, name):
-        with self._lock:
-            self.runs += 1
-        try:
-            return spice.run(deck, self.run_root, self.timeout_s, wanted, name=name, kit=self.kit)
-        except spice.SpiceError as error:
-            raise BiasStudyError(f"{name}: {error}") from None
-
-
-def _spread(workers, tasks):
-    executor = ThreadPoolExecutor(max_workers=workers)
-    try:
-        futures = [executor.submit(function, *arguments) for function, *arguments in tasks]
-        return [future.result() for future in futures]
-    finally:
-        executor.shutdown(wait=True, cancel_futures=True)
+    error = BiasStudyError
 
 
 def db(value):
@@ -556,7 +527,7 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
                               f"point-{kind}-{corner.name}-{vdd:g}v"))
         tasks += [(start, runner, cell, design, corner, study, f"start-{kind}-{corner.name}") for corner in corners]
         tasks.append((disabled, runner, cell, leakage_corner, f"disabled-{kind}"))
-    found = _spread(workers, tasks)
+    found = spice.spread(workers, tasks)
     points = [item for item in found if isinstance(item, Point)]
     starts = [item for item in found if isinstance(item, Start)]
     off = [item for item in found if isinstance(item, Disabled)]

@@ -1,6 +1,5 @@
 import json
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -246,8 +245,7 @@ def run(limits, config, netlist, extracted, output, workers, timeout_s, views=VI
         except spice.SpiceError as error:
             raise CheckError(f"{bench} at {corner} in the {view} view: {error}") from None
 
-    with ThreadPoolExecutor(max_workers=workers) as executor:
-        results = list(executor.map(simulate, tasks))
+    results = spice.spread(workers, [(simulate, task) for task in tasks])
     figures = []
     for (view, corner, bench, _, _), values in zip(tasks, results):
         for row in rows:
@@ -269,7 +267,7 @@ def render(rows, found_corners, figures, generated):
 
 
 def _cell(item):
-    return f"{item.value:.2f}" if item.holds else f"{item.value:.2f} (misses)"
+    return f"{item.value:.4g}" if item.holds else f"{item.value:.4g} (misses)"
 
 
 def fault_text(faulted, named):

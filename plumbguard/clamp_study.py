@@ -1,7 +1,5 @@
 import json
 import math
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -396,35 +394,19 @@ def diode_cell(cell):
 
 # runs
 
-class Runner:
+class Runner(spice.Runner):
     """ngspice runs of one study, counted."""
 
-    def __init__(self, run_root, timeout_s, kit):
-        self.run_root = Path(run_root)
-        self.timeout_s = timeout_s
-        self.kit = kit
-        self.runs = 0
-        self._lock = threading.Lock()
+    error = ClampStudyError
 
     def run(self, bench, values, wanted, name):
         if not bench.is_file():
             raise ClampStudyError(f"testbench {bench} does not exist")
-        with self._lock:
-            self.runs += 1
         try:
-            return spice.run(spice.fill(bench.read_text(), values), self.run_root, self.timeout_s, wanted,
-                             name=name, kit=self.kit)
+            deck = spice.fill(bench.read_text(), values)
         except spice.SpiceError as error:
             raise ClampStudyError(f"{name}: {error}") from None
-
-
-def _spread(workers, tasks):
-    executor = ThreadPoolExecutor(max_workers=workers)
-    try:
-        futures = [executor.submit(function, *arguments) for function, *arguments in tasks]
-        return [future.result() for future in futures]
-    finally:
-        executor.shutdown(wait=True, cancel_futures=True)
+        return super().run(deck, wanted, name)
 
 
 def leakage(runner, corner, devices, name, pad_v=0.0):
@@ -780,7 +762,7 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
     alternative, alternative_devices = _alternative(study, cell)
     tasks = [(leakage, runner, corner, devices, entry.run, pad_v) for entry, devices, pad_v in items]
     tasks.append((leakage, runner, corner, alternative_devices, alternative.run))
-    values = _spread(workers, tasks)
+    values = spice.spread(workers, tasks)
     entries = [_with(entry, value) for (entry, _, _), value in zip(items, values)]
     alternative = _with(alternative, values[-1])
     share_a = share(limit_a, study.margin, entries)
@@ -795,7 +777,7 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
     target_a = min(share_a, allocation_a)
     tasks = [(_search, runner, study, corner, cell, stack, finger, target_a) for stack, finger in shapes]
     tasks.append((leakage, runner, corner, whole_clamp(cell, cell.stack, specified), "leak-specified"))
-    found = _spread(workers, tasks)
+    found = spice.spread(workers, tasks)
     specified_leakage_a = found.pop()
 
     # their current at the conduction voltage and their peak rail under the pulse
@@ -807,7 +789,7 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
             tasks += [(device_current, runner, where, stack, device, study.conduction_v, study.conduction_v,
                        f"conduct-{tag}-{where.name}") for where in conduction_corners]
             tasks.append((pulse, runner, study, conduction_corners[0], cell, stack, device, f"pulse-{tag}"))
-    figures = iter(_spread(workers, tasks))
+    figures = iter(spice.spread(workers, tasks))
     candidates = []
     for (stack, finger), (fingers, tried) in zip(shapes, found):
         currents = {where.name: next(figures) for where in conduction_corners} if fingers else {}
@@ -823,7 +805,7 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
              for where in corners.values()]
     tasks += [(ramp, runner, study, where, cell, chosen.stack, device, f"ramp-{where.name}") for where in ramp_corners]
     tasks.append((leakage, runner, corner, whole_clamp(cell, chosen.stack, device), "leak-whole-clamp"))
-    checks = _spread(workers, tasks)
+    checks = spice.spread(workers, tasks)
     whole_clamp_a = checks.pop()
 
     # the most current that keeps the rail within the pad rows' limit, at the weakest corner

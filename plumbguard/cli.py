@@ -274,6 +274,26 @@ def bias_study_command(arguments):
         print(f"plumb-guard: {problem}", file=sys.stderr)
     return 1 if problems else 0
 
+def middle_node_command(arguments):
+    import time
+
+    from . import middle_node
+
+    start = time.monotonic()
+    generated = f"plumb-guard middle-node {arguments.design} --spec {arguments.spec} --output {arguments.output}"
+    try:
+        result = middle_node.run(arguments.design, arguments.spec, arguments.output, arguments.workers,
+                                 arguments.timeout, arguments.table, generated=generated)
+    except middle_node.MiddleNodeError as error:
+        print(f"plumb-guard: {error}", file=sys.stderr)
+        return 1
+    middle_node.save(result, arguments.output)
+    for line in middle_node.summary(result):
+        print(line)
+    print(f"{result.runs} ngspice runs on {arguments.workers} workers in {time.monotonic() - start:.1f} s, table.rst "
+          f"and study.json written to {arguments.output}")
+
+
 def guard_rings_command(arguments):
     check_kit(arguments.kit)
     failed = False
@@ -406,6 +426,15 @@ def main(argv=None):
     command.add_argument("--workers", type=int, required=True, help="ngspice runs at a time")
     command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
     command.set_defaults(run=bias_study_command)
+    command = commands.add_parser("middle-node", help="stage 1's middle node at the slow, hot corner: headroom, "
+                                  "Lm against a merged cascode, and the noise split")
+    command.add_argument("design", help="design.json of plumb-guard size")
+    command.add_argument("--spec", default="specs/lna_a.toml", help="design intent the design was sized from")
+    command.add_argument("--table", help="operating-point table, by default operating.json beside the design")
+    command.add_argument("--output", required=True, help="folder of table.rst, study.json and the runs")
+    command.add_argument("--workers", type=int, required=True, help="ngspice runs at a time")
+    command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
+    command.set_defaults(run=middle_node_command)
     command = commands.add_parser("guard-rings", help="check that every MOS and diode sits in a closed, tied "
                                   "guard ring")
     command.add_argument("gds", nargs="+", help="GDS files, each with one top cell")

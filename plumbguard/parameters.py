@@ -52,3 +52,13 @@ def number(value, where, error, positive=False, whole=False):
     if positive and value <= 0:
         raise error(f"{where} must be above zero, got {value!r}")
     return value
+
+
+def entry(data, keys, path, error, positive=False, whole=False):
+    """The number at the nested keys of a JSON record, checked as number does; error names what is missing."""
+    found = data
+    for key in keys:
+        if not isinstance(found, dict) or key not in found:
+            raise error(f"{path}: design has no {'.'.join(keys)}")
+        found = found[key]
+    return number(found, f"{path}: {'.'.join(keys)}", error, positive=positive, whole=whole)

@@ -69,12 +69,7 @@ def rppd_length_um(ohms):
 
 
 def _value(data, keys, path, positive=True, whole=False):
-    found = data
-    for key in keys:
-        if not isinstance(found, dict) or key not in found:
-            raise SchematicError(f"{path}: design has no {'.'.join(keys)}")
-        found = found[key]
-    return parameters.number(found, f"{path}: {'.'.join(keys)}", SchematicError, positive=positive, whole=whole)
+    return parameters.entry(data, keys, path, SchematicError, positive=positive, whole=whole)
 
 
 def load(path):

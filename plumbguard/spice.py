@@ -5,6 +5,8 @@ import shutil
 import signal
 import subprocess
 import tempfile
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .kit import KitError, kit_root, ngspice_models
@@ -184,3 +186,34 @@ def diode_cap(netlist, rfin_v, other_v, run_root, timeout_s, kit="ihp-sg13g2"):
         "other_v": _volts(other_v, "other_v"),
     })
     return run(deck, run_root, timeout_s, DIODE_CAP_FIGURES, name=cell, kit=kit)
+
+
+class Runner:
+    """ngspice runs of one study, counted; a failed run raises the study's own error."""
+
+    error = SpiceError
+
+    def __init__(self, run_root, timeout_s, kit):
+        self.run_root = Path(run_root)
+        self.timeout_s = timeout_s
+        self.kit = kit
+        self.runs = 0
+        self._lock = threading.Lock()
+
+    def run(self, deck, wanted, name):
+        with self._lock:
+            self.runs += 1
+        try:
+            return run(deck, self.run_root, self.timeout_s, wanted, name=name, kit=self.kit)
+        except SpiceError as failure:
+            raise self.error(f"{name}: {failure}") from None
+
+
+def spread(workers, tasks):
+    """Each task (function, *arguments) on a pool of workers, the results in the order of the tasks."""
+    executor = ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = [executor.submit(function, *arguments) for function, *arguments in tasks]
+        return [future.result() for future in futures]
+    finally:
+        executor.shutdown(wait=True, cancel_futures=True)

@@ -1,11 +1,9 @@
 import math
-import shutil
 
 import netlist
 import numpy as np
 import pytest
 
-from netlist import ROOT
 from plumbguard import spice
 from plumbguard.noise import K_BOLTZMANN, T0, kelvin
 
@@ -132,21 +130,7 @@ def factor(nf_db):
 
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
-    # netlist from a copy that holds lna_a's symbol without its schematic, so that the cell is
-    # never expanded, however far its own schematic has come
-    root = tmp_path_factory.mktemp("root")
-    library = root / "xschem"
-    library.mkdir()
-    for name in ("lna_a.sym", *(f"{bench}.sch" for bench in BENCHES)):
-        shutil.copy(ROOT / "xschem" / name, library)
-
-    home = tmp_path_factory.mktemp("home")
-    folder = tmp_path_factory.mktemp("benches")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(netlist, "ROOT", root)
-        for bench in BENCHES:
-            netlist.xschem(library / f"{bench}.sch", folder, home, 0, TIMEOUT_S)
-    return folder
+    return netlist.testbenches(tmp_path_factory, "lna_a", BENCHES, TIMEOUT_S)
 
 
 def run(decks, tmp_path, bench, body, wanted, vdd=1.2, temp_c=27, edit=None):

@@ -70,7 +70,7 @@ build/variants.done: specs/esd_table.toml $(CELLS:%=specs/%.toml) $(SOURCES) $(V
 	touch $@
 
 build/xschem/%.sch: build/variants.done
-	test -f $@
+	test -f $@ && touch $@
 
 # xschem wants ~/.xschem, parallel runs need the undo buffer in memory, the kit's xschemrc reads
 # PDK, which names another kit on this machine, lvs_netlist 1 writes each symbol's lvs_format, and the
@@ -97,7 +97,11 @@ build/benches/%.spice: xschem/%.sch $(SYMBOLS)
 build/netlist/%.spice: build/xschem/%.sch
 	$(call netlist,0,$*)
 
-esd-table: layouts netlists
+# a file target, so that the CI's build step and make lna_a extract and tabulate the diodes once
+esd-table: build/esd/table.json
+
+build/esd/table.json: $(CELLS:%=build/gds/%.gds) build/variants.done $(CELLS:%=build/netlist/%.spice) \
+  $(VARIANTS:%=build/netlist/%.spice) specs/esd_table.toml $(SOURCES) $(VENV)/.done
 	signoff extract signoff/lna_a.toml $(CELLS) $(VARIANTS)
 	$(TOOL) esd-table specs/esd_table.toml --netlists build/netlist --extracted build/extracted --output build/esd
 

@@ -114,7 +114,7 @@ The measurements are tested in ``tests/test_lna_benches.py`` on stand-ins of kno
 Results on the schematic
 ------------------------
 
-signoff runs the binding rows on the schematic while ``lna_a`` has no layout. The figures below are from ``signoff sim`` of each bench on the schematic at commit 1e8d451 (the same files, simulated before the commit, 2026-12-22), and for the enable and disabled benches on the schematic of the commit that added them. Every row of ``lna_a`` stays under ``lna_a:spec:*`` in ``signoff/pending``.
+signoff runs the binding rows on the schematic while ``lna_a`` has no layout. The figures below are from ``signoff sim`` of each bench on the schematic at commit 1e8d451 (the same files, simulated before the commit, 2026-12-22), and for the enable and disabled benches on the schematic at commit be3d367. Every row of ``lna_a`` stays under ``lna_a:spec:*`` in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +172,7 @@ The least mu reads 1.000 at every corner (1.000005 at ff_cold). It is taken at t
 The tool's check
 ----------------
 
-``plumb-guard check`` (``make check``, part of ``make lna_a``) runs the benches of the binding rows (sparam, noise, bias, enable and disabled) on the schematic netlist of ``lna_a`` at the four corners, with the corner's MOS, resistor, capacitor and diode libraries and the spiral model, whose metal follows the corner's temperature (125 C at ss_hot). In both of its views the diode cells are their extractions from ``signoff extract``, so the pad carries the drawn wiring (54.7 fF for ``esd_dp`` and 54.8 fF for ``esd_dn``). The kit view keeps the extracted cells as drawn, with the kit's diode models, as signoff will see them after extraction. The junction-only view replaces each cell's diodes by its junction at the corner's reverse bias (the kit's cj0, m and vj over the drawn area and perimeter) in series with its contacts, 17 ohm each (SG13G2 Process Specification, section 2.14), those on the fingers and those on the ties each in parallel. A test runs that view through the diode bench and reads the junction and the wiring at both 1 MHz and 24 GHz within 1 %, where the kit's models read almost nothing at 24 GHz. The table below is from ``make check`` at the commit that added the enable and disabled benches (60 ngspice runs, the prediction of ``m1_half_width`` included), and the ``rebuilt`` check of every ``signoff run`` compares this copy with the table just run.
+``plumb-guard check`` (``make check``, part of ``make lna_a``) runs the benches of the binding rows (sparam, noise, bias, enable and disabled) on the schematic netlist of ``lna_a`` at the four corners, with the corner's MOS, resistor, capacitor and diode libraries and the spiral model, whose metal follows the corner's temperature (125 C at ss_hot). In both of its views the diode cells are their extractions from ``signoff extract``, so the pad carries the drawn wiring (54.7 fF for ``esd_dp`` and 54.8 fF for ``esd_dn``). The kit view keeps the extracted cells as drawn, with the kit's diode models, as signoff will see them after extraction. The junction-only view replaces each cell's diodes by its junction at the corner's reverse bias (the kit's cj0, m and vj over the drawn area and perimeter) in series with its contacts, 17 ohm each (SG13G2 Process Specification, section 2.14), those on the fingers and those on the ties each in parallel. A test runs that view through the diode bench and reads the junction and the wiring at both 1 MHz and 24 GHz within 1 %, where the kit's models read almost nothing at 24 GHz. The table below is from ``make check`` at commit be3d367 (60 ngspice runs, the prediction of ``m1_half_width`` included), and the ``rebuilt`` check of every ``signoff run`` compares this copy with the table just run.
 
 .. include:: lna_a_check.rst
 
@@ -181,7 +181,7 @@ With the drawn wiring at the pad, S11 holds at every corner in both views, -14.0
 Stage 1's middle node and the noise split
 -----------------------------------------
 
-The missed rows are NF at ss_hot and ff_hot and S21 at ss_hot. ``plumb-guard middle-node`` (``make middle-node``) takes the sized design as it is and changes only stage 1's middle node, in the sizing's kit view of the pad: the plain cascode as sized, an interstage spiral Lm that resonates the middle node at 24 GHz, and a merged cascode of unit stacks whose shared diffusions carry the areas and perimeters of the kit's rules. It also prints M1's headroom at ss_hot against M2's width and the split of F - 1 at ss_hot. These two options are the first two attempts on the NF and S21 rows. They are not re-sized from the density on, as finding S9 asks, so LD1, the input match and the bias stay as sized. The table was made by ``make middle-node`` on the design of ec4b005 at the commit that added it, and the ``rebuilt`` check of every ``signoff run`` compares this copy with the table just run.
+The missed rows are NF at ss_hot and ff_hot and S21 at ss_hot. ``plumb-guard middle-node`` (``make middle-node``) takes the sized design as it is and changes only stage 1's middle node, in the sizing's kit view of the pad: the plain cascode as sized, an interstage spiral Lm that resonates the middle node at 24 GHz, and a merged cascode of unit stacks whose shared diffusions carry the areas and perimeters of the kit's rules. It also prints M1's headroom at ss_hot against M2's width and the split of F - 1 at ss_hot. These two options are the first two attempts on the NF and S21 rows. They are not re-sized from the density on, as finding S9 asks, so LD1, the input match and the bias stay as sized. The table was made by ``make middle-node`` on the design of ec4b005 at commit be3d367, and the ``rebuilt`` check of every ``signoff run`` compares this copy with the table just run.
 
 .. include:: middle_node.rst
 

@@ -2,7 +2,8 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import parameters
-from .kit import RULES, check_kit
+from .kit import check_kit
+from .operating import Mos
 from .xschem import HEADER, iopin, mos, rppd, um
 
 REFERENCES = ("vgs_r", "constant_gm")
@@ -43,18 +44,6 @@ PULLED = ("supply", "pgate", "ngate", "rtop", "kick", "mirror", "BIAS1", "BIAS3"
 
 class BiasError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Mos:
-    model: str
-    finger_width_um: float
-    fingers: int
-    length_um: float
-
-    @property
-    def width_um(self):
-        return round(self.finger_width_um * self.fingers, 6)
 
 
 @dataclass(frozen=True)
@@ -103,13 +92,7 @@ class Bias:
 # checks
 
 def _length(value, where, least):
-    parameters.number(value, where, BiasError, positive=True)
-    nm = round(value * 1000)
-    if abs(nm - value * 1000) > 1e-6 or nm % RULES["grid"]:
-        raise BiasError(f"{where} = {value} um is off the kit's {RULES['grid']} nm grid")
-    if value < least - 1e-9:
-        raise BiasError(f"{where} = {value} um is below the least {least} um")
-    return float(value)
+    return parameters.grid_length(value, where, BiasError, least)
 
 
 def _count(value, where, least=1):

@@ -4,7 +4,8 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import bias as bias_cell
-from . import operating, parameters, spice, spiral
+from . import design as design_record
+from . import equations, operating, parameters, sizing, spice, spiral
 from .kit import KitError
 from .rst import list_table
 from .sizing import CAP_FACTORS, CMIM_SERIES_OHM
@@ -17,8 +18,6 @@ SECTIONS = {
     "disabled": ("corner", "limit_ua", "node_mv"),
 }
 PADS = ("kit", "junction", "design")
-SPIRALS = ("LG", "LS", "LD1", "LD2")
-CORE = ("M1", "M2", "M3", "M4")
 
 TWO_STAGE_BENCH = spice.BENCHES / "bias_two_stage.spice"
 START_BENCH = spice.BENCHES / "bias_start.spice"
@@ -65,11 +64,7 @@ class Study:
     candidates: dict
 
     def shown(self, path):
-        path = Path(path)
-        try:
-            return str(path.resolve().relative_to(self.root.resolve()))
-        except ValueError:
-            return str(path)
+        return parameters.shown(path, self.root)
 
 
 def _number(value, where, positive=False, whole=False):
@@ -77,15 +72,11 @@ def _number(value, where, positive=False, whole=False):
 
 
 def _section(data, name, path):
-    if not isinstance(data[name], dict):
-        raise BiasStudyError(f"{path}: [{name}] must be a table")
-    return parameters.exactly(data[name], SECTIONS[name], f"{path} [{name}]", BiasStudyError)
+    return parameters.section(data, name, SECTIONS[name], path, BiasStudyError)
 
 
 def _path(value, where, root):
-    if not isinstance(value, str) or not value:
-        raise BiasStudyError(f"{where} must be a path, got {value!r}")
-    return root / value
+    return parameters.path_in(value, where, root, BiasStudyError)
 
 
 def _candidates(data, path):
@@ -155,54 +146,11 @@ def read_corners(path):
         raise BiasStudyError(str(error)) from None
 
 
-@dataclass(frozen=True)
-class Design:
-    instances: dict
-    ng: int
-    finger_um: float
-    length_um: float
-    currents: dict
-    c1: float
-    g1: float
-    cgs: float
-    ci: float
-    rb1: float
-    cc: float
-    cout: float
-    spirals: dict
-    frequency: float
-
-
-def _value(data, keys, path, positive=True, whole=False):
-    return parameters.entry(data, keys, path, BiasStudyError, positive=positive, whole=whole)
-
-
-def load_design(path, pad):
-    path = Path(path)
-    data = parameters.json_file(path, "design file", BiasStudyError, "make size writes it")
-    if not isinstance(data, dict):
-        raise BiasStudyError(f"{path}: design must be a JSON object")
-    spirals = {}
-    for name in SPIRALS:
-        shape = {key: _value(data, ("spirals", name, key), path) for key in ("w", "s", "d")}
-        shape["nr_r"] = _value(data, ("spirals", name, "nr_r"), path, whole=True)
-        spirals[name] = shape
-    return Design(
-        instances={name: _value(data, ("instances", name), path, whole=True) for name in CORE},
-        ng=_value(data, ("unit", "ng"), path, whole=True),
-        finger_um=float(_value(data, ("unit", "finger_um"), path)),
-        length_um=float(_value(data, ("unit", "length_um"), path)),
-        currents={name: float(_value(data, ("currents_a", name), path)) for name in ("stage_1", "stage_2")},
-        c1=_value(data, ("pad", pad, "c1"), path),
-        g1=_value(data, ("pad", pad, "g1"), path, positive=False),
-        cgs=_value(data, ("input", "cgs"), path, positive=False),
-        ci=_value(data, ("input", "ci"), path),
-        rb1=_value(data, ("input", "rb1"), path),
-        cc=_value(data, ("output", "cc"), path),
-        cout=_value(data, ("output", "cout"), path),
-        spirals=spirals,
-        frequency=_value(data, ("frequency_hz",), path),
-    )
+def load_design(path, view):
+    """The sized design, whose pad must hold the study's view."""
+    found = design_record.load(path, BiasStudyError)
+    found.pad(view, BiasStudyError)
+    return found
 
 
 def check_unit(cell, design, where):
@@ -239,18 +187,17 @@ def _common(cell, design, corner, vdd, bypass_f):
             "rb1": repr(design.rb1), "rb3": repr(design.rb1), "stage_1": stage_1, "stage_2": stage_2}
 
 
-def two_stage_deck(cell, design, corner, vdd, bypass_f):
+def two_stage_deck(cell, design, view, corner, vdd, bypass_f):
     """Both stages between 50 ohm ports as the sizing simulates them, biased by the cell; RB3 takes RB1's value,
     as the top level draws it."""
     caps = CAP_FACTORS[corner.cap]
+    pad = design.pad(view, BiasStudyError)
     values = {**_common(cell, design, corner, vdd, bypass_f), "spiral_model": spiral.MODEL_PATH,
-              "c1": repr(design.c1), "r1": repr(1 / design.g1) if design.g1 > 0 else "1e15",
+              "c1": repr(pad.c1), "r1": repr(1 / pad.g1) if pad.g1 > 0 else "1e15",
               "r_cmim": repr(CMIM_SERIES_OHM), "ci": repr(design.ci * caps), "cgs": repr(max(design.cgs * caps, 1e-18)),
               "cc": repr(design.cc * caps), "cout": repr(design.cout * caps), "frequency": repr(design.frequency)}
     for name, shape in design.spirals.items():
-        key = name.lower()
-        values.update({f"{key}_w": f"{shape['w']:g}u", f"{key}_s": f"{shape['s']:g}u", f"{key}_d": f"{shape['d']:g}u",
-                       f"{key}_turns": shape["nr_r"]})
+        values.update(spiral.deck_values(name, shape))
     return _filled(TWO_STAGE_BENCH, values)
 
 
@@ -260,7 +207,7 @@ def start_deck(cell, design, corner, bypass_f, study):
     for name in ("LS", "LD1", "LD2"):
         shape = design.spirals[name]
         try:
-            model = spiral.model(shape["w"], shape["s"], shape["d"], shape["nr_r"])
+            model = spiral.model(shape.w, shape.s, shape.d, shape.turns)
         except spiral.SpiralError as error:
             raise BiasStudyError(f"spiral {name} of the design: {error}") from None
         values[f"{name.lower()}_ohm"] = repr(model.dc_resistance)
@@ -302,10 +249,6 @@ class Runner(spice.Runner):
     error = BiasStudyError
 
 
-def db(value):
-    return 20 * math.log10(abs(value))
-
-
 @dataclass(frozen=True)
 class Point:
     candidate: str
@@ -327,14 +270,13 @@ class Point:
         return self.vdd * (self.stage_1_a + self.stage_2_a + self.cell_a)
 
 
-def point(runner, cell, design, corner, vdd, bypass_f, name):
-    found = runner.run(two_stage_deck(cell, design, corner, vdd, bypass_f), POINT_FIGURES, name)
+def point(runner, cell, design, view, corner, vdd, bypass_f, name):
+    found = runner.run(two_stage_deck(cell, design, view, corner, vdd, bypass_f), POINT_FIGURES, name)
     impedance = complex(found["z_real"], found["z_imag"])
-    reflection = (impedance - REFERENCE_OHM) / (impedance + REFERENCE_OHM)
     return Point(cell.reference.kind, corner.name, float(vdd), found["stage_1"], found["stage_2"], found["cell"],
                  found["reference"], found["reference_v"], found["mirror_v"], found["middle_v"],
-                 db(complex(found["s21_real"], found["s21_imag"])),
-                 db(reflection), name)
+                 sizing.db(complex(found["s21_real"], found["s21_imag"])),
+                 float(equations.reflection_db(impedance, REFERENCE_OHM)), name)
 
 
 @dataclass(frozen=True)
@@ -467,7 +409,7 @@ def pick(spreads):
 class Result:
     study: Study
     cell: object
-    design: Design
+    design: design_record.Design
     corners: list
     points: list
     spreads: list
@@ -523,7 +465,7 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
     for kind, cell in cells.items():
         for corner in corners:
             for vdd in sorted({study.supply_v, corner.vdd}):
-                tasks.append((point, runner, cell, design, corner, vdd, study.bypass_f,
+                tasks.append((point, runner, cell, design, study.pad, corner, vdd, study.bypass_f,
                               f"point-{kind}-{corner.name}-{vdd:g}v"))
         tasks += [(start, runner, cell, design, corner, study, f"start-{kind}-{corner.name}") for corner in corners]
         tasks.append((disabled, runner, cell, leakage_corner, f"disabled-{kind}"))

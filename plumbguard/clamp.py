@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import parameters
-from .kit import RULES, check_kit
+from .kit import check_kit
 from .xschem import HEADER, mos, rppd
 
 SECTIONS = {
@@ -52,13 +52,7 @@ class Clamp:
 
 
 def _length(value, where, least):
-    parameters.number(value, where, ClampError, positive=True)
-    nm = round(value * 1000)
-    if abs(nm - value * 1000) > 1e-6 or nm % RULES["grid"]:
-        raise ClampError(f"{where} = {value} um is off the kit's {RULES['grid']} nm grid")
-    if value < least - 1e-9:
-        raise ClampError(f"{where} = {value} um is below the least {least} um")
-    return float(value)
+    return parameters.grid_length(value, where, ClampError, least)
 
 
 def _count(value, where):

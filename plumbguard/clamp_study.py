@@ -39,6 +39,7 @@ COMMAND = "plumb-guard clamp-study"
 
 
 Corner = operating.Corner
+Mos = operating.Mos
 
 
 class ClampStudyError(Exception):
@@ -48,22 +49,10 @@ class ClampStudyError(Exception):
 # inputs
 
 @dataclass(frozen=True)
-class Device:
-    model: str
-    finger_width_um: float
-    fingers: int
-    length_um: float
-
-    @property
-    def width_um(self):
-        return round(self.finger_width_um * self.fingers, 6)
-
-
-@dataclass(frozen=True)
 class Estimate:
     name: str
     about: str
-    device: Device
+    device: Mos
 
 
 @dataclass(frozen=True)
@@ -108,11 +97,7 @@ class Study:
         return self.rise_s + self.width_s
 
     def shown(self, path):
-        path = Path(path)
-        try:
-            return str(path.resolve().relative_to(self.root.resolve()))
-        except ValueError:
-            return str(path)
+        return parameters.shown(path, self.root)
 
 
 def _number(value, where, positive=False, whole=False):
@@ -120,15 +105,11 @@ def _number(value, where, positive=False, whole=False):
 
 
 def _section(data, name, path):
-    if not isinstance(data[name], dict):
-        raise ClampStudyError(f"{path}: [{name}] must be a table")
-    return parameters.exactly(data[name], SECTIONS[name], f"{path} [{name}]", ClampStudyError)
+    return parameters.section(data, name, SECTIONS[name], path, ClampStudyError)
 
 
 def _path(value, where, root):
-    if not isinstance(value, str) or not value:
-        raise ClampStudyError(f"{where} must be a path, got {value!r}")
-    return root / value
+    return parameters.path_in(value, where, root, ClampStudyError)
 
 
 def _name(value, where):
@@ -168,7 +149,7 @@ def _estimate(entry, where):
             raise ClampStudyError(f"{where}: {key} must be words, got {entry[key]!r}")
     if entry["device"] not in MODELS:
         raise ClampStudyError(f"{where}: device must be one of {', '.join(MODELS)}, got {entry['device']!r}")
-    device = Device(entry["device"], _finger(entry["finger_width_um"], f"{where}: finger_width_um"),
+    device = Mos(entry["device"], _finger(entry["finger_width_um"], f"{where}: finger_width_um"),
                     _number(entry["fingers"], f"{where}: fingers", positive=True, whole=True),
                     _length(entry["length_um"], f"{where}: length_um", clamp_cell.MIN_LENGTH_UM))
     return Estimate(entry["name"], entry["about"], device)
@@ -310,7 +291,7 @@ def core_devices(design_path, finger_um, length_um, fallback_widths):
     exists and cannot be read is an error."""
     design_path = Path(design_path)
     if not design_path.exists():
-        devices = {name: Device("sg13_lv_nmos", finger_um, round(width / finger_um), length_um)
+        devices = {name: Mos("sg13_lv_nmos", finger_um, round(width / finger_um), length_um)
                    for name, width in fallback_widths.items()}
         return CoreDevices(devices, f"plan estimate ({design_path.name} not found)")
 
@@ -331,7 +312,7 @@ def core_devices(design_path, finger_um, length_um, fallback_widths):
         if name not in design["instances"]:
             raise ClampStudyError(f"{where}: instances has no {name}")
         count = _number(design["instances"][name], f"{where}: instances.{name}", positive=True, whole=True)
-        devices[name] = Device("sg13_lv_nmos", finger, count * ng, length)
+        devices[name] = Mos("sg13_lv_nmos", finger, count * ng, length)
     return CoreDevices(devices, design_path.name)
 
 
@@ -361,11 +342,11 @@ def clamp_netlist(cell, stack, device):
     for index in range(cell.segments):
         lines.append(f"xr{index + 1} {nets[index]} {nets[index + 1]} VSS rppd w={_um(cell.resistor_width_um)} "
                      f"l={_um(cell.segment_length_um)} m=1 b=0")
-    capacitor = Device("sg13_lv_pmos", cell.capacitor_width_um, 1, cell.capacitor_length_um)
+    capacitor = Mos("sg13_lv_pmos", cell.capacitor_width_um, 1, cell.capacitor_length_um)
     lines += [mos(f"mc{index}", "timer", "VSS", "timer", "timer", capacitor) for index in range(cell.capacitors)]
-    lines.append(mos("mp", "trig", "timer", "VDD", "VDD", Device("sg13_lv_pmos", cell.pmos_finger_width_um,
+    lines.append(mos("mp", "trig", "timer", "VDD", "VDD", Mos("sg13_lv_pmos", cell.pmos_finger_width_um,
                                                                   cell.pmos_fingers, cell.inverter_length_um)))
-    lines.append(mos("mn", "trig", "timer", "VSS", "VSS", Device("sg13_lv_nmos", cell.nmos_finger_width_um,
+    lines.append(mos("mn", "trig", "timer", "VSS", "VSS", Mos("sg13_lv_nmos", cell.nmos_finger_width_um,
                                                                   cell.nmos_fingers, cell.inverter_length_um)))
     lines.append("vdischarge VDD discharge dc 0")
     lines += discharge(stack, device, "discharge", "trig", "VSS", "VSS")
@@ -684,12 +665,12 @@ def budget_entries(study, cell, core):
                       off_device("estimate", estimate.device), 0.0))
 
     clamp_file = study.shown(study.clamp)
-    pmos = Device("sg13_lv_pmos", cell.pmos_finger_width_um, cell.pmos_fingers, cell.inverter_length_um)
-    nmos = Device("sg13_lv_nmos", cell.nmos_finger_width_um, cell.nmos_fingers, cell.inverter_length_um)
+    pmos = Mos("sg13_lv_pmos", cell.pmos_finger_width_um, cell.pmos_fingers, cell.inverter_length_um)
+    nmos = Mos("sg13_lv_nmos", cell.nmos_finger_width_um, cell.nmos_fingers, cell.inverter_length_um)
     items.append((Entry("clamp inverter", f"{_device_text(pmos)} and {_device_text(nmos)}",
                         "timer at VDD and trig at VSS, so the PMOS is off", clamp_file, None, True, "leak-inverter"),
                   "\n".join([mos("mp", "0", "vdd", "vdd", "vdd", pmos), mos("mn", "0", "vdd", "0", "0", nmos)]), 0.0))
-    capacitor = Device("sg13_lv_pmos", cell.capacitor_width_um, 1, cell.capacitor_length_um)
+    capacitor = Mos("sg13_lv_pmos", cell.capacitor_width_um, 1, cell.capacitor_length_um)
     items.append((Entry("timer capacitor", _capacitor_text("sg13_lv_pmos", cell),
                         "PMOS in inversion, gate at VSS, source, drain and n-well at VDD", clamp_file, None, True,
                         "leak-timer-pmos"),
@@ -713,7 +694,7 @@ def budget_entries(study, cell, core):
 
 
 def _alternative(study, cell):
-    capacitor = Device("sg13_lv_nmos", cell.capacitor_width_um, 1, cell.capacitor_length_um)
+    capacitor = Mos("sg13_lv_nmos", cell.capacitor_width_um, 1, cell.capacitor_length_um)
     entry = Entry("timer capacitor as an NMOS, not used", _capacitor_text("sg13_lv_nmos", cell),
                   "NMOS in inversion, gate at VDD, source, drain and bulk at VSS", "comparison", None, False,
                   "leak-timer-nmos")
@@ -729,7 +710,7 @@ def _search(runner, study, corner, cell, stack, finger_um, share_a):
 
     # the clamp is searched whole, because its timer settles below VDD and opens the inverter slightly
     def leakage_of(count):
-        device = Device("sg13_lv_nmos", finger_um, count, study.candidate_length_um)
+        device = Mos("sg13_lv_nmos", finger_um, count, study.candidate_length_um)
         return leakage(runner, corner, whole_clamp(cell, stack, device), f"search-{tag}-n{count}")
 
     fingers, tried = most_within(leakage_of, share_a, study.most_fingers, study.search_runs)
@@ -773,7 +754,7 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
 
     # the most fingers of each candidate within the share, and the specified device
     shapes = [(stack, finger) for stack in study.stacks for finger in study.finger_widths_um]
-    specified = Device("sg13_lv_nmos", cell.finger_width_um, cell.fingers, cell.length_um)
+    specified = Mos("sg13_lv_nmos", cell.finger_width_um, cell.fingers, cell.length_um)
     target_a = min(share_a, allocation_a)
     tasks = [(_search, runner, study, corner, cell, stack, finger, target_a) for stack, finger in shapes]
     tasks.append((leakage, runner, corner, whole_clamp(cell, cell.stack, specified), "leak-specified"))
@@ -784,7 +765,7 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
     tasks = []
     for (stack, finger), (fingers, _) in zip(shapes, found):
         if fingers:
-            device = Device("sg13_lv_nmos", finger, fingers, study.candidate_length_um)
+            device = Mos("sg13_lv_nmos", finger, fingers, study.candidate_length_um)
             tag = f"s{stack}-f{finger:g}"
             tasks += [(device_current, runner, where, stack, device, study.conduction_v, study.conduction_v,
                        f"conduct-{tag}-{where.name}") for where in conduction_corners]
@@ -800,7 +781,7 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
     chosen = pick(candidates, conduction_corners[0].name)
 
     # timer and inverter with the chosen device
-    device = Device("sg13_lv_nmos", chosen.finger_width_um, chosen.fingers, chosen.length_um)
+    device = Mos("sg13_lv_nmos", chosen.finger_width_um, chosen.fingers, chosen.length_um)
     tasks = [(pulse, runner, study, where, cell, chosen.stack, device, f"hold-{where.name}")
              for where in corners.values()]
     tasks += [(ramp, runner, study, where, cell, chosen.stack, device, f"ramp-{where.name}") for where in ramp_corners]

@@ -231,67 +231,51 @@ def size(arguments):
     print(f"\ndesign written to {Path(arguments.output) / 'design.json'} after {design['runs']} ngspice runs")
 
 
-def clamp_study_command(arguments):
+def _study(module, error, arguments, run, written, checked=True):
+    """Runs one study, saves and prints it, and fails on its problems where it is checked."""
     import time
-
-    from . import clamp_study
 
     start = time.monotonic()
     try:
-        result = clamp_study.run(arguments.spec, arguments.output, arguments.workers, arguments.timeout)
-    except clamp_study.ClampStudyError as error:
-        print(f"plumb-guard: {error}", file=sys.stderr)
+        result = run()
+    except error as failure:
+        print(f"plumb-guard: {failure}", file=sys.stderr)
         return 1
-    clamp_study.save(result, arguments.output)
-    for line in clamp_study.summary(result):
+    module.save(result, arguments.output)
+    for line in module.summary(result):
         print(line)
-    print(f"{result.runs} ngspice runs on {arguments.workers} workers in {time.monotonic() - start:.1f} s, tables "
-          f"and study.json written to {arguments.output}")
-    problems = result.problems()
+    print(f"{result.runs} ngspice runs on {arguments.workers} workers in {time.monotonic() - start:.1f} s, {written} "
+          f"written to {arguments.output}")
+    problems = result.problems() if checked else []
     for problem in problems:
         print(f"plumb-guard: {problem}", file=sys.stderr)
     return 1 if problems else 0
+
+
+def clamp_study_command(arguments):
+    from . import clamp_study
+
+    return _study(clamp_study, clamp_study.ClampStudyError, arguments,
+                  lambda: clamp_study.run(arguments.spec, arguments.output, arguments.workers, arguments.timeout),
+                  "tables and study.json")
 
 
 def bias_study_command(arguments):
-    import time
-
     from . import bias_study
 
-    start = time.monotonic()
-    try:
-        result = bias_study.run(arguments.spec, arguments.output, arguments.workers, arguments.timeout)
-    except bias_study.BiasStudyError as error:
-        print(f"plumb-guard: {error}", file=sys.stderr)
-        return 1
-    bias_study.save(result, arguments.output)
-    for line in bias_study.summary(result):
-        print(line)
-    print(f"{result.runs} ngspice runs on {arguments.workers} workers in {time.monotonic() - start:.1f} s, table.rst "
-          f"and study.json written to {arguments.output}")
-    problems = result.problems()
-    for problem in problems:
-        print(f"plumb-guard: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    return _study(bias_study, bias_study.BiasStudyError, arguments,
+                  lambda: bias_study.run(arguments.spec, arguments.output, arguments.workers, arguments.timeout),
+                  "table.rst and study.json")
+
 
 def middle_node_command(arguments):
-    import time
-
     from . import middle_node
 
-    start = time.monotonic()
     generated = f"plumb-guard middle-node {arguments.design} --spec {arguments.spec} --output {arguments.output}"
-    try:
-        result = middle_node.run(arguments.design, arguments.spec, arguments.output, arguments.workers,
-                                 arguments.timeout, arguments.table, generated=generated)
-    except middle_node.MiddleNodeError as error:
-        print(f"plumb-guard: {error}", file=sys.stderr)
-        return 1
-    middle_node.save(result, arguments.output)
-    for line in middle_node.summary(result):
-        print(line)
-    print(f"{result.runs} ngspice runs on {arguments.workers} workers in {time.monotonic() - start:.1f} s, table.rst "
-          f"and study.json written to {arguments.output}")
+    return _study(middle_node, middle_node.MiddleNodeError, arguments,
+                  lambda: middle_node.run(arguments.design, arguments.spec, arguments.output, arguments.workers,
+                                          arguments.timeout, arguments.table, generated=generated),
+                  "table.rst and study.json", checked=False)
 
 
 def guard_rings_command(arguments):

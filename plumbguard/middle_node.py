@@ -4,6 +4,7 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from . import design as design_record
 from . import equations, junction, noise, operating, parameters, sizing, spice, spiral
 from .kit import RULES, KitError, ngspice_models
 from .rst import list_table
@@ -11,8 +12,8 @@ from .rst import list_table
 COMMAND = "plumb-guard middle-node"
 OPTIONS = ("plain", "lm", "merged")
 LABELS = {"plain": "plain cascode", "lm": "interstage Lm", "merged": "merged cascode"}
-DEVICES = ("M1", "M2", "M3", "M4")
-SPIRALS = ("LG", "LS", "LD1", "LD2")
+DEVICES = design_record.DEVICES
+SPIRALS = design_record.SPIRALS
 M2_WIDTHS = (1.0, 1.5, 2.0)
 REFERENCE_OHM = 50.0
 
@@ -45,71 +46,13 @@ def _number(value, where, positive=True, whole=False):
 
 # design.json
 
-@dataclass(frozen=True)
-class Design:
-    path: Path
-    frequency: float
-    design_corner: str
-    m2_ratio: float
-    instances: dict
-    ng: int
-    finger_um: float
-    length_um: float
-    currents: dict
-    pad: sizing.Pad
-    cgs: float
-    ci: float
-    rb1: float
-    cc: float
-    cout: float
-    spirals: dict
-
-
-def _value(data, keys, path, positive=True, whole=False):
-    return parameters.entry(data, keys, path, MiddleNodeError, positive=positive, whole=whole)
-
-
 def load_design(path):
-    """The sized design as make size writes it; the sizing keeps no reader of its own for design.json."""
-    path = Path(path)
-    data = parameters.json_file(path, "design", MiddleNodeError, "make size writes it")
-    if not isinstance(data, dict):
-        raise MiddleNodeError(f"{path}: design must be a JSON object")
-    corner = data.get("design_corner")
-    if not isinstance(corner, str) or not corner:
-        raise MiddleNodeError(f"{path}: design has no design_corner")
-    spirals = {}
-    for name in SPIRALS:
-        shape = [_value(data, ("spirals", name, key), path) for key in ("w", "s", "d")]
-        try:
-            spirals[name] = spiral.geometry(*shape, _value(data, ("spirals", name, "nr_r"), path, whole=True))
-        except spiral.SpiralError as error:
-            raise MiddleNodeError(f"{path}: spiral {name}: {error}") from None
-    pad = sizing.Pad("kit", _value(data, ("pad", "kit", "c1"), path), _value(data, ("pad", "kit", "g1"), path,
-                                                                               positive=False), "kit view")
-    return Design(
-        path=path,
-        frequency=float(_value(data, ("frequency_hz",), path)),
-        design_corner=corner,
-        m2_ratio=float(_value(data, ("m2_ratio",), path)),
-        instances={name: _value(data, ("instances", name), path, whole=True) for name in DEVICES},
-        ng=_value(data, ("unit", "ng"), path, whole=True),
-        finger_um=float(_value(data, ("unit", "finger_um"), path)),
-        length_um=float(_value(data, ("unit", "length_um"), path)),
-        currents={name: float(_value(data, ("currents_a", name), path)) for name in ("stage_1", "stage_2")},
-        pad=pad,
-        cgs=float(_value(data, ("input", "cgs"), path, positive=False)),
-        ci=float(_value(data, ("input", "ci"), path)),
-        rb1=float(_value(data, ("input", "rb1"), path)),
-        cc=float(_value(data, ("output", "cc"), path)),
-        cout=float(_value(data, ("output", "cout"), path)),
-        spirals=spirals,
-    )
+    return design_record.load(path, MiddleNodeError)
 
 
 @dataclass(frozen=True)
 class Inputs:
-    design: Design
+    design: design_record.Design
     intent: sizing.Intent
     limits: sizing.Limits
     table: operating.Table
@@ -345,11 +288,12 @@ def option_deck(option, design, corner, caps, vgs, unit=None, lm=None, resistors
     text, m1_drain = stage_1(option, design, unit, lm)
     n3, n4 = design.instances["M3"], design.instances["M4"]
     shape = (design.ng, design.finger_um, design.length_um)
+    pad = design.pad("kit", MiddleNodeError)
     vectors = noise_vectors(option, design, resistors) + ["onoise_spectrum"]
     prints = [f"print {' '.join(vectors[start:start + 6])}" for start in range(0, len(vectors), 6)]
     values = {"process": corner.process, "spiral_model": spiral.MODEL_PATH,
               "source_dtemp": repr(noise.T0 - noise.kelvin(corner.temp)), "vdd": repr(corner.vdd),
-              "c1": repr(design.pad.c1), "r1": repr(1 / design.pad.g1) if design.pad.g1 > 0 else "1e15",
+              "c1": repr(pad.c1), "r1": repr(1 / pad.g1) if pad.g1 > 0 else "1e15",
               "r_cmim": repr(sizing.CMIM_SERIES_OHM), "ci": repr(design.ci * caps), "rb1": repr(design.rb1),
               "vgs1": repr(vgs[0]), "cgs": repr(max(design.cgs * caps, 1e-18)), "vgs3": repr(vgs[1]),
               "cc": repr(design.cc * caps), "cout": repr(design.cout * caps), "temp": repr(corner.temp),
@@ -358,10 +302,7 @@ def option_deck(option, design, corner, caps, vgs, unit=None, lm=None, resistors
                          + operating.instances("m4_", "drain4", "vdd", "middle3", n4, *shape),
               "noise_prints": "\n".join(prints)}
     for name in SPIRALS:
-        shape_of = design.spirals[name]
-        key = name.lower()
-        values.update({f"{key}_w": f"{shape_of.w:g}u", f"{key}_s": f"{shape_of.s:g}u", f"{key}_d": f"{shape_of.d:g}u",
-                       f"{key}_turns": shape_of.turns})
+        values.update(spiral.deck_values(name, design.spirals[name]))
     return _filled(OPTION_BENCH, values), vectors
 
 

@@ -54,6 +54,18 @@ class OperatingError(Exception):
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 
 @dataclass(frozen=True)
+class Mos:
+    model: str
+    finger_width_um: float
+    fingers: int
+    length_um: float
+
+    @property
+    def width_um(self):
+        return round(self.finger_width_um * self.fingers, 6)
+
+
+@dataclass(frozen=True)
 class Corner:
     name: str
     process: str

@@ -3,6 +3,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from .kit import RULES
+
 
 def toml(path, what, error):
     """A TOML file's data; error is raised when it is missing or not readable."""
@@ -62,3 +64,37 @@ def entry(data, keys, path, error, positive=False, whole=False):
             raise error(f"{path}: design has no {'.'.join(keys)}")
         found = found[key]
     return number(found, f"{path}: {'.'.join(keys)}", error, positive=positive, whole=whole)
+
+
+def section(data, name, fields, path, error):
+    """The table name of a parameter file, holding exactly the fields given."""
+    if not isinstance(data[name], dict):
+        raise error(f"{path}: [{name}] must be a table")
+    return exactly(data[name], fields, f"{path} [{name}]", error)
+
+
+def path_in(value, where, root, error):
+    """A path that a parameter file gives relative to the project's root."""
+    if not isinstance(value, str) or not value:
+        raise error(f"{where} must be a path, got {value!r}")
+    return Path(root) / value
+
+
+def shown(path, root):
+    """A path as the reports show it, relative to the root where it lies below it."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(Path(root).resolve()))
+    except ValueError:
+        return str(path)
+
+
+def grid_length(value, where, error, least):
+    """A drawn length in um, on the kit's grid and at least least."""
+    number(value, where, error, positive=True)
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % RULES["grid"]:
+        raise error(f"{where} = {value} um is off the kit's {RULES['grid']} nm grid")
+    if value < least - 1e-9:
+        raise error(f"{where} = {value} um is below the least {least} um")
+    return float(value)

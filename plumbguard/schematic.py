@@ -1,8 +1,8 @@
 import math
-from dataclasses import dataclass
-from pathlib import Path
+from dataclasses import replace
 
-from . import parameters, spiral
+from . import design as design_record
+from . import spiral
 from .kit import RULES
 from .xschem import HEADER, cap_cmim, cell, iopin, mos, rppd
 from .xschem import spiral as spiral_instance
@@ -21,28 +21,13 @@ RPPD_SHEET_OHM = 260.0
 CASCODE_BYPASS_F = 2e-12
 SUPPLY_BYPASS_F = 4e-12
 
-SPIRALS = ("LG", "LS", "LD1", "LD2")
-DEVICES = ("M1", "M2", "M3", "M4")
+DEVICES = design_record.DEVICES
 PORTS = ("RFIN", "EN", "RFOUT", "VDD", "VSS")
 BIAS_PORTS = ("VDD", "VSS", "EN", "BIAS1", "BIAS3", "CASC1", "CASC2")
 
 
 class SchematicError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Sized:
-    instances: dict
-    ng: int
-    finger_um: float
-    length_um: float
-    ci: float
-    cgs: float
-    rb1: float
-    cc: float
-    cout: float
-    spirals: dict
 
 
 def _grid(value_um):
@@ -68,36 +53,16 @@ def rppd_length_um(ohms):
     return _grid((ohms - RPPD_ENDS_OHM) * (RPPD_WIDTH_UM + 0.006) / RPPD_SHEET_OHM)
 
 
-def _value(data, keys, path, positive=True, whole=False):
-    return parameters.entry(data, keys, path, SchematicError, positive=positive, whole=whole)
-
-
 def load(path):
-    path = Path(path)
-    data = parameters.json_file(path, "design", SchematicError, "make size writes it")
-    if not isinstance(data, dict):
-        raise SchematicError(f"{path}: design must be a JSON object")
+    """The sized design, its spirals on the kit's grid."""
+    found = design_record.load(path, SchematicError)
     shapes = {}
-    for name in SPIRALS:
-        keys = ("spirals", name)
-        w, s, d = (_value(data, (*keys, key), path) for key in ("w", "s", "d"))
-        turns = _value(data, (*keys, "nr_r"), path, whole=True)
+    for name, shape in found.spirals.items():
         try:
-            shapes[name] = spiral.geometry(_grid(w), _grid(s), _grid(d), turns)
+            shapes[name] = spiral.geometry(_grid(shape.w), _grid(shape.s), _grid(shape.d), shape.turns)
         except spiral.SpiralError as error:
-            raise SchematicError(f"{path}: spiral {name}: {error}") from None
-    return Sized(
-        instances={name: _value(data, ("instances", name), path, whole=True) for name in DEVICES},
-        ng=_value(data, ("unit", "ng"), path, whole=True),
-        finger_um=_value(data, ("unit", "finger_um"), path),
-        length_um=_value(data, ("unit", "length_um"), path),
-        ci=_value(data, ("input", "ci"), path),
-        cgs=_value(data, ("input", "cgs"), path, positive=False),
-        rb1=_value(data, ("input", "rb1"), path),
-        cc=_value(data, ("output", "cc"), path),
-        cout=_value(data, ("output", "cout"), path),
-        spirals=shapes,
-    )
+            raise SchematicError(f"{found.path}: spiral {name} on the grid: {error}") from None
+    return replace(found, spirals=shapes)
 
 
 def _devices(name, x, sized, drain, gate, source):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, root
 
-from . import equations, esd_table, gate, noise, operating, spice, spiral
+from . import equations, esd_table, gate, noise, operating, parameters, spice, spiral
 from .parameters import exactly, json_file, number, read, toml
 
 KEYS = ("limits", "frequency_ghz", "pad_dc_v", "stages", "power", "bias", "diodes", "device", "sweep", "input",
@@ -82,10 +82,7 @@ def _number(value, where, positive=False, whole=False):
 
 
 def _section(data, name, path):
-    section = data[name]
-    if not isinstance(section, dict):
-        raise SizingError(f"{path}: [{name}] must be a table")
-    return exactly(section, SECTIONS[name], f"{path}: [{name}]", SizingError)
+    return parameters.section(data, name, SECTIONS[name], path, SizingError)
 
 
 def load_intent(path, root=None):
@@ -880,9 +877,7 @@ def two_stage_deck(table, corner, factor, ratio, densities, counts, network, out
                          + _devices("m4_", "drain4", "vdd", "middle3", bulks[3], n4, table)}
     for name, found in (("lg", network.gate_spiral), ("ls", network.source_spiral), ("ld1", output.ld1),
                         ("ld2", output.ld2)):
-        shape = found.geometry
-        values.update({f"{name}_w": f"{shape.w:g}u", f"{name}_s": f"{shape.s:g}u", f"{name}_d": f"{shape.d:g}u",
-                       f"{name}_turns": shape.turns})
+        values.update(spiral.deck_values(name, found.geometry))
     if not TWO_STAGE.is_file():
         raise SizingError(f"testbench {TWO_STAGE} does not exist")
     return spice.fill(TWO_STAGE.read_text(), values)

@@ -621,3 +621,10 @@ def invert(inductance, wanted_q, area_um2, frequency=FREQUENCY_HZ, hot_c=HOT_C,
     reasons.append(f"Q {chosen.q_hot:.2f} at {hot_c:g} C {verdict} the wanted {wanted_q:g} "
                    f"({chosen.q_room:.2f} at {NOMINAL_C:g} C)")
     return Choice(chosen, wanted_q, area_um2, len(candidates), tuple(reasons))
+
+
+def deck_values(name, geometry):
+    """The deck placeholders of one spiral, named by its lower-case name."""
+    key = name.lower()
+    return {f"{key}_w": f"{geometry.w:g}u", f"{key}_s": f"{geometry.s:g}u", f"{key}_d": f"{geometry.d:g}u",
+            f"{key}_turns": geometry.turns}

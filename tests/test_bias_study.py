@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from plumbguard import bias, bias_study, cli
-from plumbguard.bias_study import BiasStudyError, Corner, Design, Disabled, Point, Result, Spread, Start
+from plumbguard import bias, bias_study, cli, design, spiral
+from plumbguard.bias_study import BiasStudyError, Corner, Disabled, Point, Result, Spread, Start
+from plumbguard.sizing import Pad
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "bias_study.toml"
@@ -15,24 +16,28 @@ TT = Corner("tt", "tt", 1.2, 27.0, "typ", "typ")
 CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot")
 
 # the sized lna_a of build/lna_a/design.json, written out so the tests need no sizing run
-DESIGN = Design(
-    instances={"M1": 15, "M2": 15, "M3": 10, "M4": 10}, ng=3, finger_um=2.0, length_um=0.13,
-    currents={"stage_1": 4.0909e-3, "stage_2": 2.7273e-3}, c1=109.86e-15, g1=0.4236e-3, cgs=0.0, ci=1.3263e-12,
-    rb1=9000.0, cc=431.37e-15, cout=32.63e-15, frequency=24e9,
-    spirals={"LG": {"w": 5.5, "s": 2.1, "d": 57.79, "nr_r": 2}, "LS": {"w": 8.5, "s": 2.1, "d": 46.24, "nr_r": 1},
-             "LD1": {"w": 7.5, "s": 5.0, "d": 117.3, "nr_r": 1}, "LD2": {"w": 6.5, "s": 2.1, "d": 67.23, "nr_r": 2}})
-
+SPIRALS = {"LG": {"w": 5.5, "s": 2.1, "d": 57.79, "nr_r": 2}, "LS": {"w": 8.5, "s": 2.1, "d": 46.24, "nr_r": 1},
+           "LD1": {"w": 7.5, "s": 5.0, "d": 117.3, "nr_r": 1}, "LD2": {"w": 6.5, "s": 2.1, "d": 67.23, "nr_r": 2}}
 DESIGN_JSON = {
     "frequency_hz": 24e9,
-    "instances": DESIGN.instances,
+    "design_corner": "ss_hot",
+    "m2_ratio": 1.0,
+    "instances": {"M1": 15, "M2": 15, "M3": 10, "M4": 10},
     "unit": {"ng": 3, "finger_um": 2.0, "length_um": 0.13},
-    "currents_a": {**DESIGN.currents, "reference": 0.45e-3},
-    "pad": {"kit": {"c1": DESIGN.c1, "g1": DESIGN.g1}},
-    "input": {"cgs": 0.0, "ci": DESIGN.ci, "rb1": DESIGN.rb1},
-    "output": {"cc": DESIGN.cc, "cout": DESIGN.cout},
-    "spirals": DESIGN.spirals,
+    "currents_a": {"stage_1": 4.0909e-3, "stage_2": 2.7273e-3, "reference": 0.45e-3},
+    "pad": {"kit": {"c1": 109.86e-15, "g1": 0.4236e-3}},
+    "input": {"cgs": 0.0, "ci": 1.3263e-12, "rb1": 9000.0},
+    "output": {"cc": 431.37e-15, "cout": 32.63e-15},
+    "spirals": SPIRALS,
 }
-
+DESIGN = design.Design(
+    path=Path("design.json"), frequency=24e9, design_corner="ss_hot", m2_ratio=1.0,
+    instances=DESIGN_JSON["instances"], ng=3, finger_um=2.0, length_um=0.13,
+    currents={"stage_1": 4.0909e-3, "stage_2": 2.7273e-3},
+    pads={"kit": Pad("kit", 109.86e-15, 0.4236e-3, "kit view")}, cgs=0.0, ci=1.3263e-12, rb1=9000.0,
+    cc=431.37e-15, cout=32.63e-15,
+    spirals={name: spiral.geometry(shape["w"], shape["s"], shape["d"], shape["nr_r"])
+             for name, shape in SPIRALS.items()})
 
 def spread(candidate, power_mw, s21_db, low_mw=8.0, low_db=10.0):
     return Spread(candidate, low_mw * 1e-3, power_mw * 1e-3, low_db, s21_db)
@@ -106,7 +111,13 @@ def write_design(tmp_path, data):
 
 
 def test_design_json_is_read_as_the_sizing_writes_it(tmp_path):
-    assert bias_study.load_design(write_design(tmp_path, DESIGN_JSON), "kit") == DESIGN
+    path = write_design(tmp_path, DESIGN_JSON)
+    assert bias_study.load_design(path, "kit") == replace(DESIGN, path=path)
+
+
+def test_design_without_the_studys_pad_view_fails(tmp_path):
+    with pytest.raises(BiasStudyError, match="design has no pad.junction"):
+        bias_study.load_design(write_design(tmp_path, DESIGN_JSON), "junction")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -131,7 +142,7 @@ def test_a_missing_design_fails_before_any_run(tmp_path, capsys):
     assert cli.main(["bias-study", str(tmp_path / "specs/bias_study.toml"), "--output", str(output),
                      "--workers", "1"]) == 1
     error = capsys.readouterr().err
-    assert "design file" in error and "does not exist (make size writes it)" in error
+    assert "design " in error and "design.json does not exist (make size writes it)" in error
     assert not output.exists()
 
 

@@ -351,7 +351,7 @@ def test_a_pulse_whose_measure_failed_fails(tmp_path, fake_ngspice):
     runner = clamp_study.Runner(tmp_path / "runs", TIMEOUT_S, "ihp-sg13g2")
     study = clamp_study.load(SPEC)
     cell = clamp.load(CLAMP)
-    device = clamp_study.Device("sg13_lv_nmos", 1.0, 10, 0.13)
+    device = clamp_study.Mos("sg13_lv_nmos", 1.0, 10, 0.13)
     with pytest.raises(ClampStudyError, match="hold-tt: .*printed no 'hold_margin = ...'"):
         clamp_study.pulse(runner, study, Corner("tt", "tt", 1.2, 27.0, "typ"), cell, 2, device, "hold-tt")
 
@@ -366,7 +366,7 @@ def test_a_kit_other_than_the_one_fails(tmp_path):
 
 def test_the_clamp_netlist_follows_the_clamp_file():
     cell = clamp.load(CLAMP)
-    device = clamp_study.Device("sg13_lv_nmos", cell.finger_width_um, cell.fingers, cell.length_um)
+    device = clamp_study.Mos("sg13_lv_nmos", cell.finger_width_um, cell.fingers, cell.length_um)
     lines = clamp_study.clamp_netlist(cell, 2, device).splitlines()
     resistors = [line for line in lines if " rppd " in line]
     assert len(resistors) == cell.segments
@@ -417,7 +417,7 @@ def test_conduction_at_3_v_against_the_pulse(tmp_path):
     cell = clamp.load(CLAMP)
     corner = clamp_study.read_corners(study.limits)["ss_hot"]
     runner = clamp_study.Runner(tmp_path / "runs", TIMEOUT_S, "ihp-sg13g2")
-    device = clamp_study.Device("sg13_lv_nmos", cell.finger_width_um, cell.fingers, cell.length_um)
+    device = clamp_study.Mos("sg13_lv_nmos", cell.finger_width_um, cell.fingers, cell.length_um)
     current = clamp_study.device_current(runner, corner, cell.stack, device, 3.0, 3.0, "conduct")
     found = clamp_study.pulse(runner, study, corner, cell, cell.stack, device, "pulse", current)
     assert 3.0 <= found.peak_v <= 3.6

@@ -135,6 +135,12 @@ def test_a_constant_gm_reference_needs_a_wider_mn2(tmp_path):
         bias.load(path)
 
 
+def test_a_constant_gm_reference_of_ratio_2_loads(tmp_path):
+    path = set_key(tmp_path, "reference", '"constant_gm"')
+    path.write_text(path.read_text().replace("ratio = 3", "ratio = 2"))
+    assert bias.load(path).reference.ratio == 2
+
+
 def test_a_missing_key_fails(tmp_path):
     with pytest.raises(BiasError, match="missing ratio"):
         bias.load(without_key(tmp_path, "ratio"))

@@ -171,6 +171,13 @@ def test_pick_weighs_a_split_by_the_sum_of_relative_spreads(order):
     assert "smaller in power and larger in S21" in reason
 
 
+def test_the_power_of_a_point_against_a_hand_calculation():
+    # 1.2 V times (4 + 2.7 + 0.45) mA is 8.58 mW
+    item = Point("vgs_r", "tt", 1.2, 4e-3, 2.7e-3, 0.45e-3, 90e-6, 0.4, 0.44, 0.47, 13.0, -25.0, "x")
+    assert item.power_w == pytest.approx(8.58e-3, rel=1e-9)
+    assert "     - 8.58\n" in bias_study.table_rst(fake_result())
+
+
 def test_pick_fails_when_the_spreads_are_alike():
     with pytest.raises(BiasStudyError, match="spread alike"):
         bias_study.pick([spread("vgs_r", 9.0, 15.0), spread("constant_gm", 9.0, 15.0)])

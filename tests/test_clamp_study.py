@@ -155,6 +155,12 @@ def test_most_fingers_fails_when_the_runs_run_out():
 
 # the pick
 
+@pytest.mark.parametrize("stack, kind", [(1, "single device"), (2, "two-high stack")])
+def test_a_candidate_is_named_by_its_stack(stack, kind):
+    found = candidate(stack, 2.0, 1.0)
+    assert found.label == f"{kind} of {found.fingers} x 2 um fingers"
+
+
 def test_pick_takes_the_most_current_in_either_order():
     weak, strong = candidate(1, 1.0, 0.20), candidate(2, 2.5, 0.56)
     assert clamp_study.pick([weak, strong], "ss_hot") is strong
@@ -255,6 +261,7 @@ def test_a_missing_study_file_fails(tmp_path, capsys):
     (('device = "sg13_lv_pmos"', 'device = "sg13_hv_pmos"'), "device must be one of"),
     (("current_fraction = 0.01", "current_fraction = 0.01\nspare = 1"), "unknown keys spare"),
     (("M4 = 24.0 }", "M4 = 25.0 }"), "no whole count of 2 um fingers"),
+    (("fingers = 3\n", "fingers = 1.5\n"), "fingers must be a whole number"),
 ])
 def test_a_garbled_study_file_fails(tmp_path, change, message):
     text = SPEC.read_text()

@@ -146,6 +146,22 @@ def test_file_cut_inside_a_subcircuit_fails(tmp_path, kit_text):
         junction.read_library(path)
 
 
+def test_a_card_of_name_and_type_alone_parses():
+    card = junction._card(".model dbare d", "here")
+    assert (card.name, card.kind) == ("dbare", "d")
+
+
+def test_a_card_without_a_type_fails():
+    with pytest.raises(JunctionError, match="without a name and type"):
+        junction._card(".model dbare", "here")
+
+
+def test_zero_area_fails_and_the_least_positive_passes():
+    with pytest.raises(JunctionError, match="above zero"):
+        junction._positive(0.0, "area_um2")
+    assert junction._positive(5e-324, "area_um2") == 5e-324
+
+
 def test_unknown_kit_fails():
     with pytest.raises(JunctionError):
         junction.kit_library("nokit")

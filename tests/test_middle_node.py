@@ -161,6 +161,12 @@ def test_a_tie_goes_to_the_earlier_option_in_both_orders(order):
     assert middle_node.pick(found[::order], 10.0)[0].option == "lm"
 
 
+def test_a_plain_cascode_exactly_at_the_limit_is_not_called_a_miss():
+    found = [figures("plain", 10.0, 7.86), figures("lm", 10.5, 6.78)]
+    _, reason = middle_node.pick(found, 10.0)
+    assert reason.endswith("holds the 10 dB limit") and "misses" not in reason
+
+
 def test_the_pick_needs_the_plain_cascode_once():
     with pytest.raises(MiddleNodeError, match="plain cascode"):
         middle_node.pick([figures("lm", 10.0, 7.0)], 10.0)

@@ -79,6 +79,16 @@ def test_passive_admittance_agrees_with_the_cascade():
     assert np.allclose(chain, correlation, rtol=AGREEMENT, atol=0)
 
 
+@pytest.mark.parametrize("temperature_k", [-1.0, float("nan"), float("inf")])
+def test_passive_fails_a_temperature_below_zero_or_not_finite(temperature_k):
+    with pytest.raises(NoiseError, match="temperature must be finite"):
+        noise.passive(np.eye(2), "y", temperature_k)
+
+
+def test_passive_at_zero_kelvin_is_silent():
+    assert not noise.passive(np.eye(2), "y", 0.0).any()
+
+
 def test_conversions_round_trip():
     a, correlation = network()
     z, z_correlation = noise.convert(a, correlation, "chain", "z")
@@ -309,6 +319,11 @@ def test_measure_fails_without_ngspice(tmp_path, monkeypatch):
     (dict(output_node="in"), "same node"),
     (dict(body="r_x in bench_source 5\n"), "bench_source"),
     (dict(frequency_hz=-1.0), "frequency"),
+    (dict(frequency_hz=0.0), "frequency"),
+    (dict(load_ohm=0.0), "load"),
+    (dict(load_ohm=float("nan")), "load"),
+    (dict(temp_c=float("nan")), "temp_c"),
+    (dict(temp_c=True), "temp_c"),
     (dict(kit="nokit"), "unknown kit 'nokit'"),
 ])
 def test_measure_refuses_bad_input(tmp_path, arguments, message):

@@ -144,6 +144,10 @@ def test_a_prediction_just_inside_the_allowance_passes():
     assert sizing.misses([prediction(-13.001, 4.999)], LIMIT_VALUES, ALLOWANCE) == []
 
 
+def test_a_prediction_exactly_at_the_allowance_passes():
+    assert sizing.misses([prediction(-13.0, 5.0)], LIMIT_VALUES, ALLOWANCE) == []
+
+
 @pytest.mark.parametrize("s11, nf, word", [(-12.999, 4.0, "S11"), (-20.0, 5.001, "NF")])
 def test_a_prediction_just_past_the_allowance_misses(s11, nf, word):
     found = sizing.misses([prediction(s11, nf)], LIMIT_VALUES, ALLOWANCE)
@@ -429,3 +433,25 @@ def test_the_stack_against_the_sweep_of_m1():
 def test_ngspice_nfmin_referred_to_290_k(temp_c, raw, referred):
     # 3 dB is F = 1.99526, and F - 1 = 0.99526 times 300.15 / 290 or 398.15 / 290 gives 2.03007 or 2.36643
     assert abs(sizing.referred_db(raw, temp_c) - referred) < 1e-3
+
+
+class Ranges:
+    def __init__(self, ranges):
+        self.ranges = ranges
+
+    def density_range(self, name):
+        return self.ranges[name]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_density_grid_spans_what_every_corner_swept_in_both_orders(order):
+    corners = [Corner("tt"), Corner("ss_hot")][::order]
+    table = Ranges({"tt": (0.1e-3, 1.0e-3), "ss_hot": (0.2e-3, 2.0e-3)})
+    grid = sizing.density_grid(table, corners, {"tt": 1.0, "ss_hot": 1.0}, count=5)
+    assert grid[0] == pytest.approx(0.2e-3) and grid[-1] == pytest.approx(1.0e-3)
+
+
+def test_the_density_grid_fails_where_the_corners_do_not_overlap():
+    table = Ranges({"tt": (0.1e-3, 0.2e-3), "ss_hot": (0.3e-3, 2.0e-3)})
+    with pytest.raises(SizingError, match="do not overlap"):
+        sizing.density_grid(table, [Corner("tt"), Corner("ss_hot")], {"tt": 1.0, "ss_hot": 1.0})

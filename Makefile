@@ -43,10 +43,12 @@ build/gds/%.gds: specs/%.toml $(SOURCES) $(VENV)/.done
 build/xschem/clamp.sch: specs/clamp.toml $(SOURCES) $(VENV)/.done
 	$(TOOL) clamp-schematic $< -o $@
 
-# lna_a's benches at every corner with the extracted diode cells, as drawn and junction-only
-check: netlists esd-table
+# lna_a's benches at every corner with the extracted diode cells, as drawn and junction-only, going round the
+# sizing with the simulated Zs at the pad at most three times
+check: netlists esd-table size
 	$(TOOL) check signoff/lna_a.limits.toml --config signoff/lna_a.toml --netlist build/netlist/lna_a.spice \
-	  --extracted build/extracted --output build/lna_a/check --workers $(WORKERS)
+	  --extracted build/extracted --output build/lna_a/check --workers $(WORKERS) \
+	  --design build/lna_a/design.json --spec specs/lna_a.toml --rounds 3
 
 # stage 1's middle node as sized, with an interstage spiral and as a merged cascode, and the noise split
 middle-node: size
@@ -85,6 +87,9 @@ endef
 
 build/netlist/%.spice: xschem/%.sch $(SYMBOLS)
 	$(call netlist,0,$*)
+
+# xschem writes the cells that lna_a places into its netlist
+build/netlist/lna_a.spice: xschem/bias.sch xschem/clamp.sch $(CELLS:%=xschem/%.sch)
 
 # testbenches find the project's own symbols through XSCHEM_USER_LIBRARY_PATH
 build/benches/%.spice: xschem/%.sch $(SYMBOLS)

@@ -7,14 +7,15 @@ from .operating import Mos
 from .xschem import HEADER, iopin, mos, rppd, um
 
 REFERENCES = ("vgs_r", "constant_gm")
-PORTS = ("VDD", "VSS", "EN", "BIAS1", "BIAS3", "CASC1", "CASC2")
-KEYS = ("kit", "cell", "reference", "nmos", "resistor", "pmos", "mirror", "link", "startup", "enable", "cascode")
+PORTS = ("VDD", "VSS", "EN", "ENB", "BIAS1", "BIAS3", "CASC2")
+KEYS = ("kit", "cell", "reference", "nmos", "resistor", "pmos", "mirror", "keeper", "startup", "enable", "cascode")
 SECTIONS = {
     "nmos": ("finger_width_um", "fingers", "length_um", "ratio"),
     "resistor": ("width_um", "segment_length_um", "segments"),
-    "pmos": ("finger_width_um", "fingers", "length_um", "outputs"),
-    "mirror": ("finger_width_um", "fingers", "length_um"),
-    "link": ("width_um", "segment_length_um", "segments"),
+    "pmos": ("finger_width_um", "fingers", "length_um"),
+    "mirror": ("finger_width_um", "fingers", "length_um", "stage_1_pmos_fingers", "stage_2_pmos_fingers"),
+    "keeper": ("finger_width_um", "fingers", "length_um", "gate_width_um", "gate_length_um", "cap_width_um",
+               "cap_length_um", "sink_pmos_fingers", "sink_width_um", "sink_length_um"),
     "startup": ("pmos_width_um", "pmos_length_um", "nmos_width_um", "nmos_length_um"),
     "enable": ("header_finger_width_um", "header_fingers", "header_length_um", "switch_width_um",
                "switch_length_um", "pulldown_width_um", "pulldown_length_um", "inverter_nmos_width_um",
@@ -39,7 +40,8 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
 # every net that EN low pulls to VSS through its own device
-PULLED = ("supply", "pgate", "ngate", "rtop", "kick", "mirror", "BIAS1", "BIAS3", "CASC1", "CASC2")
+PULLED = ("supply", "pgate", "ngate", "rtop", "kick", "replica", "keep", "sink", "cascode", "BIAS1", "BIAS3",
+          "CASC2")
 
 
 class BiasError(Exception):
@@ -72,9 +74,14 @@ class Bias:
     cell: str
     reference: Reference
     pmos: Mos
-    outputs: int
     unit: Mos
-    link: Rppd
+    stage_1_pmos: Mos
+    stage_2_pmos: Mos
+    keeper: Mos
+    keeper_gate: Mos
+    keeper_cap: Mos
+    sink_pmos: Mos
+    sink: Mos
     startup_pmos: Mos
     startup_nmos: Mos
     header: Mos
@@ -154,16 +161,26 @@ def load(path):
         raise BiasError(f"{path}: cell must be a plain name, got {cell!r}")
     where = str(path)
     tables = {name: _table(data, name, where) for name in SECTIONS}
-    pmos, mirror, startup, enable = (tables[name] for name in ("pmos", "mirror", "startup", "enable"))
+    pmos, mirror, keeper, enable = (tables[name] for name in ("pmos", "mirror", "keeper", "enable"))
+    reference_pmos = _mos(PMOS, pmos, "pmos")
+
+    def leg(table, name, key):
+        return replace(reference_pmos, fingers=_count(table[key], f"{name}.{key}"))
+
     return Bias(
         cell=cell,
         reference=reference(data["reference"], data, where),
-        pmos=_mos(PMOS, pmos, "pmos"),
-        outputs=_count(pmos["outputs"], "pmos.outputs"),
+        pmos=reference_pmos,
         unit=_mos(NMOS, mirror, "mirror"),
-        link=_rppd(tables["link"], "link"),
-        startup_pmos=_single(PMOS, startup, "startup", "pmos_width_um", "pmos_length_um"),
-        startup_nmos=_single(NMOS, startup, "startup", "nmos_width_um", "nmos_length_um"),
+        stage_1_pmos=leg(mirror, "mirror", "stage_1_pmos_fingers"),
+        stage_2_pmos=leg(mirror, "mirror", "stage_2_pmos_fingers"),
+        keeper=_mos(PMOS, keeper, "keeper"),
+        keeper_gate=_single(PMOS, keeper, "keeper", "gate_width_um", "gate_length_um"),
+        keeper_cap=_single(NMOS, keeper, "keeper", "cap_width_um", "cap_length_um"),
+        sink_pmos=leg(keeper, "keeper", "sink_pmos_fingers"),
+        sink=_single(NMOS, keeper, "keeper", "sink_width_um", "sink_length_um"),
+        startup_pmos=_single(PMOS, tables["startup"], "startup", "pmos_width_um", "pmos_length_um"),
+        startup_nmos=_single(NMOS, tables["startup"], "startup", "nmos_width_um", "nmos_length_um"),
         header=Mos(PMOS, _finger(enable["header_finger_width_um"], "enable.header_finger_width_um"),
                    _count(enable["header_fingers"], "enable.header_fingers"),
                    _length(enable["header_length_um"], "enable.header_length_um", MIN_LENGTH_UM)),
@@ -213,9 +230,7 @@ def devices(bias):
         Device("MIP", "ENB", "EN", "VDD", "VDD", bias.inverter_pmos),
         Device("MIN", "ENB", "EN", "VSS", "VSS", bias.inverter_nmos),
         Device("MH", "supply", "ENB", "VDD", "VDD", bias.header),
-        Device("MS1", "feed1", "ENB", "VDD", "VDD", bias.switch),
         Device("MS2", "feed2", "ENB", "VDD", "VDD", bias.switch),
-        Resistor("RC1", "feed1", "CASC1", bias.cascode),
         Resistor("RC2", "feed2", "CASC2", bias.cascode),
         *[Device(f"MD{net}", net, "ENB", "VSS", "VSS", bias.pulldown) for net in PULLED],
     ]
@@ -239,13 +254,28 @@ def devices(bias):
         Device("MSK", "pgate", "kick", "ngate", "VSS", bias.startup_nmos),
     ]
 
-    # mirror
-    # the diode MBD sits under MBC as M1 sits under M2, so its drain follows M1's VDS
+    # stage 1 mirror
+    # M1 and M2 have their drains near VDD in the fold, so MF holds the replica MBD's drain at keep plus
+    # its own VSG, a PMOS saturation voltage below the supply, and passes the rest of MP3's current to MBK.
+    # MCK holds keep low while the reference starts, so MF conducts as soon as MP3 does.
     found["mirror"] = [
-        Device("MP3", "BIAS1", "pgate", "supply", "supply", bias.pmos, bias.outputs),
-        Device("MBC", "BIAS1", "CASC1", "mirror", "VSS", bias.unit, rfmode=True),
-        Device("MBD", "mirror", "BIAS1", "VSS", "VSS", bias.unit, rfmode=True),
-        Resistor("RL", "BIAS1", "BIAS3", bias.link),
+        Device("MP3", "replica", "pgate", "supply", "supply", bias.stage_1_pmos),
+        Device("MBD", "replica", "BIAS1", "VSS", "VSS", bias.unit, rfmode=True),
+        Device("MF", "BIAS1", "keep", "replica", "replica", bias.keeper),
+        Device("MBK", "BIAS1", "BIAS1", "VSS", "VSS", bias.unit, rfmode=True),
+        Device("MQ", "keep", "keep", "supply", "supply", bias.keeper_gate),
+        Device("MKQ", "keep", "sink", "VSS", "VSS", bias.sink),
+        Device("MCK", "VSS", "keep", "VSS", "VSS", bias.keeper_cap),
+        Device("MP5", "sink", "pgate", "supply", "supply", bias.sink_pmos),
+        Device("MND", "sink", "sink", "VSS", "VSS", bias.sink),
+    ]
+
+    # stage 2 mirror
+    # the diode MBD3 sits under MBC3 as M3 sits under M4, so its drain follows M3's VDS
+    found["stage 2"] = [
+        Device("MP4", "BIAS3", "pgate", "supply", "supply", bias.stage_2_pmos),
+        Device("MBC3", "BIAS3", "CASC2", "cascode", "VSS", bias.unit, rfmode=True),
+        Device("MBD3", "cascode", "BIAS3", "VSS", "VSS", bias.unit, rfmode=True),
     ]
     return found
 
@@ -255,14 +285,14 @@ def elements(bias):
 
 
 def internal_nets(bias):
-    """Every net of the cell that is not a port and not the inverted enable."""
+    """Every net of the cell that is not a port."""
     nets = set()
     for element in elements(bias):
         if isinstance(element, Device):
             nets.update((element.drain, element.gate, element.source, element.bulk))
         else:
             nets.update(element.nets())
-    return sorted(nets - set(PORTS) - {"ENB"})
+    return sorted(nets - set(PORTS))
 
 
 # schematic

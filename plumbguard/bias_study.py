@@ -10,10 +10,13 @@ from .kit import KitError
 from .rst import list_table
 from .sizing import CAP_FACTORS, CMIM_SERIES_OHM
 
-KEYS = ("limits", "design", "bias", "supply_v", "pad", "cascode_bypass_pf", "working", "startup", "disabled",
-        "candidates")
+KEYS = ("limits", "design", "bias", "supply_v", "pad", "cascode_bypass_pf", "working", "ratio", "power", "replica",
+        "startup", "disabled", "candidates")
 SECTIONS = {
     "working": ("least", "most"),
+    "ratio": ("least", "most"),
+    "power": ("row", "corner"),
+    "replica": ("corner", "below_mv"),
     "startup": ("rise_us", "stop_us", "step_ns", "hold_us", "tolerance"),
     "disabled": ("corner", "limit_ua", "node_mv"),
 }
@@ -22,10 +25,12 @@ PADS = ("kit", "junction", "design")
 TWO_STAGE_BENCH = spice.BENCHES / "bias_two_stage.spice"
 START_BENCH = spice.BENCHES / "bias_start.spice"
 DISABLED_BENCH = spice.BENCHES / "bias_disabled.spice"
-POINT_FIGURES = ("stage_1", "stage_2", "cell", "reference", "reference_v", "mirror_v", "middle_v", "s21_real",
-                 "s21_imag", "z_real", "z_imag")
-START_FIGURES = ("stage_1", "stage_2", "cell", "reference", "reference_v", "last_outside", "final_error_1",
-                 "final_error_2")
+POINT_FIGURES = ("stage_1", "m2", "stage_2", "cell", "reference", "reference_v", "replica_v", "supply_v",
+                 "saturation_v", "drain1_v", "drain2_v", "s21_real", "s21_imag", "z_real", "z_imag")
+START_FIGURES = ("stage_1", "m2", "stage_2", "cell", "reference", "reference_v", "last_outside", "final_error_1",
+                 "final_error_2", "final_error_3")
+# the design's currents as the stages are named in the printout
+STAGES = (("stage_1", "M1"), ("m2", "M2"), ("stage_2", "stage 2"))
 
 COMMAND = "plumb-guard bias-study"
 REFERENCE_OHM = 50.0
@@ -53,6 +58,12 @@ class Study:
     bypass_f: float
     least: float
     most: float
+    ratio_least: float
+    ratio_most: float
+    power_row: str
+    power_corner: str
+    replica_corner: str
+    replica_below_v: float
     rise_s: float
     stop_s: float
     step_s: float
@@ -97,18 +108,35 @@ def _candidates(data, path):
     return found
 
 
+def _around_one(table, name, path):
+    least = float(_number(table["least"], f"{path}: {name}.least", positive=True))
+    most = float(_number(table["most"], f"{path}: {name}.most", positive=True))
+    if not least < 1 < most:
+        raise BiasStudyError(f"{path}: {name}.least must lie below 1 and {name}.most above it")
+    return least, most
+
+
+def _corner_name(value, where):
+    if not isinstance(value, str) or not value:
+        raise BiasStudyError(f"{where} must be a corner name")
+    return value
+
+
 def load(path, root=None):
     path = Path(path)
     root = Path(root) if root else path.resolve().parent.parent
     data = parameters.read(path, KEYS, BiasStudyError)
-    working, startup, disabled = (_section(data, name, path) for name in ("working", "startup", "disabled"))
+    working, ratio, power, replica, startup, disabled = (
+        _section(data, name, path) for name in ("working", "ratio", "power", "replica", "startup", "disabled"))
 
     if data["pad"] not in PADS:
         raise BiasStudyError(f"{path}: pad must be one of {', '.join(PADS)}, got {data['pad']!r}")
-    least = float(_number(working["least"], f"{path}: working.least", positive=True))
-    most = float(_number(working["most"], f"{path}: working.most", positive=True))
-    if not least < 1 < most:
-        raise BiasStudyError(f"{path}: working.least must lie below 1 and working.most above it")
+    least, most = _around_one(working, "working", path)
+    ratio_least, ratio_most = _around_one(ratio, "ratio", path)
+    if not (least <= ratio_least and ratio_most <= most):
+        raise BiasStudyError(f"{path}: the ratio's limits must lie within those of the working state")
+    if not isinstance(power["row"], str) or not power["row"]:
+        raise BiasStudyError(f"{path}: power.row must name a spec row")
     tolerance = float(_number(startup["tolerance"], f"{path}: startup.tolerance", positive=True))
     if tolerance >= 1:
         raise BiasStudyError(f"{path}: startup.tolerance is a fraction of the current, got {tolerance:g}")
@@ -116,8 +144,7 @@ def load(path, root=None):
                         for key in ("rise_us", "stop_us", "hold_us"))
     if stop < rise + hold:
         raise BiasStudyError(f"{path}: startup.stop_us must leave hold_us after the supply's rise")
-    if not isinstance(disabled["corner"], str) or not disabled["corner"]:
-        raise BiasStudyError(f"{path}: disabled.corner must be a corner name")
+    _corner_name(disabled["corner"], f"{path}: disabled.corner")
 
     return Study(
         root=root, path=path,
@@ -128,6 +155,11 @@ def load(path, root=None):
         pad=data["pad"],
         bypass_f=_number(data["cascode_bypass_pf"], f"{path}: cascode_bypass_pf", positive=True) * 1e-12,
         least=least, most=most,
+        ratio_least=ratio_least, ratio_most=ratio_most,
+        power_row=power["row"],
+        power_corner=_corner_name(power["corner"], f"{path}: power.corner"),
+        replica_corner=_corner_name(replica["corner"], f"{path}: replica.corner"),
+        replica_below_v=_number(replica["below_mv"], f"{path}: replica.below_mv", positive=True) * 1e-3,
         rise_s=rise, stop_s=stop, hold_s=hold,
         step_s=_number(startup["step_ns"], f"{path}: startup.step_ns", positive=True) * 1e-9,
         tolerance=tolerance,
@@ -146,31 +178,51 @@ def read_corners(path):
         raise BiasStudyError(str(error)) from None
 
 
+@dataclass(frozen=True)
+class PowerRow:
+    name: str
+    limit_w: float
+    vdd: float
+
+
+def power_row(path, name):
+    """The max of the limits file's power row and the supply it is held at."""
+    rows = [row for row in parameters.toml(path, "limits file", BiasStudyError).get("spec", [])
+            if isinstance(row, dict) and row.get("name") == name]
+    if len(rows) != 1:
+        raise BiasStudyError(f"{path}: expected one spec row {name!r}, found {len(rows)}")
+    row = rows[0]
+    if row.get("unit") != "mW" or "max" not in row:
+        raise BiasStudyError(f"{path}: spec row {name} must hold a max in mW")
+    at = row.get("at")
+    if not isinstance(at, dict) or "vdd" not in at:
+        raise BiasStudyError(f"{path}: spec row {name} must name its supply as at = {{vdd = ...}}")
+    return PowerRow(name, _number(row["max"], f"{path}: {name} max", positive=True) * 1e-3,
+                    float(_number(at["vdd"], f"{path}: {name} at.vdd", positive=True)))
+
+
 def load_design(path, view):
-    """The sized design, whose pad must hold the study's view."""
+    """The sized design, which must fold stage 1 and whose pad must hold the study's view."""
     found = design_record.load(path, BiasStudyError)
+    if found.topology != "folded":
+        raise BiasStudyError(f"{path}: topology is {found.topology!r}, and the bias cell feeds the folded stage 1, "
+                             f"M2's gate from BIAS1")
     found.pad(view, BiasStudyError)
     return found
 
 
 def check_unit(cell, design, where):
-    """The mirror's unit must be the sized unit of M1 and M3, or the ratio does not hold."""
+    """The mirror's devices must be fingers of the sized unit of M1 and M3, or the ratio does not hold."""
     unit = cell.unit
-    if (unit.fingers, unit.finger_width_um, unit.length_um) != (design.ng, design.finger_um, design.length_um):
-        raise BiasStudyError(f"{where}: the mirror's unit is {unit.fingers} x {unit.finger_width_um:g}/"
-                             f"{unit.length_um:g} um and the sized unit of M1 and M3 is {design.ng} x "
-                             f"{design.finger_um:g}/{design.length_um:g} um")
+    if (unit.finger_width_um, unit.length_um) != (design.finger_um, design.length_um):
+        raise BiasStudyError(f"{where}: the mirror's finger is {unit.finger_width_um:g}/{unit.length_um:g} um and "
+                             f"the sized unit of M1 and M3 has {design.finger_um:g}/{design.length_um:g} um fingers")
 
 
 # decks
 
-def _stacks(design):
-    unit = (design.ng, design.finger_um, design.length_um)
-    counts = design.instances
-    return (operating.instances("m1_", "middle1", "gate1", "source1", counts["M1"], *unit) + "\n"
-            + operating.instances("m2_", "drain2", "casc1", "middle1", counts["M2"], *unit),
-            operating.instances("m3_", "middle3", "gate3", "0", counts["M3"], *unit) + "\n"
-            + operating.instances("m4_", "drain4", "casc2", "middle3", counts["M4"], *unit))
+def _devices(prefix, drain, gate, source, count, design):
+    return operating.instances(prefix, drain, gate, source, count, design.ng, design.finger_um, design.length_um)
 
 
 def reference_current(cell):
@@ -180,22 +232,30 @@ def reference_current(cell):
 
 
 def _common(cell, design, corner, vdd, bypass_f):
-    stage_1, stage_2 = _stacks(design)
+    counts, fold = design.instances, design.fold
+    header = fold.header
     return {"process": corner.process, "res": corner.res, "temp": repr(corner.temp), "vdd": repr(float(vdd)),
             "bias_cell": bias_cell.subcircuit(cell), "cell": cell.cell, "bypass": repr(bypass_f),
-            "reference": reference_current(cell),
-            "rb1": repr(design.rb1), "rb3": repr(design.rb1), "stage_1": stage_1, "stage_2": stage_2}
+            "reference": reference_current(cell), "rb1": repr(design.rb1), "rb3": repr(design.rb1),
+            "m1": _devices("m1_", "drain1", "gate1", "source1", counts["M1"], design),
+            "m2": _devices("m2_", "drain2", "gate2", "source2", counts["M2"], design),
+            "stage_2": _devices("m3_", "middle3", "gate3", "0", counts["M3"], design) + "\n"
+                       + _devices("m4_", "drain4", "casc2", "middle3", counts["M4"], design),
+            "header_w": f"{header.width_um!r}u", "header_l": f"{header.length_um!r}u", "header_ng": header.fingers,
+            "feed": repr(fold.feed_ohm), "feed_c": repr(fold.feed_bypass), "rb2": repr(fold.rb2),
+            "cb2": repr(fold.gate2_bypass)}
 
 
 def two_stage_deck(cell, design, view, corner, vdd, bypass_f):
     """Both stages between 50 ohm ports as the sizing simulates them, biased by the cell; RB3 takes RB1's value,
-    as the top level draws it."""
+    as the top level draws it, and the feed's header is on with its gate at 0 V."""
     caps = CAP_FACTORS[corner.cap]
     pad = design.pad(view, BiasStudyError)
     values = {**_common(cell, design, corner, vdd, bypass_f), "spiral_model": spiral.MODEL_PATH,
               "c1": repr(pad.c1), "r1": repr(1 / pad.g1) if pad.g1 > 0 else "1e15",
               "r_cmim": repr(CMIM_SERIES_OHM), "ci": repr(design.ci * caps), "cgs": repr(max(design.cgs * caps, 1e-18)),
-              "cc": repr(design.cc * caps), "cout": repr(design.cout * caps), "frequency": repr(design.frequency)}
+              "cf": repr(design.fold.cf * caps), "cc": repr(design.cc * caps), "cout": repr(design.cout * caps),
+              "frequency": repr(design.frequency)}
     for name, shape in design.spirals.items():
         values.update(spiral.deck_values(name, shape))
     return _filled(TWO_STAGE_BENCH, values)
@@ -204,7 +264,7 @@ def two_stage_deck(cell, design, view, corner, vdd, bypass_f):
 def start_deck(cell, design, corner, bypass_f, study):
     values = {**_common(cell, design, corner, corner.vdd, bypass_f), "rise": repr(study.rise_s),
               "stop": repr(study.stop_s), "step": repr(study.step_s), "tolerance": repr(study.tolerance)}
-    for name in ("LS", "LD1", "LD2"):
+    for name in ("LS", "Lf1", "Lf2", "LD1", "LD2"):
         shape = design.spirals[name]
         try:
             model = spiral.model(shape.w, shape.s, shape.d, shape.turns)
@@ -221,7 +281,7 @@ def node_name(net):
 def disabled_nodes(cell):
     """Every net that EN low must hold at VSS, with the vector ngspice reads it from."""
     nodes = {net: f"v(xbias.{net.lower()})" for net in bias_cell.internal_nets(cell)}
-    nodes.update({net: f"v({net.lower()})" for net in ("BIAS1", "BIAS3", "CASC1", "CASC2")})
+    nodes.update({net: f"v({net.lower()})" for net in ("BIAS1", "BIAS3", "CASC2")})
     return nodes
 
 
@@ -255,28 +315,100 @@ class Point:
     corner: str
     vdd: float
     stage_1_a: float
+    m2_a: float
     stage_2_a: float
     cell_a: float
     reference_a: float
     reference_v: float
-    mirror_v: float
-    middle_v: float
+    replica_v: float
+    supply_v: float
+    saturation_v: float
+    drain1_v: float
+    drain2_v: float
     s21_db: float
     s11_db: float
     run: str
 
     @property
     def power_w(self):
-        return self.vdd * (self.stage_1_a + self.stage_2_a + self.cell_a)
+        return self.vdd * (self.stage_1_a + self.m2_a + self.stage_2_a + self.cell_a)
+
+    @property
+    def headroom_v(self):
+        """What MP3 has across it beyond its saturation voltage."""
+        return self.supply_v - self.replica_v - self.saturation_v
+
+    @property
+    def below_v(self):
+        """How far the replica's drain sits below VDD less MP3's saturation voltage."""
+        return self.vdd - self.saturation_v - self.replica_v
+
+    def ratio(self, design, stage):
+        return getattr(self, f"{stage}_a") / design.currents[stage]
 
 
 def point(runner, cell, design, view, corner, vdd, bypass_f, name):
     found = runner.run(two_stage_deck(cell, design, view, corner, vdd, bypass_f), POINT_FIGURES, name)
     impedance = complex(found["z_real"], found["z_imag"])
-    return Point(cell.reference.kind, corner.name, float(vdd), found["stage_1"], found["stage_2"], found["cell"],
-                 found["reference"], found["reference_v"], found["mirror_v"], found["middle_v"],
+    return Point(cell.reference.kind, corner.name, float(vdd), found["stage_1"], found["m2"], found["stage_2"],
+                 found["cell"], found["reference"], found["reference_v"], found["replica_v"], found["supply_v"],
+                 found["saturation_v"], found["drain1_v"], found["drain2_v"],
                  sizing.db(complex(found["s21_real"], found["s21_imag"])),
                  float(equations.reflection_db(impedance, REFERENCE_OHM)), name)
+
+
+def _where(item):
+    return f"{LABELS[item.candidate]} at {item.corner} ({item.vdd:g} V)"
+
+
+def ratio_problems(item, design, study):
+    """Every stage whose current lies outside the study's fractions of the design's."""
+    problems = []
+    for stage, label in STAGES:
+        ratio = item.ratio(design, stage)
+        if not study.ratio_least <= ratio <= study.ratio_most:
+            problems.append(f"{_where(item)}: {label} draws {getattr(item, f'{stage}_a') * 1e3:.3f} mA, "
+                            f"{ratio:.3f} of the design's {design.currents[stage] * 1e3:.3f} mA, outside "
+                            f"{study.ratio_least:g} to {study.ratio_most:g}")
+    return problems
+
+
+def replica_problems(item, study, corner_vdd):
+    """MP3 out of saturation at any point, and at the replica's corner on its own supply, corner_vdd, a drain
+    further below VDD less MP3's saturation voltage than allowed."""
+    problems = []
+    if item.headroom_v < 0:
+        problems.append(f"{_where(item)}: the replica's drain at {item.replica_v:.3f} V leaves MP3 "
+                        f"{-item.headroom_v * 1e3:.1f} mV short of its {item.saturation_v * 1e3:.0f} mV saturation "
+                        f"voltage")
+    own = item.corner == study.replica_corner and item.vdd == corner_vdd
+    if own and item.below_v > study.replica_below_v:
+        problems.append(f"{_where(item)}: the replica's drain at {item.replica_v:.3f} V sits "
+                        f"{item.below_v * 1e3:.1f} mV below VDD less MP3's saturation voltage, past the "
+                        f"{study.replica_below_v * 1e3:g} mV allowed")
+    return problems
+
+
+def power_problems(points, row):
+    return [f"{_where(item)}: power {item.power_w * 1e3:.2f} mW, above the {row.name} row's {row.limit_w * 1e3:g} mW"
+            for item in points if item.vdd == row.vdd and item.power_w > row.limit_w]
+
+
+def extremes(points, design, stage):
+    """The points of lowest and of highest ratio of one stage; a tie goes to the earlier corner name."""
+    if not points:
+        raise BiasStudyError("no operating point to rank")
+    order = sorted(points, key=lambda item: (item.corner, item.vdd, item.candidate))
+    return (min(order, key=lambda item: item.ratio(design, stage)),
+            max(order, key=lambda item: item.ratio(design, stage)))
+
+
+def power_point(points, row, corner):
+    """The point of the power row's supply at corner, of the chosen candidate's list."""
+    found = [item for item in points if item.corner == corner and item.vdd == row.vdd]
+    if len(found) != 1:
+        raise BiasStudyError(f"the power row needs one point at {corner} and {row.vdd:g} V, found {len(found)}")
+    return found[0]
 
 
 @dataclass(frozen=True)
@@ -285,6 +417,7 @@ class Start:
     corner: str
     vdd: float
     stage_1_a: float
+    m2_a: float
     stage_2_a: float
     cell_a: float
     reference_a: float
@@ -296,19 +429,19 @@ class Start:
 
 def start(runner, cell, design, corner, study, name):
     found = runner.run(start_deck(cell, design, corner, study.bypass_f, study), START_FIGURES, name)
-    return Start(cell.reference.kind, corner.name, corner.vdd, found["stage_1"], found["stage_2"], found["cell"],
-                 found["reference"], found["reference_v"], found["last_outside"],
-                 max(found["final_error_1"], found["final_error_2"]), name)
+    return Start(cell.reference.kind, corner.name, corner.vdd, found["stage_1"], found["m2"], found["stage_2"],
+                 found["cell"], found["reference"], found["reference_v"], found["last_outside"],
+                 max(found["final_error_1"], found["final_error_2"], found["final_error_3"]), name)
 
 
 def start_problem(item, design, study):
     """Why a start-up did not reach the working state, or None when it did."""
-    where = f"{LABELS[item.candidate]} at {item.corner} ({item.vdd:g} V)"
-    for stage in ("stage_1", "stage_2"):
+    where = _where(item)
+    for stage, label in STAGES:
         ratio = getattr(item, f"{stage}_a") / design.currents[stage]
         if not study.least <= ratio <= study.most:
-            return (f"{where}: the operating point's {stage.replace('_', ' ')} current is {ratio:.2f} of the sized "
-                    f"current, outside {study.least:g} to {study.most:g}, so it is no working state")
+            return (f"{where}: the operating point's {label} current is {ratio:.2f} of the sized current, outside "
+                    f"{study.least:g} to {study.most:g}, so it is no working state")
     if item.final_error > study.tolerance:
         return (f"{where}: the start-up ends {item.final_error * 100:.1f} % from the operating point's stage currents, "
                 f"past the {study.tolerance * 100:g} % allowed")
@@ -324,14 +457,15 @@ class Disabled:
     candidate: str
     corner: str
     leakage_a: float
+    enb_low_v: float
     nodes: dict
     run: str
 
 
 def disabled(runner, cell, corner, name):
     nodes = disabled_nodes(cell)
-    found = runner.run(disabled_deck(cell, corner), ("leakage", *(node_name(net) for net in nodes)), name)
-    return Disabled(cell.reference.kind, corner.name, found["leakage"],
+    found = runner.run(disabled_deck(cell, corner), ("leakage", "enb_low", *(node_name(net) for net in nodes)), name)
+    return Disabled(cell.reference.kind, corner.name, found["leakage"], found["enb_low"],
                     {net: found[node_name(net)] for net in nodes}, name)
 
 
@@ -345,6 +479,9 @@ def disabled_problems(item, study):
     if high:
         problems.append(f"{where}: " + ", ".join(f"{net} sits at {value * 1e3:.1f} mV" for net, value in high.items())
                         + f", above the {study.node_limit_v * 1e3:g} mV allowed")
+    if abs(item.enb_low_v) > study.node_limit_v:
+        problems.append(f"{where}: ENB sits {item.enb_low_v * 1e3:.1f} mV from VDD, past the "
+                        f"{study.node_limit_v * 1e3:g} mV allowed, so the header of lna_a's feed is not held off")
     return problems
 
 
@@ -417,8 +554,12 @@ class Result:
     reason: str
     starts: list
     disabled: list
+    row: PowerRow
     runs: int
     generated: str
+
+    def chosen_points(self):
+        return [item for item in self.points if item.candidate == self.chosen.candidate]
 
     def start_problems(self):
         return [problem for problem in (start_problem(item, self.design, self.study) for item in self.starts)
@@ -434,6 +575,12 @@ class Result:
         elif self.cell.reference != study.candidates[self.chosen.candidate]:
             found.append(f"{study.shown(study.bias)} names {LABELS[self.chosen.candidate]}, but its [nmos] or "
                          f"[resistor] differ from [candidates.{self.chosen.candidate}] of {study.shown(study.path)}")
+        chosen = self.chosen_points()
+        own = {corner.name: corner.vdd for corner in self.corners}.get(study.replica_corner)
+        for item in chosen:
+            found += ratio_problems(item, self.design, study)
+            found += replica_problems(item, study, own)
+        found += power_problems(chosen, self.row)
         found += self.start_problems()
         for item in self.disabled:
             found += disabled_problems(item, study)
@@ -452,6 +599,9 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
     generated = generated or f"{COMMAND} {spec} --output {output}"
     corners = read_corners(study.limits)
     leakage_corner = _corner(corners, study.disabled_corner, f"{study.path}: disabled.corner")
+    _corner(corners, study.power_corner, f"{study.path}: power.corner")
+    _corner(corners, study.replica_corner, f"{study.path}: replica.corner")
+    row = power_row(study.limits, study.power_row)
     try:
         specified = bias_cell.load(study.bias)
     except (bias_cell.BiasError, KitError) as error:
@@ -464,7 +614,7 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
     tasks = []
     for kind, cell in cells.items():
         for corner in corners:
-            for vdd in sorted({study.supply_v, corner.vdd}):
+            for vdd in sorted({study.supply_v, row.vdd, corner.vdd}):
                 tasks.append((point, runner, cell, design, study.pad, corner, vdd, study.bypass_f,
                               f"point-{kind}-{corner.name}-{vdd:g}v"))
         tasks += [(start, runner, cell, design, corner, study, f"start-{kind}-{corner.name}") for corner in corners]
@@ -477,7 +627,10 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
     names = [corner.name for corner in corners]
     spreads = [spread(kind, points, names, study.supply_v) for kind in cells]
     chosen, reason = pick(spreads)
-    return Result(study, specified, design, corners, points, spreads, chosen, reason, starts, off, runner.runs, generated)
+    result = Result(study, specified, design, corners, points, spreads, chosen, reason, starts, off, row, runner.runs,
+                    generated)
+    power_point(result.chosen_points(), row, study.power_corner)
+    return result
 
 
 # output
@@ -488,28 +641,51 @@ def _note(result):
             f"not this file")
 
 
+def _current(stage, design):
+    return lambda item: f"{getattr(item, f'{stage}_a') * 1e3:.3f} ({item.ratio(design, stage):.3f})"
+
+
 def table_rst(result):
-    study = result.study
+    study, design = result.study, result.design
     chosen = result.chosen.candidate
+    currents = ", ".join(f"{label} {design.currents[stage] * 1e3:.3f} mA" for stage, label in STAGES)
     columns = [
         ("Reference", lambda item: LABELS[item.candidate]),
         ("Corner", lambda item: item.corner),
         ("VDD (V)", lambda item: f"{item.vdd:.2f}"),
-        ("Stage 1 (mA)", lambda item: f"{item.stage_1_a * 1e3:.3f}"),
-        ("Stage 2 (mA)", lambda item: f"{item.stage_2_a * 1e3:.3f}"),
+        *[(f"{label} (mA and ratio)", _current(stage, design)) for stage, label in STAGES],
         ("Bias cell (mA)", lambda item: f"{item.cell_a * 1e3:.3f}"),
         ("Reference (uA)", lambda item: f"{item.reference_a * 1e6:.1f}"),
-        ("Drain of MBD and M1 (V)", lambda item: f"{item.mirror_v:.3f} and {item.middle_v:.3f}"),
         ("Power (mW)", lambda item: f"{item.power_w * 1e3:.2f}"),
         ("S21 (dB)", lambda item: f"{item.s21_db:.2f}"),
         ("S11 (dB)", lambda item: f"{item.s11_db:.1f}"),
     ]
     text = list_table(_note(result), columns, result.points)
     text += (f"\nEach row is one operating point and one AC analysis of both stages as sized, between 50 ohm ports, "
-             f"with the gates of M1 and M3 fed from BIAS1 and BIAS3 through RB1 and RB3 and the cascode gates from "
-             f"CASC1 and CASC2 with {study.bypass_f * 1e12:g} pF to VSS. Power counts both stages and the bias cell. "
-             f"The reference's current is that of its resistor, and the mirror's diode MBD sits under a copy of M2, so its drain "
-             f"follows that of M1. Every corner is run at {study.supply_v:g} V and at its own supply.\n\n")
+             f"with the gates of M1 and M3 fed from BIAS1 and BIAS3 through RB1 and RB3, M2's gate from BIAS1 through "
+             f"RB2 with CB2, and M4's gate from CASC2 with {study.bypass_f * 1e12:g} pF to VSS. M1's feed is "
+             f"{design.fold.feed_ohm:g} ohm in series with the header, whose gate is at 0 V. The ratio is each "
+             f"current over the design's ({currents}), and each must lie within {study.ratio_least:g} to "
+             f"{study.ratio_most:g}. Power counts both stages and the bias cell, and the {result.row.name} row allows "
+             f"{result.row.limit_w * 1e3:g} mW at {result.row.vdd:g} V. The reference's current is that of its "
+             f"resistor. Every corner is run at {study.supply_v:g} V and at its own supply.\n\n")
+
+    columns = [
+        ("Reference", lambda item: LABELS[item.candidate]),
+        ("Corner", lambda item: item.corner),
+        ("VDD (V)", lambda item: f"{item.vdd:.2f}"),
+        ("Replica drain (V)", lambda item: f"{item.replica_v:.3f}"),
+        ("MP3 saturation (mV)", lambda item: f"{item.saturation_v * 1e3:.0f}"),
+        ("Below VDD less saturation (mV)", lambda item: f"{item.below_v * 1e3:.0f}"),
+        ("MP3 headroom (mV)", lambda item: f"{item.headroom_v * 1e3:.0f}"),
+        ("M1 drain (V)", lambda item: f"{item.drain1_v:.3f}"),
+        ("M2 drain (V)", lambda item: f"{item.drain2_v:.3f}"),
+    ]
+    text += list_table("the replica's drain beside the fold's drains", columns, result.points)
+    text += (f"\nThe replica MBD's drain is held up by MF. MP3's saturation voltage is the model's vdss at the "
+             f"point. The headroom is MP3's source-drain voltage less that saturation voltage, and it must not be "
+             f"negative. At {study.replica_corner} on its own supply the replica's drain may sit at most "
+             f"{study.replica_below_v * 1e3:g} mV below VDD less MP3's saturation voltage.\n\n")
 
     columns = [
         ("Reference", lambda item: LABELS[item.candidate]),
@@ -531,30 +707,45 @@ def table_rst(result):
     ]
     text += list_table("start-up from every node at 0 V", columns, result.starts)
     text += (f"\nVDD rises from 0 V to the corner's supply in {study.rise_s * 1e6:g} us with EN tied to it and every "
-             f"node at 0 V, and the run lasts {study.stop_s * 1e6:g} us. The time given is the last at which a stage "
-             f"current lies outside {study.tolerance * 100:g} % of the corner's operating point. The stacks' spirals "
-             f"are resistors of their DC resistance here.\n\n")
+             f"node at 0 V, and the run lasts {study.stop_s * 1e6:g} us. The time given is the last at which the "
+             f"current of M1, M2 or stage 2 lies outside {study.tolerance * 100:g} % of the corner's operating point. "
+             f"M2's gate charges through RB2 into CB2, and the spirals are resistors of their DC resistance here.\n\n")
 
     columns = [
         ("Reference", lambda item: LABELS[item.candidate]),
         (f"Supply current at {study.disabled_corner} (nA)", lambda item: f"{item.leakage_a * 1e9:.1f}"),
         ("Highest pulled-down node (mV)", lambda item: f"{max(map(abs, item.nodes.values())) * 1e3:.2f}"),
+        ("ENB below VDD (mV)", lambda item: f"{item.enb_low_v * 1e3:.2f}"),
     ]
     text += list_table("the cell alone with EN low", columns, result.disabled)
     return text
 
 
 def summary(result):
+    design, row = result.design, result.row
     lines = []
     for item in result.points:
-        lines.append(f"{LABELS[item.candidate]} at {item.corner}, {item.vdd:g} V: stages {item.stage_1_a * 1e3:.3f} and "
-                     f"{item.stage_2_a * 1e3:.3f} mA, bias cell {item.cell_a * 1e3:.3f} mA, power "
-                     f"{item.power_w * 1e3:.2f} mW, S21 {item.s21_db:.2f} dB, S11 {item.s11_db:.1f} dB")
+        currents = ", ".join(f"{label} {getattr(item, f'{stage}_a') * 1e3:.3f} mA ({item.ratio(design, stage):.3f})"
+                             for stage, label in STAGES)
+        lines.append(f"{LABELS[item.candidate]} at {item.corner}, {item.vdd:g} V: {currents}, bias cell "
+                     f"{item.cell_a * 1e3:.3f} mA, power {item.power_w * 1e3:.2f} mW, S21 {item.s21_db:.2f} dB, "
+                     f"S11 {item.s11_db:.1f} dB; replica drain {item.replica_v:.3f} V ({item.below_v * 1e3:.0f} mV "
+                     f"below VDD less MP3's {item.saturation_v * 1e3:.0f} mV), M1 and M2 drains {item.drain1_v:.3f} "
+                     f"and {item.drain2_v:.3f} V")
     for item in result.spreads:
         lines.append(f"{LABELS[item.candidate]} over the corners at {result.study.supply_v:g} V: power "
                      f"{item.power_low_w * 1e3:.2f} to {item.power_high_w * 1e3:.2f} mW, S21 {item.s21_low_db:.2f} to "
                      f"{item.s21_high_db:.2f} dB, relative spread {item.figure:.3f}")
     lines.append(f"chosen: {LABELS[result.chosen.candidate]}; {result.reason}")
+    chosen = result.chosen_points()
+    for stage, label in STAGES:
+        low, high = extremes(chosen, design, stage)
+        lines.append(f"{label} of {LABELS[result.chosen.candidate]}: ratio {low.ratio(design, stage):.3f} at least "
+                     f"({low.corner}, {low.vdd:g} V) and {high.ratio(design, stage):.3f} at most ({high.corner}, "
+                     f"{high.vdd:g} V)")
+    item = power_point(chosen, row, result.study.power_corner)
+    lines.append(f"{row.name} at {item.corner}, {row.vdd:g} V: {item.power_w * 1e3:.2f} mW against "
+                 f"{row.limit_w * 1e3:g} mW")
     for item in result.starts:
         lines.append(f"start-up of {LABELS[item.candidate]} at {item.corner} ({item.vdd:g} V): stage currents within "
                      f"{result.study.tolerance * 100:g} % from {item.last_outside_s * 1e6:.2f} us, "
@@ -562,17 +753,21 @@ def summary(result):
     for item in result.disabled:
         high = max(item.nodes, key=lambda net: abs(item.nodes[net]))
         lines.append(f"EN low at {item.corner}: {LABELS[item.candidate]} draws {item.leakage_a * 1e9:.1f} nA, highest "
-                     f"node {high} at {item.nodes[high] * 1e3:.2f} mV")
+                     f"node {high} at {item.nodes[high] * 1e3:.2f} mV, ENB {item.enb_low_v * 1e3:.2f} mV below VDD")
     return lines
 
 
 def record(result):
+    design = result.design
     return {
         "generated": result.generated,
         "runs": result.runs,
         "corners": [asdict(corner) for corner in result.corners],
         "supply_v": result.study.supply_v,
-        "points": [{**asdict(item), "power_w": item.power_w} for item in result.points],
+        "design_currents_a": design.currents,
+        "power_row": asdict(result.row),
+        "points": [{**asdict(item), "power_w": item.power_w, "headroom_v": item.headroom_v, "below_v": item.below_v,
+                    "ratios": {stage: item.ratio(design, stage) for stage, _ in STAGES}} for item in result.points],
         "spreads": [{**asdict(item), "power_w": item.power_w, "s21_db": item.s21_db, "figure": item.figure}
                     for item in result.spreads],
         "chosen": result.chosen.candidate,

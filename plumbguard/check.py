@@ -1,9 +1,10 @@
 import json
+import math
 import re
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from . import diode, junction, operating, parameters, spice
+from . import diode, junction, kick, operating, parameters, spice
 from .kit import ngspice_models
 from .rst import list_table
 from .spiral import MODEL_PATH
@@ -176,18 +177,39 @@ def deck(bench_path, cell_text, corner, vdd):
     text = bench_path.read_text().split("\n* expanding")[0]
     if "{vdd}" not in text:
         raise CheckError(f"{bench_path}: the deck takes no {{vdd}}")
+    header = [f"* {bench_path.stem} at {corner.name}", libraries(corner)]
+    body = text.replace("{vdd}", repr(vdd)).replace(".end\n", "").rstrip()
+    return "\n".join(header) + "\n" + body + "\n" + cell_text + "\n.end\n"
+
+
+def libraries(corner):
+    """The corner's model libraries, its temperature and the spiral model."""
     models = ngspice_models()
-    header = [
-        f"* {bench_path.stem} at {corner.name}",
+    return "\n".join([
         f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
         f".lib {models / 'cornerRES.lib'} res_{corner.res}",
         f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
         f".lib {models / 'cornerDIO.lib'} dio_{corner.process}",
         f".temp {corner.temp!r}",
         f".include \"{MODEL_PATH}\"",
-    ]
-    body = text.replace("{vdd}", repr(vdd)).replace(".end\n", "").rstrip()
-    return "\n".join(header) + "\n" + body + "\n" + cell_text + "\n.end\n"
+    ])
+
+
+def with_capacitor(cell_text, plus, minus, farads, cell="lna_a"):
+    """The cells with a capacitor added inside one subcircuit, for the check's own robustness decks."""
+    lines = cell_text.splitlines()
+    heads = [(index, SUBCKT.match(line.strip())) for index, line in enumerate(lines)]
+    start = [index for index, match in heads if match and match.group(1) == cell]
+    if len(start) != 1:
+        raise CheckError(f"the netlist holds .subckt {cell} {len(start)} times")
+    end = next((index for index in range(start[0] + 1, len(lines)) if ENDS.match(lines[index].strip())), None)
+    if end is None:
+        raise CheckError(f".subckt {cell} is never closed")
+    body = lines[start[0] + 1:end]
+    for net in (plus, minus):
+        if not any(net in line.split() for line in body):
+            raise CheckError(f".subckt {cell} has no net {net}")
+    return "\n".join(lines[:end] + [f"cadded {plus} {minus} {farads!r}"] + lines[end:])
 
 
 M1_LINE = re.compile(r"^(XM1\[\d+\] .*\bw=)([0-9.]+)u\b", re.IGNORECASE)
@@ -255,6 +277,164 @@ def run(limits, config, netlist, extracted, output, workers, timeout_s, views=VI
     return rows, found_corners, figures, len(tasks)
 
 
+# the robustness case of the fold's stability: drain-to-gate capacitance added and every rppd at its low
+# corner, where the feed damps least
+ADDED_F = 5e-15
+ADDED_NETS = ("drain1", "gate1")
+LOW_RESISTORS = "bcs"
+
+
+def robustness(limits, config, netlist, extracted, output, workers, timeout_s, views=VIEWS):
+    """The stability row at every corner and view with ADDED_F between M1's drain and gate and the rppd at its
+    low corner, in the check's own decks only."""
+    limits, config, output = Path(limits), Path(config), Path(output)
+    found_corners = corners(limits)
+    benches = {entry.get("name") for entry in _toml(config, "configuration").get("bench", [])}
+    rows = [row for row in binding_rows(limits, benches) if row.figure == "mu_min"]
+    if len(rows) != 1:
+        raise CheckError(f"{limits}: expected one binding row of mu_min, found {len(rows)}")
+    row = rows[0]
+    bench = bench_decks(config, {row.bench})[row.bench]
+    tasks = []
+    for view in views:
+        for corner in found_corners:
+            cells_text = with_capacitor(cells(netlist, extracted, view, corner), *ADDED_NETS, ADDED_F)
+            low = replace(corner, res=LOW_RESISTORS)
+            tasks.append((view, corner.name, deck(bench, cells_text, low, row.vdd or corner.vdd)))
+
+    def simulate(task):
+        view, corner, text = task
+        try:
+            return spice.run(text, output / "runs", timeout_s, [row.figure], name=f"robust-{corner}-{view}")
+        except spice.SpiceError as error:
+            raise CheckError(f"robustness at {corner} in the {view} view: {error}") from None
+
+    results = spice.spread(workers, [(simulate, task) for task in tasks])
+    figures = [Figure(row.name, corner, view, values[row.figure], row.holds(values[row.figure]))
+               for (view, corner, _), values in zip(tasks, results)]
+    return row, figures, len(tasks)
+
+
+# the fold's nodes and M2's gate, which the ports do not see behind the DC blocks
+KICKED = ("drain1", "source2", "gate2", "feed")
+
+
+def kicks(limits, netlist, extracted, output, workers, timeout_s, views=VIEWS):
+    """The ringing of every kicked node at every corner and view, with the corner's own supply."""
+    found_corners = corners(Path(limits))
+    runner = kick.Runner(Path(output) / "runs", timeout_s, "ihp-sg13g2")
+    tasks = [(view, corner) for view in views for corner in found_corners]
+
+    def simulate(task):
+        view, corner = task
+        try:
+            return kick.measure(runner, cells(netlist, extracted, view, corner), libraries(corner), corner.vdd,
+                                KICKED, name=f"kick-{corner.name}-{view}")
+        except kick.KickError as error:
+            raise CheckError(f"kick at {corner.name} in the {view} view: {error}") from None
+
+    results = spice.spread(workers, [(simulate, task) for task in tasks])
+    return [(view, corner.name, found) for (view, corner), found in zip(tasks, results)], runner.runs
+
+
+def kicks_text(found):
+    rows = [replace(item, name=f"{item.name} at {corner}, {view}") for view, corner, items in found
+            for item in items]
+    return "\nThe kick bench strikes the fold's nodes and M2's gate at every corner in both views.\n\n" + \
+        kick.table(rows, "the kick of the same run")
+
+
+def robustness_text(row, found_corners, figures):
+    table = render([row], found_corners, figures, "the robustness case of the same run")
+    return (f"\nThe robustness case of the fold's stability runs the same sparam bench with "
+            f"{ADDED_F * 1e15:g} fF added from M1's drain to its gate and every rppd at its low corner "
+            f"(res_{LOW_RESISTORS}), in the check's own decks only.\n\n{table}")
+
+
+# the loop through the sizing
+
+ZIN_BENCH = spice.BENCHES / "zin.spice"
+# distance of two reflection coefficients below which the pad's Zs is the sizing's
+LOOP_TOLERANCE = 0.05
+
+
+def pad_impedance(netlist, extracted, corner, view, frequency, output, timeout_s):
+    """Zs into RFIN of the cells at one corner and view, the other port in 50 ohm."""
+    if not ZIN_BENCH.is_file():
+        raise CheckError(f"testbench {ZIN_BENCH} does not exist")
+    text = spice.fill(ZIN_BENCH.read_text(), {"libraries": libraries(corner),
+                                               "cells": cells(netlist, extracted, view, corner),
+                                               "vdd": repr(corner.vdd), "frequency": repr(frequency)})
+    try:
+        found = spice.run(text, Path(output) / "runs", timeout_s, ["z_real", "z_imag"],
+                          name=f"zin-{corner.name}-{view}")
+    except spice.SpiceError as error:
+        raise CheckError(f"Zs at {corner.name} in the {view} view: {error}") from None
+    return complex(found["z_real"], found["z_imag"])
+
+
+def reflection(impedance, reference=50.0):
+    return (impedance - reference) / (impedance + reference)
+
+
+def clears(item, rows, allowance):
+    """Whether a figure clears its row's limit by the layout allowance; rows without an allowance need only hold."""
+    row = next(row for row in rows if row.name == item.row)
+    margin = allowance.get(item.row, 0.0)
+    if row.high is not None:
+        return item.value <= row.high - margin
+    return item.value >= row.low + margin
+
+
+@dataclass(frozen=True)
+class Round:
+    number: int
+    target: complex
+    simulated: dict
+    predicted: dict
+    misses: tuple
+    next_target: complex | None
+    reason: str
+
+
+def next_round(number, target, figures, rows, allowance, simulated, predicted, tolerance=LOOP_TOLERANCE,
+               reference=50.0):
+    """The loop's decision after one check: stop when every figure clears its limit by the allowance, or when
+    Zs at the pad, the mean of the views, reflects no more than tolerance, since then the misses are not the
+    match's; else move the sizing's target by that mean's distance from the reference."""
+    if set(simulated) != set(predicted) or not simulated:
+        raise CheckError(f"the loop needs Zs simulated and predicted in the same views, got "
+                         f"{sorted(simulated)} and {sorted(predicted)}")
+    for name, value in (*simulated.items(), *predicted.items()):
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)) or value.real <= 0:
+            raise CheckError(f"Zs of {value} in the {name} view is not a passive impedance")
+    misses = tuple(f"{item.row} at {item.corner} ({item.view})" for item in figures
+                   if not clears(item, rows, allowance))
+    if not misses:
+        return Round(number, target, simulated, predicted, misses, None,
+                     "every figure clears its limit by the layout allowance")
+    mean = sum(simulated.values()) / len(simulated)
+    gap = abs(reflection(mean, reference))
+    if gap <= tolerance:
+        return Round(number, target, simulated, predicted, misses, None,
+                     f"Zs at the pad, {mean.real:.1f}{mean.imag:+.1f}j ohm on the views' mean, reflects {gap:.3f}, "
+                     f"within {tolerance:g}, so the misses are not the match's")
+    return Round(number, target, simulated, predicted, misses, target - (mean - reference),
+                 f"Zs at the pad, {mean.real:.1f}{mean.imag:+.1f}j ohm on the views' mean, reflects {gap:.3f}, past "
+                 f"{tolerance:g}, so the sizing matches again to a target moved by the difference")
+
+
+def loop_text(rounds):
+    lines = []
+    for item in rounds:
+        zs = ", ".join(f"{item.simulated[view].real:.1f}{item.simulated[view].imag:+.1f}j ohm against the sizing's "
+                       f"{item.predicted[view].real:.1f}{item.predicted[view].imag:+.1f}j in the {view} view"
+                       for view in sorted(item.simulated))
+        lines.append(f"Round {item.number} matched {item.target.real:.1f}{item.target.imag:+.1f}j ohm in the "
+                     f"sizing's view and read Zs of {zs} at the design corner; {item.reason}.")
+    return "\nThe check's loop through the sizing: " + " ".join(lines) + "\n"
+
+
 def render(rows, found_corners, figures, generated):
     table = {(item.row, item.corner, item.view): item for item in figures}
     names = [corner.name for corner in found_corners]
@@ -282,11 +462,28 @@ def fault_text(faulted, named):
             f"reads S11 of {s11} dB and NF of {nf} dB at {', '.join(corners)}, {verdict}.\n")
 
 
-def save(rows, found_corners, figures, runs, output, generated, faulted, named):
+def save(rows, found_corners, figures, runs, output, generated, faulted, named, robust=None, kicked=None,
+         rounds=()):
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
-    (output / "check.json").write_text(json.dumps({
-        "generated": generated, "runs": runs, "rows": [asdict(row) for row in rows],
-        "figures": [asdict(item) for item in figures],
-        "m1_half_width": {"figures": [asdict(item) for item in faulted], "named": named}}, indent=1) + "\n")
-    (output / "check.rst").write_text(render(rows, found_corners, figures, generated) + fault_text(faulted, named))
+    record = {"generated": generated, "runs": runs, "rows": [asdict(row) for row in rows],
+              "figures": [asdict(item) for item in figures],
+              "m1_half_width": {"figures": [asdict(item) for item in faulted], "named": named}}
+    text = render(rows, found_corners, figures, generated) + fault_text(faulted, named)
+    if robust is not None:
+        row, robust_figures = robust
+        record["robustness"] = {"added_f": ADDED_F, "resistors": LOW_RESISTORS,
+                                "figures": [asdict(item) for item in robust_figures]}
+        text += robustness_text(row, found_corners, robust_figures)
+    if rounds:
+        record["loop"] = [{"round": item.number, "target": [item.target.real, item.target.imag],
+                           "simulated": {view: [value.real, value.imag] for view, value in item.simulated.items()},
+                           "predicted": {view: [value.real, value.imag] for view, value in item.predicted.items()},
+                           "misses": list(item.misses), "reason": item.reason} for item in rounds]
+        text += loop_text(rounds)
+    if kicked is not None:
+        record["kick"] = [{"view": view, "corner": corner, "nodes": [asdict(item) for item in items]}
+                          for view, corner, items in kicked]
+        text += kicks_text(kicked)
+    (output / "check.json").write_text(json.dumps(record, indent=1) + "\n")
+    (output / "check.rst").write_text(text)

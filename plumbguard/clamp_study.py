@@ -11,14 +11,16 @@ from .rst import list_table
 KEYS = ("limits", "config", "clamp", "design", "budget", "core", "estimate", "diodes", "candidates", "pulse", "ramp")
 SECTIONS = {
     "budget": ("row", "margin", "corner", "clamp_row"),
-    "core": ("finger_width_um", "length_um", "widths_um"),
+    "core": ("finger_width_um", "length_um", "widths_um", "header"),
     "diodes": ("cells", "pad_v"),
     "candidates": ("finger_widths_um", "stacks", "length_um", "most_fingers", "runs", "conduction_v", "corners"),
     "pulse": ("current_a", "rise_ns", "width_ns", "step_ns", "turn_on_ns", "rail_row", "rail_runs"),
     "ramp": ("time_us", "step_ns", "corners", "current_fraction"),
 }
 ESTIMATE_KEYS = ("name", "about", "device", "finger_width_um", "fingers", "length_um")
+HEADER_KEYS = ("finger_width_um", "fingers", "length_um")
 CORE = ("M1", "M2", "M3", "M4")
+TOPOLOGIES = ("stacked", "folded")
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 LEAKAGE_BENCH = spice.BENCHES / "clamp_leakage.spice"
@@ -70,6 +72,7 @@ class Study:
     core_finger_um: float
     core_length_um: float
     core_widths_um: dict
+    core_header: Mos
     estimates: tuple
     diodes: tuple
     pad_v: float
@@ -183,6 +186,13 @@ def load(path, root=None):
             raise ClampStudyError(f"{path}: core.widths_um.{name} = {width:g} um is no whole count of "
                                   f"{core_finger:g} um fingers")
         core_widths[name] = width
+    header = core["header"]
+    if not isinstance(header, dict):
+        raise ClampStudyError(f"{path}: core.header must be a table of {', '.join(HEADER_KEYS)}")
+    parameters.exactly(header, HEADER_KEYS, f"{path} core.header", ClampStudyError)
+    core_header = Mos("sg13_lv_pmos", _finger(header["finger_width_um"], f"{path}: core.header.finger_width_um"),
+                      _number(header["fingers"], f"{path}: core.header.fingers", positive=True, whole=True),
+                      _length(header["length_um"], f"{path}: core.header.length_um", clamp_cell.MIN_LENGTH_UM))
 
     # estimates
     entries = data["estimate"]
@@ -222,6 +232,7 @@ def load(path, root=None):
         core_finger_um=core_finger,
         core_length_um=_length(core["length_um"], f"{path}: core.length_um", clamp_cell.MIN_LENGTH_UM),
         core_widths_um=core_widths,
+        core_header=core_header,
         estimates=estimates,
         diodes=tuple(root / cell for cell in cells),
         pad_v=float(_number(diodes["pad_v"], f"{path}: diodes.pad_v")),
@@ -284,22 +295,44 @@ def _corner(corners, name, where):
 class CoreDevices:
     devices: dict
     source: str
+    header: Mos | None = None
+
+    @property
+    def topology(self):
+        return "stacked" if self.header is None else "folded"
 
 
-def core_devices(design_path, finger_um, length_um, fallback_widths):
-    """M1 to M4 from design.json, or the fallback widths when it does not exist; a design.json that
-    exists and cannot be read is an error."""
+def _design_header(design, where):
+    fold = design.get("fold")
+    if not isinstance(fold, dict) or not isinstance(fold.get("header"), dict):
+        raise ClampStudyError(f"{where}: a folded design needs the table fold.header that the sizing writes")
+    header = fold["header"]
+    for key in ("finger_um", "fingers", "length_um"):
+        if key not in header:
+            raise ClampStudyError(f"{where}: fold.header has no {key}")
+    return Mos("sg13_lv_pmos", _finger(header["finger_um"], f"{where}: fold.header.finger_um"),
+               _number(header["fingers"], f"{where}: fold.header.fingers", positive=True, whole=True),
+               _length(header["length_um"], f"{where}: fold.header.length_um", clamp_cell.MIN_LENGTH_UM))
+
+
+def core_devices(design_path, finger_um, length_um, fallback_widths, fallback_header=None):
+    """M1 to M4, and the feed's header of a folded stage 1, from design.json, or the fallback widths and header
+    when it does not exist (a stacked core when no header is given); a design.json that exists and cannot be
+    read is an error."""
     design_path = Path(design_path)
     if not design_path.exists():
         devices = {name: Mos("sg13_lv_nmos", finger_um, round(width / finger_um), length_um)
                    for name, width in fallback_widths.items()}
-        return CoreDevices(devices, f"plan estimate ({design_path.name} not found)")
+        return CoreDevices(devices, f"plan estimate ({design_path.name} not found)", fallback_header)
 
     design = parameters.json_file(design_path, "design file", ClampStudyError)
     where = str(design_path)
     if not isinstance(design, dict) or not isinstance(design.get("instances"), dict) \
             or not isinstance(design.get("unit"), dict):
         raise ClampStudyError(f"{where}: needs the tables instances and unit that the sizing writes")
+    topology = design.get("topology", "stacked")
+    if topology not in TOPOLOGIES:
+        raise ClampStudyError(f"{where}: topology must be one of {', '.join(TOPOLOGIES)}, got {topology!r}")
     unit = design["unit"]
     for key in ("ng", "finger_um", "length_um"):
         if key not in unit:
@@ -313,7 +346,8 @@ def core_devices(design_path, finger_um, length_um, fallback_widths):
             raise ClampStudyError(f"{where}: instances has no {name}")
         count = _number(design["instances"][name], f"{where}: instances.{name}", positive=True, whole=True)
         devices[name] = Mos("sg13_lv_nmos", finger, count * ng, length)
-    return CoreDevices(devices, design_path.name)
+    header = _design_header(design, where) if topology == "folded" else None
+    return CoreDevices(devices, design_path.name, header)
 
 
 # netlist text
@@ -365,6 +399,13 @@ def off_device(name, device):
 def off_stack(lower, upper):
     """Two NMOS devices in series from VDD to VSS, gates and bulk at VSS, upper on top."""
     return "\n".join([mos("upper", "vdd", "0", "middle", "0", upper), mos("lower", "middle", "0", "0", "0", lower)])
+
+
+def header_stack(lower, header):
+    """An NMOS under a PMOS header from VDD to VSS, the header's gate, source and n-well at VDD and the NMOS's
+    gate and bulk at VSS."""
+    return "\n".join([mos("header", "middle", "vdd", "vdd", "vdd", header),
+                      mos("lower", "middle", "0", "0", "0", lower)])
 
 
 def diode_cell(cell):
@@ -594,6 +635,11 @@ class Result:
         return outside(self.entries) + self.whole_clamp_a
 
     @property
+    def specified_block_a(self):
+        """Every counted entry outside the clamp, with the whole clamp as its parameter file gives it."""
+        return outside(self.entries) + self.specified_leakage_a
+
+    @property
     def specified(self):
         return (self.cell.stack, self.cell.finger_width_um, self.cell.fingers, self.cell.length_um)
 
@@ -623,6 +669,9 @@ class Result:
             found.append(f"with the whole clamp in one operating point the block leaks {self.block_a * 1e9:.1f} nA at "
                          f"{self.corner.name}, above the {self.study.row} row's {self.limit_a * 1e9:.0f} nA over "
                          f"the margin of {self.study.margin:g}")
+        if self.specified_block_a > self.limit_a:
+            found.append(f"with the clamp of {clamp_file} the block leaks {self.specified_block_a * 1e9:.1f} nA at "
+                         f"{self.corner.name}, above the {self.study.row} row's {self.limit_a * 1e9:.0f} nA")
         for item in self.pulses:
             if not item.holds:
                 found.append(f"under the pulse at {item.corner} trig falls {-item.hold_margin:.3f} V below half the "
@@ -647,16 +696,34 @@ def _capacitor_text(model, cell):
             f"{area:g} um2 of gate")
 
 
+def _stack(core, lower, upper):
+    device_upper, device_lower = core.devices[upper], core.devices[lower]
+    text = (f"{_device_text(device_lower)}, each" if device_upper == device_lower
+            else f"{_device_text(device_lower)} under {device_upper.width_um:g} um")
+    return (Entry(f"{lower} and {upper}", text, "two-high stack, gates and bulk at VSS, drain at VDD", core.source,
+                  None, True, f"leak-{lower.lower()}-{upper.lower()}"), off_stack(device_lower, device_upper), 0.0)
+
+
+def core_entries(core):
+    """The core's entries: two off stacks of a stacked stage 1, or for the fold M1 under the feed's header and
+    M2 alone across the rail, then M3 under M4."""
+    if core.topology == "stacked":
+        return [_stack(core, "M1", "M2"), _stack(core, "M3", "M4")]
+    m1, m2 = core.devices["M1"], core.devices["M2"]
+    return [
+        (Entry("M1 under MH", f"{_device_text(m1)} under the header, {_device_text(core.header)}",
+               "M1's gate and bulk at VSS, the header's gate at VDD through ENB, its source and n-well at VDD, "
+               "Lf1 and the feed between them", core.source, None, True, "leak-m1-mh"),
+         header_stack(m1, core.header), 0.0),
+        (Entry("M2", _device_text(m2), "single off device, gate and bulk at VSS, drain at VDD through LD1, source "
+               "at VSS through Lf2", core.source, None, True, "leak-m2"), off_device("m2", m2), 0.0),
+        _stack(core, "M3", "M4"),
+    ]
+
+
 def budget_entries(study, cell, core):
     """Every entry but the discharge device, each as (entry without its figure, devices, pad voltage)."""
-    items = []
-    for upper, lower in (("M2", "M1"), ("M4", "M3")):
-        device_upper, device_lower = core.devices[upper], core.devices[lower]
-        text = (f"{_device_text(device_lower)}, each" if device_upper == device_lower
-                else f"{_device_text(device_lower)} under {device_upper.width_um:g} um")
-        items.append((Entry(f"{lower} and {upper}", text, "two-high stack, gates and bulk at VSS, drain at VDD",
-                            core.source, None, True, f"leak-{lower.lower()}-{upper.lower()}"),
-                      off_stack(device_lower, device_upper), 0.0))
+    items = core_entries(core)
     for index, estimate in enumerate(study.estimates):
         gate = "VDD" if estimate.device.model == "sg13_lv_pmos" else "VSS"
         items.append((Entry(f"{estimate.name} ({estimate.about})", _device_text(estimate.device),
@@ -736,7 +803,8 @@ def run(spec, output, workers, timeout_s, kit="ihp-sg13g2", generated=None):
         cell = clamp_cell.load(study.clamp)
     except (clamp_cell.ClampError, KitError) as error:
         raise ClampStudyError(str(error)) from None
-    core = core_devices(study.design, study.core_finger_um, study.core_length_um, study.core_widths_um)
+    core = core_devices(study.design, study.core_finger_um, study.core_length_um, study.core_widths_um,
+                        study.core_header)
 
     # every entry but the discharge device
     items = budget_entries(study, cell, core)
@@ -827,6 +895,7 @@ def _budget(result):
         (f"whole clamp with the chosen discharge device, {chosen.label}", chosen.leakage_a),
         (f"whole clamp of {study.shown(study.clamp)}", result.specified_leakage_a),
         ("block with the whole clamp and the chosen discharge device", result.block_a),
+        (f"block with the whole clamp of {study.shown(study.clamp)}", result.specified_block_a),
     ]
 
 
@@ -851,7 +920,8 @@ def leakage_rst(result):
     text += (
         f"\nEvery entry is the supply current of its own devices in one operating point at {corner.name} "
         f"({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), and the source column names where its sizes come "
-        f"from. The bias and enable devices are not drawn yet, so their entries are estimates. The timer capacitor "
+        f"from. The entries of the bias cell and its enable switches are estimates, and the drawn cell's own "
+        f"figure with EN low is the bias study's. The timer capacitor "
         f"is a PMOS in inversion, which leaks {_nano(timer.leakage_a)} nA against "
         f"{_nano(result.alternative.leakage_a)} nA for an NMOS of the same gate area, so the PMOS is used and counted. "
         f"The kit has no model of the junction between an n-well and the substrate, so the wells of esd_dp and of the "
@@ -885,15 +955,18 @@ def candidates_rst(result):
     chosen = result.chosen
     ranked = sorted((item for item in result.candidates if item.fingers and item is not chosen),
                     key=lambda item: -item.conduction_a[pulse_corner])
+    if result.allocation_a <= result.share_a:
+        bound = f"the clamp's row of {_nano(result.allocation_a)} nA"
+    else:
+        bound = f"the clamp's share of {_nano(result.share_a)} nA (its row allows {_nano(result.allocation_a)} nA)"
     text += (f"\nThe chosen discharge device is the {chosen.label} at L {chosen.length_um:g} um. It conducts "
              f"{chosen.conduction_a[pulse_corner]:.3f} A with the rail and trig at {study.conduction_v:g} V at "
-             f"{pulse_corner}, the weakest corner, which is the most of any candidate within the clamp's row of "
-             f"{_nano(result.allocation_a)} nA")
+             f"{pulse_corner}, the weakest corner, which is the most of any candidate within {bound}")
     if ranked:
         text += f". The next is the {ranked[0].label} with {ranked[0].conduction_a[pulse_corner]:.3f} A"
     text += (
         f".\n\nEach candidate holds the most fingers for which the whole clamp, timer and inverter included, "
-        f"leaks within the clamp's row at {result.corner.name}, and that row lies within the clamp's share. Its "
+        f"leaks within the lesser of the clamp's row and its share at {result.corner.name}. Its "
         f"current is the operating point with the rail and trig at {study.conduction_v:g} V. "
         f"The peak rail is the largest VDD under a {study.pulse_current_a:g} A pulse of {study.rise_s * 1e9:g} ns "
         f"rise and {study.width_s * 1e9:g} ns width forced into VDD with VSS at ground, with the timer and inverter "
@@ -995,6 +1068,7 @@ def record(result):
                       "leakage_a": result.specified_leakage_a, "run": "leak-specified"},
         "whole_clamp_a": result.whole_clamp_a,
         "block_a": result.block_a,
+        "specified_block_a": result.specified_block_a,
         "pulses": [asdict(item) for item in result.pulses],
         "ramps": [asdict(item) for item in result.ramps],
         "ramp_limit_a": result.ramp_limit_a,

@@ -60,30 +60,87 @@ def lna_schematic(arguments):
     print(f"lna_a: schematic written to {output}")
 
 
+def _loop_round(arguments, number, netlist, design_path, target, rows, figures, runs):
+    """The check's decision after one round, and when it goes round, the sizing, schematic and netlist of the
+    next one."""
+    import json
+
+    from . import check, schematic as writer, sizing, xschem
+
+    data = json.loads(Path(design_path).read_text())
+    corner = next(item for item in check.corners(Path(arguments.limits)) if item.name == data["design_corner"])
+    predicted = {item["view"]: complex(*item["zs"]) for item in data["predictions"] if item["corner"] == corner.name}
+    simulated = {view: check.pad_impedance(netlist, arguments.extracted, corner, view, data["frequency_hz"],
+                                           arguments.output, arguments.timeout) for view in sorted(predicted)}
+    allowance = sizing.load_intent(arguments.spec).allowance
+    decision = check.next_round(number, target, figures, rows, allowance, simulated, predicted)
+    if decision.next_target is None or number == arguments.rounds:
+        return decision, None, None, runs + len(simulated)
+
+    folder = Path(arguments.output) / "loop" / f"round{number}"
+    table = Path(design_path).parent / "operating.json"
+    sizing.run(arguments.spec, folder, arguments.workers, arguments.timeout, table if table.is_file() else None,
+               sizing.Log(write=lambda line: None), pad_target=decision.next_target)
+    sized = writer.load(folder / "design.json")
+    (folder / "lna_a.sch").write_text(writer.lna_a(sized, str(folder / "design.json")))
+    netlist = xschem.netlist(folder / "lna_a.sch", folder / "netlist", arguments.timeout)
+    return decision, netlist, folder / "design.json", runs + len(simulated)
+
+
 def lna_check(arguments):
-    from . import check
+    import json
+
+    from . import check, sizing, xschem
 
     generated = (f"plumb-guard check {arguments.limits} --config {arguments.config} --netlist {arguments.netlist} "
                  f"--extracted {arguments.extracted} --output {arguments.output}")
+    netlist, design_path = Path(arguments.netlist), arguments.design
+    target = complex(*json.loads(Path(design_path).read_text()).get("pad_target", [50.0, 0.0])) if design_path else None
+    rounds = []
     try:
-        rows, corners, figures, runs = check.run(arguments.limits, arguments.config, arguments.netlist,
-                                                 arguments.extracted, arguments.output, arguments.workers,
-                                                 arguments.timeout)
+        for number in range(1, arguments.rounds + 1):
+            rows, corners, figures, runs = check.run(arguments.limits, arguments.config, netlist,
+                                                     arguments.extracted, arguments.output, arguments.workers,
+                                                     arguments.timeout)
+            if design_path is None:
+                break
+            decision, netlist_next, design_next, runs = _loop_round(arguments, number, netlist, design_path, target,
+                                                                    rows, figures, runs)
+            rounds.append(decision)
+            print(f"loop round {number}: {decision.reason}")
+            if netlist_next is None:
+                break
+            netlist, design_path, target = netlist_next, design_next, decision.next_target
 
         # the planted fault m1_half_width, predicted in the kit view
-        text, _ = check.half_width_m1(Path(arguments.netlist).read_text())
+        text, _ = check.half_width_m1(netlist.read_text())
         faulted_netlist = Path(arguments.output) / "m1_half_width.spice"
         faulted_netlist.parent.mkdir(parents=True, exist_ok=True)
         faulted_netlist.write_text(text)
         _, _, faulted, fault_runs = check.run(arguments.limits, arguments.config, faulted_netlist,
                                               arguments.extracted, arguments.output, arguments.workers,
                                               arguments.timeout, views=("kit",))
-    except (check.CheckError, JunctionError, SpiralError) as error:
+        robust_row, robust, robust_runs = check.robustness(arguments.limits, arguments.config, netlist,
+                                                           arguments.extracted, arguments.output, arguments.workers,
+                                                           arguments.timeout)
+        kicked, kick_runs = check.kicks(arguments.limits, netlist, arguments.extracted, arguments.output,
+                                        arguments.workers, arguments.timeout)
+    except (check.CheckError, JunctionError, SpiralError, sizing.SizingError, xschem.XschemError) as error:
         print(f"plumb-guard: {error}", file=sys.stderr)
         return 1
     clean = [item for item in figures if item.view == "kit"]
     named = check.fault_row(rows, clean, faulted)
-    check.save(rows, corners, figures, runs + fault_runs, arguments.output, generated, faulted, named)
+    runs += robust_runs + kick_runs
+    check.save(rows, corners, figures, runs + fault_runs, arguments.output, generated, faulted, named,
+               (robust_row, robust), kicked, rounds)
+    for item in robust:
+        verdict = "holds" if item.holds else "misses"
+        print(f"robustness, {item.row} at {item.corner}, {item.view} view: {item.value:.4f} against "
+              f"{robust_row.limit}, {verdict}")
+    for view, corner, items in kicked:
+        for item in items:
+            ratio = "no early ringing" if item.ratio is None else f"late/early {item.ratio:.3g}"
+            print(f"kick at {corner}, {view} view, {item.name}: {ratio}, {'holds' if item.holds else 'misses'}")
     for item in figures:
         row = next(row for row in rows if row.name == item.row)
         verdict = "holds" if item.holds else "misses"
@@ -94,6 +151,11 @@ def lna_check(arguments):
     print(f"m1_half_width will be caught by spec:{named}" if named else
           "m1_half_width: no row that the clean design meets at every corner misses with it")
     print(f"{runs + fault_runs} ngspice runs; the table is in {Path(arguments.output) / 'check.rst'}")
+    failed = [item for item in robust if not item.holds] + \
+        [item for _, _, items in kicked for item in items if not item.holds]
+    if failed:
+        print(f"plumb-guard: {len(failed)} robustness and kick figures miss", file=sys.stderr)
+        return 1
 
 
 def variants(arguments):
@@ -223,7 +285,9 @@ def size(arguments):
     from . import sizing
 
     try:
-        design = sizing.run(arguments.spec, arguments.output, arguments.workers, arguments.timeout, arguments.table)
+        target = complex(*arguments.pad_target) if arguments.pad_target else None
+        design = sizing.run(arguments.spec, arguments.output, arguments.workers, arguments.timeout, arguments.table,
+                            pad_target=target)
     except sizing.SizingError as error:
         print(f"plumb-guard: {error}", file=sys.stderr)
         print(f"plumb-guard: no design written to {Path(arguments.output) / 'design.json'}", file=sys.stderr)
@@ -333,6 +397,10 @@ def main(argv=None):
     command.add_argument("--output", required=True)
     command.add_argument("--workers", type=int, default=2)
     command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
+    command.add_argument("--design", help="design.json that the netlist was written from, for the loop")
+    command.add_argument("--spec", default="specs/lna_a.toml", help="design intent, for the loop's sizing")
+    command.add_argument("--rounds", type=int, default=1, help="checks at most, each but the last able to size "
+                         "again with the simulated Zs at the pad")
     command.set_defaults(run=lna_check)
     command = commands.add_parser("variants", help="draw the diode table's other finger counts")
     command.add_argument("table")
@@ -395,6 +463,8 @@ def main(argv=None):
     command.add_argument("spec", help="design intent, such as specs/lna_a.toml")
     command.add_argument("--output", default="build/lna_a", help="folder of design.json, the table and the runs")
     command.add_argument("--table", help="an operating-point table to use in place of a new sweep")
+    command.add_argument("--pad-target", type=float, nargs=2, metavar=("REAL", "IMAGINARY"),
+                         help="Zs at the pad to match in the sizing's own view, as the check's loop sets it")
     command.add_argument("--workers", type=int, required=True, help="ngspice runs at a time")
     command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
     command.set_defaults(run=size)

@@ -11,7 +11,8 @@ from .rst import list_table
 
 COMMAND = "plumb-guard middle-node"
 OPTIONS = ("plain", "lm", "merged")
-LABELS = {"plain": "plain cascode", "lm": "interstage Lm", "merged": "merged cascode"}
+SHOWN = OPTIONS + ("folded",)
+LABELS = {"plain": "plain cascode", "lm": "interstage Lm", "merged": "merged cascode", "folded": "folded stage 1"}
 DEVICES = design_record.DEVICES
 SPIRALS = design_record.SPIRALS
 M2_WIDTHS = (1.0, 1.5, 2.0)
@@ -26,8 +27,10 @@ SHARE_TOLERANCE = 0.01
 
 # resistors whose noise is counted with the rest; RB3 and the load are noiseless in the bench
 REST = ("rpad", "rci", "rb1", "rcc", "rcout")
+FOLD_REST = ("rfeed", "rcf", "rb2")
 SOURCE = "rsrc"
-SPIRAL_INSTANCES = {"xlg": "LG", "xls": "LS", "xld1": "LD1", "xld2": "LD2", "xlm": "Lm"}
+SPIRAL_INSTANCES = {"xlg": "LG", "xls": "LS", "xld1": "LD1", "xld2": "LD2", "xlm": "Lm", "xlf1": "Lf1", "xlf2": "Lf2"}
+HEADER_VECTOR = re.compile(r"^n\.xheader\.nsg13_lv_pmos(_\w+)?$")
 
 # PSP's own noise generators that the split names; the rest of a device's noise is its substrate
 # network, junctions, gate leakage and flicker
@@ -47,7 +50,7 @@ def _number(value, where, positive=True, whole=False):
 # design.json
 
 def load_design(path):
-    return design_record.load(path, MiddleNodeError)
+    return design_record.load(path, MiddleNodeError, stacked=True)
 
 
 @dataclass(frozen=True)
@@ -326,9 +329,11 @@ def group(name):
     match = SPIRAL_VECTOR.match(base)
     if match and match.group(1) in SPIRAL_INSTANCES:
         return SPIRAL_INSTANCES[match.group(1)]
+    if HEADER_VECTOR.match(base):
+        return "header"
     if base == SOURCE:
         return "source"
-    if base in REST:
+    if base in REST or base in FOLD_REST:
         return "rest"
     raise MiddleNodeError(f"noise source {base} belongs to no row of the split")
 
@@ -337,6 +342,8 @@ def rows(option):
     found = []
     for name in DEVICES:
         found += [name, f"{name} gate resistance"]
+    if option == "folded":
+        return found + ["LG", "LS", "Lf1", "Lf2", "LD1", "LD2", "header", "rest"]
     return found + list(SPIRALS) + (["Lm"] if option == "lm" else []) + ["rest"]
 
 
@@ -541,6 +548,27 @@ def simulate(runner, option, inputs, corner, unit, lm, resistors):
                    values["vds1"], values["vdsat1"], found)
 
 
+def folded_figures(design_path, corners):
+    """The folded stage 1 as the sizing simulated it in the kit view, with its noise split at the design
+    corner, when the design is folded; none when it is not."""
+    data = parameters.json_file(Path(design_path), "design", MiddleNodeError, "make size writes it")
+    if data.get("topology") != "folded":
+        return ()
+    try:
+        wholes = {item["corner"]: item for item in data["both_stages"] if item["view"] == "kit"}
+        points = {item["corner"]: item for item in data["m1_points"]}
+        found = data["noise_split"]
+        hot = Split(float(found["kit"]["noise_factor"]), dict(found["kit"]["parts"]),
+                    dict(found["kit"]["generators"]))
+        return tuple(Figures("folded", corner.name, float(wholes[corner.name]["s21_db"]),
+                             float(wholes[corner.name]["s11_db"]), float(wholes[corner.name]["nf_db"]),
+                             float(points[corner.name]["vds1"]), float(points[corner.name]["vdsat1"]),
+                             hot if corner.name == found["corner"] else None)
+                     for corner in corners)
+    except (KeyError, TypeError, ValueError) as error:
+        raise MiddleNodeError(f"{design_path}: the folded design lacks {error}") from None
+
+
 @dataclass(frozen=True)
 class Result:
     inputs: Inputs
@@ -554,6 +582,10 @@ class Result:
     reason: str
     runs: int
     generated: str
+
+    @property
+    def shown(self):
+        return tuple(option for option in SHOWN if any(item.option == option for item in self.figures))
 
     def at(self, option, corner):
         found = [item for item in self.figures if item.option == option and item.corner == corner]
@@ -586,6 +618,7 @@ def run(design_path, spec_path, output, workers, timeout_s, table_path=None, kit
                                            for option, item in tasks]))
 
     chosen, reason = pick([item for item in figures if item.corner == corner.name], limits.s21_db)
+    figures += folded_figures(design_path, corners)
     return Result(inputs, corners, lengths, unit, tuple(found_stacks), lm, figures, chosen, reason, runner.runs,
                   generated or f"{COMMAND} {design_path}")
 
@@ -665,32 +698,39 @@ def table_rst(result):
         ("S21 against plain (dB)", lambda item: f"{item.s21_db - result.at('plain', item.corner).s21_db:+.2f}"),
         ("NF against plain (dB)", lambda item: f"{item.nf_db - result.at('plain', item.corner).nf_db:+.2f}"),
     ]
+    shown = result.shown
     worst_s11 = [max((item for item in result.figures if item.option == option),
-                     key=lambda item: (item.s11_db, item.corner)) for option in OPTIONS]
+                     key=lambda item: (item.s11_db, item.corner)) for option in shown]
     ordered = sorted(result.figures, key=lambda item: ([corner.name for corner in result.corners].index(item.corner),
-                                                       OPTIONS.index(item.option)))
+                                                       SHOWN.index(item.option)))
     text += list_table("the options at 24 GHz, both stages simulated", columns, ordered)
+    folded = ("" if "folded" not in shown else
+              " The folded stage 1 is the design that the sizing keeps, sized by it from the density on, and its rows "
+              "are the sizing's own simulation of both stages in the same view, so its S21 and NF against the plain "
+              "cascode compare two sized designs, not one change.")
     text += (f"\nEach option is both stages as sized, with the pad in the kit view, between 50 ohm ports, the source "
              f"at 290 K and the spirals' metal at the corner's temperature. Only stage 1's middle node changes, and "
-             f"every other element keeps its sized value. The limits are {limits.s21_db:g} dB of S21 and "
-             f"{limits.nf_db:g} dB of NF. {result.reason[0].upper()}{result.reason[1:]}. The worst S11 over the "
+             f"every other element of the stacked design keeps its sized value.{folded} The limits are "
+             f"{limits.s21_db:g} dB of S21 and {limits.nf_db:g} dB of NF. Of the stacked options, "
+             f"{result.reason}. The worst S11 over the "
              f"corners is " + ", ".join(f"{item.s11_db:.1f} dB ({item.corner}) for the {LABELS[item.option]}"
                                         for item in worst_s11) + ".\n\n")
 
-    hot = {option: result.at(option, corner) for option in OPTIONS}
+    hot = {option: result.at(option, corner) for option in shown}
     channel = ", ".join(f"{hot[option].split.generators['M2']['channel'] / (hot[option].split.factor - 1) * 100:.1f} %"
-                        for option in OPTIONS)
-    names = rows("lm")
-    lines = [(name, *(hot[option].split.parts.get(name) for option in OPTIONS)) for name in names]
+                        for option in shown)
+    names = rows("lm") + [name for name in rows("folded") if name not in rows("lm")]
+    names = [name for name in names if any(name in hot[option].split.parts for option in shown)]
+    lines = [(name, *(hot[option].split.parts.get(name) for option in shown)) for name in names]
     columns = [("Source", lambda item: item[0])]
     columns += [(f"{LABELS[option]}", lambda item, index=index: "none" if item[index + 1] is None else
-                 _percent(item[index + 1], hot[OPTIONS[index]].split.factor - 1))
-                for index, option in enumerate(OPTIONS)]
-    summary_rows = [("sum of the rows", *(hot[option].split.total for option in OPTIONS)),
-                    ("F - 1 from the input noise", *(hot[option].split.factor - 1 for option in OPTIONS))]
+                 _percent(item[index + 1], hot[shown[index]].split.factor - 1))
+                for index, option in enumerate(shown)]
+    summary_rows = [("sum of the rows", *(hot[option].split.total for option in shown)),
+                    ("F - 1 from the input noise", *(hot[option].split.factor - 1 for option in shown))]
     columns_total = [("Source", lambda item: item[0])]
     columns_total += [(f"{LABELS[option]}", lambda item, index=index: f"{item[index + 1]:.3f}")
-                      for index, option in enumerate(OPTIONS)]
+                      for index, option in enumerate(shown)]
     text += list_table(f"parts of F - 1 at {corner}, share of F - 1 in parentheses", columns, lines)
     text += "\n" + list_table(f"F - 1 at {corner}", columns_total, summary_rows)
     text += ("\nEach row is the output noise power of its sources over that of the source resistor, so the rows add "
@@ -719,8 +759,9 @@ def record(result):
                "inductance": result.lm.inductance, "q": result.lm.q, "reasons": list(result.lm.reasons)},
         "options": [{"option": item.option, "corner": item.corner, "s21_db": item.s21_db, "s11_db": item.s11_db,
                      "nf_db": item.nf_db, "vds1": item.vds1, "vdsat1": item.vdsat1, "headroom": item.headroom,
-                     "noise_factor": item.split.factor, "parts": item.split.parts,
-                     "generators": item.split.generators} for item in result.figures],
+                     **({} if item.split is None else {"noise_factor": item.split.factor, "parts": item.split.parts,
+                                                       "generators": item.split.generators})}
+                    for item in result.figures],
         "chosen": result.chosen.option,
         "reason": result.reason,
     }

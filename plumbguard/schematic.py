@@ -3,6 +3,7 @@ from dataclasses import replace
 
 from . import design as design_record
 from . import spiral
+from .bias import PORTS as BIAS_PORTS
 from .kit import RULES
 from .xschem import HEADER, cap_cmim, cell, iopin, mos, rppd
 from .xschem import spiral as spiral_instance
@@ -16,6 +17,7 @@ CMIM_MIN_SIDE_UM = 1.14
 RPPD_WIDTH_UM = 0.5
 RPPD_ENDS_OHM = 70e-6 / 0.5e-6
 RPPD_SHEET_OHM = 260.0
+RPPD_MIN_LENGTH_UM = 0.5
 
 # the bypasses are well below an ohm at 24 GHz
 CASCODE_BYPASS_F = 2e-12
@@ -23,7 +25,6 @@ SUPPLY_BYPASS_F = 4e-12
 
 DEVICES = design_record.DEVICES
 PORTS = ("RFIN", "EN", "RFOUT", "VDD", "VSS")
-BIAS_PORTS = ("VDD", "VSS", "EN", "BIAS1", "BIAS3", "CASC1", "CASC2")
 
 
 class SchematicError(Exception):
@@ -53,6 +54,20 @@ def rppd_length_um(ohms):
     return _grid((ohms - RPPD_ENDS_OHM) * (RPPD_WIDTH_UM + 0.006) / RPPD_SHEET_OHM)
 
 
+def wide_rppd_um(ohms):
+    """Width and length of a straight rppd of ohms at the typical corner, at least 0.5 um each, for a
+    resistance below the ends of a 0.5 um rppd."""
+    if not math.isfinite(ohms) or ohms <= 0:
+        raise SchematicError(f"an rppd of {ohms!r} ohm cannot be drawn")
+    ends = RPPD_ENDS_OHM * RPPD_WIDTH_UM
+    length = RPPD_MIN_LENGTH_UM
+    width = _grid((RPPD_SHEET_OHM * length + ends) / ohms)
+    if width < RPPD_WIDTH_UM:
+        raise SchematicError(f"an rppd of {ohms:g} ohm is narrower than {RPPD_WIDTH_UM} um at its least length; "
+                             "draw it with rppd_length_um")
+    return width, length
+
+
 def load(path):
     """The sized design, its spirals on the kit's grid."""
     found = design_record.load(path, SchematicError)
@@ -65,9 +80,9 @@ def load(path):
     return replace(found, spirals=shapes)
 
 
-def _devices(name, x, sized, drain, gate, source):
+def _devices(name, x, sized, drain, gate, source, y=0):
     count = sized.instances[name]
-    return mos("sg13_lv_nmos", f"{name}[{count - 1}:0]", x, 0, drain, gate, source, "VSS",
+    return mos("sg13_lv_nmos", f"{name}[{count - 1}:0]", x, y, drain, gate, source, "VSS",
                sized.ng * sized.finger_um, sized.length_um, sized.ng, rfmode=True)
 
 
@@ -89,23 +104,42 @@ def lna_a(sized, source):
     lines += spiral_instance("LS", 1200, -400, "source1", "VSS", "VSS", sized.spirals["LS"])
 
     # stage 1
-    lines += _devices("M1", 0, sized, "middle1", "gate1", "source1")
-    lines += _devices("M2", 200, sized, "drain2", "CASC1", "middle1")
-    lines += spiral_instance("LD1", 400, 0, "VDD", "drain2", "VSS", sized.spirals["LD1"])
+    if sized.topology == "folded":
+        fold = sized.fold
+        header = fold.header
+        width, length = wide_rppd_um(fold.feed_ohm)
+        lines += _devices("M1", 0, sized, "drain1", "gate1", "source1")
+        lines += mos("sg13_lv_pmos", "MH", 200, 0, "header", "ENB", "VDD", "VDD", header.width_um, header.length_um,
+                     header.fingers)
+        lines += rppd("RF", 400, 0, "header", "feed", width, length)
+        lines += cap_cmim("CFEED", 500, 0, "feed", "VSS", cmim_side_um(fold.feed_bypass))
+        lines += spiral_instance("Lf1", 600, 0, "feed", "drain1", "VSS", sized.spirals["Lf1"])
+        lines += cap_cmim("CF", 800, 0, "drain1", "source2", cmim_side_um(fold.cf))
+        lines += spiral_instance("Lf2", 1000, 0, "source2", "VSS", "VSS", sized.spirals["Lf2"])
+        lines += _devices("M2", 1200, sized, "drain2", "gate2", "source2")
+        lines += rppd("RB2", 1400, 0, "BIAS1", "gate2", RPPD_WIDTH_UM, rppd_length_um(fold.rb2))
+        lines += cap_cmim("CB2", 1500, 0, "gate2", "VSS", cmim_side_um(fold.gate2_bypass))
+        lines += spiral_instance("LD1", 1600, 0, "VDD", "drain2", "VSS", sized.spirals["LD1"])
+        row = 400
+    else:
+        lines += _devices("M1", 0, sized, "middle1", "gate1", "source1")
+        lines += _devices("M2", 200, sized, "drain2", "CASC1", "middle1")
+        lines += spiral_instance("LD1", 400, 0, "VDD", "drain2", "VSS", sized.spirals["LD1"])
+        lines += cap_cmim("CB1", 600, 800, "CASC1", "VSS", cmim_side_um(CASCODE_BYPASS_F))
+        row = 0
 
     # stage 2 and output
-    lines += cap_cmim("CC", 600, 0, "drain2", "gate3", cmim_side_um(sized.cc))
-    lines += rppd("RB3", 800, 0, "BIAS3", "gate3", RPPD_WIDTH_UM, rppd_length_um(sized.rb1))
-    lines += _devices("M3", 1000, sized, "middle3", "gate3", "VSS")
-    lines += _devices("M4", 1200, sized, "drain4", "CASC2", "middle3")
-    lines += spiral_instance("LD2", 1400, 0, "VDD", "drain4", "VSS", sized.spirals["LD2"])
-    lines += cap_cmim("COUT", 1600, 0, "drain4", "RFOUT", cmim_side_um(sized.cout))
+    lines += cap_cmim("CC", 600, row, "drain2", "gate3", cmim_side_um(sized.cc))
+    lines += rppd("RB3", 800, row, "BIAS3", "gate3", RPPD_WIDTH_UM, rppd_length_um(sized.rb1))
+    lines += _devices("M3", 1000, sized, "middle3", "gate3", "VSS", row)
+    lines += _devices("M4", 1200, sized, "drain4", "CASC2", "middle3", row)
+    lines += spiral_instance("LD2", 1400, row, "VDD", "drain4", "VSS", sized.spirals["LD2"])
+    lines += cap_cmim("COUT", 1600, row, "drain4", "RFOUT", cmim_side_um(sized.cout))
 
     # bias, bypasses and clamp
-    lines += cell("bias", "xbias", 0, 400, {pin: pin for pin in BIAS_PORTS})
-    lines += cap_cmim("CB1", 600, 400, "CASC1", "VSS", cmim_side_um(CASCODE_BYPASS_F))
-    lines += cap_cmim("CB2", 800, 400, "CASC2", "VSS", cmim_side_um(CASCODE_BYPASS_F))
-    lines += cap_cmim("CSUP", 1000, 400, "VDD", "VSS", cmim_side_um(SUPPLY_BYPASS_F))
-    lines += cell("clamp", "xclamp", 1200, 400, {"VDD": "VDD", "VSS": "VSS"})
+    lines += cell("bias", "xbias", 0, 800, {pin: pin for pin in BIAS_PORTS})
+    lines += cap_cmim("CB4", 800, 800, "CASC2", "VSS", cmim_side_um(CASCODE_BYPASS_F))
+    lines += cap_cmim("CSUP", 1000, 800, "VDD", "VSS", cmim_side_um(SUPPLY_BYPASS_F))
+    lines += cell("clamp", "xclamp", 1200, 800, {"VDD": "VDD", "VSS": "VSS"})
     lines.append("")
     return "\n".join(lines)

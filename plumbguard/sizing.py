@@ -10,17 +10,20 @@ from scipy.optimize import brentq, root
 from . import equations, esd_table, gate, noise, operating, parameters, spice, spiral
 from .parameters import exactly, json_file, number, read, toml
 
-KEYS = ("limits", "frequency_ghz", "pad_dc_v", "stages", "power", "bias", "diodes", "device", "sweep", "input",
-        "spirals", "allowance")
+KEYS = ("limits", "frequency_ghz", "pad_dc_v", "stages", "stage_1", "power", "bias", "diodes", "device", "sweep",
+        "input", "spirals", "allowance", "fold")
+TOPOLOGIES = ("stacked", "folded")
 SECTIONS = {
     "power": ("stages", "stage_1", "reference"),
     "bias": ("current_factor",),
     "diodes": ("table", "cells"),
     "device": ("length_um", "finger_um", "unit_fingers", "gate_ends", "gate_contacts_per_end"),
     "sweep": ("vds_v", "vgs_start_v", "vgs_stop_v", "vgs_step_v", "m2_instances"),
-    "input": ("design_corner", "dc_block_reactance_ohm", "enable_time_constant_ns"),
+    "input": ("design_corner", "dc_block_reactance_ohm", "enable_time_constant_ns", "pad_target_ohm"),
     "spirals": ("area_um2", "wanted_q"),
     "allowance": ("s11_db", "nf_db"),
+    "fold": ("densities_ma_per_um", "stages", "stage_1", "m2_ratios", "drop_v", "cf_reactance_ohm", "feed_ohm", "feed_bypass_pf", "gate2_ohm", "gate2_bypass_pf",
+             "added_drain_gate_ff", "feed_low_factor", "header_finger_um", "header_fingers", "header_length_um"),
 }
 ROWS = ("s11_db", "nf_db", "power_mw", "enable_ns", "s21_db")
 REFERENCE_OHM = 50.0
@@ -31,6 +34,7 @@ CONVERGED = 1e-4
 # the spirals' d is fitted on the drawing grid, so their inductance settles no finer than this
 SETTLED_SPIRAL = 2e-3
 CGS_LIMIT = 2e-12
+CGS_STEP = 5e-15
 
 
 class SizingError(Exception):
@@ -53,6 +57,8 @@ class Intent:
     input: dict
     spirals: dict
     allowance: dict
+    topology: str
+    fold: object
 
     @property
     def omega(self):
@@ -143,14 +149,23 @@ def load_intent(path, root=None):
         raise SizingError(f"{path}: input.design_corner must be a corner name")
     for key in ("dc_block_reactance_ohm", "enable_time_constant_ns"):
         _number(inputs[key], f"{path}: input.{key}", positive=True)
+    target = inputs["pad_target_ohm"]
+    if not isinstance(target, list) or len(target) != 2:
+        raise SizingError(f"{path}: input.pad_target_ohm must be a resistance and a reactance")
+    inputs["pad_target_ohm"] = complex(_number(target[0], f"{path}: input.pad_target_ohm", positive=True),
+                                       _number(target[1], f"{path}: input.pad_target_ohm"))
     spirals = {key: _number(value, f"{path}: spirals.{key}", positive=True)
                for key, value in sections["spirals"].items()}
     allowance = {key: _number(value, f"{path}: allowance.{key}", positive=True)
                  for key, value in sections["allowance"].items()}
     if not isinstance(data["limits"], str):
         raise SizingError(f"{path}: limits must be a path")
+    if data["stage_1"] not in TOPOLOGIES:
+        raise SizingError(f"{path}: stage_1 must be one of {', '.join(TOPOLOGIES)}, got {data['stage_1']!r}")
+    from . import fold
     return Intent(root, root / data["limits"], frequency, pad, stages, power, factors,
-                  root / sections["diodes"]["table"], tuple(cells), device, sweep, inputs, spirals, allowance)
+                  root / sections["diodes"]["table"], tuple(cells), device, sweep, inputs, spirals, allowance,
+                  data["stage_1"], fold.load(sections["fold"], path))
 
 
 def load_limits(path):
@@ -538,6 +553,7 @@ class InputNetwork:
     equation_zs: complex
     passes: int
     cgs_note: str
+    floor: float = 0.0
 
 
 def solve_cgs(omega, point, count, source_impedance, temp_c, target):
@@ -606,14 +622,49 @@ def first_input(intent, point, count, pad, temp_c, load):
     return cgs, found
 
 
-def second_input(intent, point, count, pad, temp_c, load):
-    """LS and LG together for Zs = 50 ohm with the losses of LG, LS and CI and the gate resistance: the
-    equations give the start, and the device's own Y with the spirals' two-ports gives the answer."""
+def drawable(inductance, intent):
+    try:
+        invert_spiral(inductance, intent, "LS")
+    except SizingError:
+        return False
+    return True
+
+
+def second_input(intent, point, count, pad, temp_c, load, target=REFERENCE_OHM):
+    """LS and LG together for Zs = target, 50 ohm unless the check's loop moved it, with the losses of LG, LS and
+    CI and the gate resistance: the equations give the start, and the device's own Y with the spirals' two-ports
+    gives the answer."""
+    # each pass refits only d of the spiral it has, so the settled LS and LG are inverted afresh, and where a
+    # new width gives a higher Q the passes run again from it
+    first = settle_input(intent, point, count, pad, temp_c, load, complex(target))
+    gate, source = (refit_spiral(value, intent, what, None) for value, what in ((first.lg, "LG"), (first.ls, "LS")))
+    better_gate = gate.geometry != first.gate_spiral.geometry and gate.q_hot > first.gate_spiral.q_hot
+    better_source = source.geometry != first.source_spiral.geometry and source.q_hot > first.source_spiral.q_hot
+    if not (better_gate or better_source):
+        return first
+    start = (gate if better_gate else first.gate_spiral, source if better_source else first.source_spiral)
+    try:
+        again = settle_input(intent, point, count, pad, temp_c, load, complex(target), first, start)
+    except SizingError:
+        return first
+    return again if series_loss(again) < series_loss(first) else first
+
+
+def series_loss(network):
+    """LS and LG's resistance at the hot corner over omega, L / Q summed, which adds at the gate as a source's
+    own resistance does."""
+    return network.ls / network.source_spiral.q_hot + network.lg / network.gate_spiral.q_hot
+
+
+def settle_input(intent, point, count, pad, temp_c, load, target, previous=None, spirals=(None, None)):
     omega, frequency = intent.omega, intent.frequency
     ci = 1 / (omega * intent.input["dc_block_reactance_ohm"])
     r_g = point.rg / count
-    cgs, ls, lg = 0.0, None, None
-    gate_spiral = source_spiral = None
+    gate_spiral, source_spiral = spirals
+    if previous is None:
+        cgs, ls, lg, floor = 0.0, None, None, 0.0
+    else:
+        cgs, ls, lg, floor = previous.cgs, previous.ls, previous.lg, previous.floor
     for passes in range(1, PASSES + 1):
         q_ls = series_q(source_spiral.model, frequency, temp_c) if source_spiral else intent.spirals["wanted_q"]
         q_lg = series_q(gate_spiral.model, frequency, temp_c) if gate_spiral else intent.spirals["wanted_q"]
@@ -627,11 +678,18 @@ def second_input(intent, point, count, pad, temp_c, load):
                     return [1e6, 1e6]
                 zs = pad_impedance(intent, point, count, cgs, pad, ci, gate_spiral.model, source_spiral.model,
                                    temp_c, load, values[0] * 1e-12, values[1] * 1e-12)
-                return [zs.real - REFERENCE_OHM, zs.imag]
-            solution = root(mismatch, [ls * 1e12, lg * 1e12])
-            if not solution.success or min(solution.x) <= 0:
-                raise SizingError(f"second pass: no LS and LG match the device's own Y to {REFERENCE_OHM:g} ohm "
-                                  f"({' '.join(str(solution.message).split())})")
+                return [zs.real - target.real, zs.imag - target.imag]
+            # where the drain's load makes the input too capacitive for any LS and LG that a spiral gives, CGS
+            # rises until one pair matches, above what PCSNIM asks
+            while True:
+                solution = root(mismatch, [ls * 1e12, lg * 1e12])
+                if solution.success and min(solution.x) > 0 and drawable(solution.x[0] * 1e-12, intent):
+                    break
+                if cgs + CGS_STEP > CGS_LIMIT:
+                    raise SizingError(f"second pass: no LS and LG match the device's own Y to "
+                                      f"{target.real:.1f}{target.imag:+.1f}j ohm with CGS up to {CGS_LIMIT * 1e12:g} pF "
+                                      f"({' '.join(str(solution.message).split())})")
+                cgs = floor = cgs + CGS_STEP
             new_ls, new_lg = (value * 1e-12 for value in solution.x)
         gate_spiral = refit_spiral(new_lg, intent, "LG", gate_spiral)
         source_spiral = refit_spiral(new_ls, intent, "LS", source_spiral)
@@ -639,6 +697,10 @@ def second_input(intent, point, count, pad, temp_c, load):
         seen = output_impedance(chain, REFERENCE_OHM)
         source = spiral_impedance(source_spiral.model, frequency, temp_c)
         new_cgs, note = solve_cgs(omega, point, count, source, temp_c, seen.real)
+        if new_cgs < floor:
+            new_cgs, note = floor, (f"raised to {floor * 1e15:.1f} fF, the least for which LS and LG match "
+                                    f"{target.real:.1f}{target.imag:+.1f}j ohm, above the {new_cgs * 1e15:.1f} fF of "
+                                    "PCSNIM")
         settled = ls is not None and max(abs(new_ls - ls) / ls, abs(new_lg - lg) / lg,
                                          abs(new_cgs - cgs) / max(cgs, 1e-15)) < CONVERGED
         cgs, ls, lg = new_cgs, new_ls, new_lg
@@ -650,7 +712,7 @@ def second_input(intent, point, count, pad, temp_c, load):
     zs = pad_impedance(intent, point, count, cgs, pad, ci, gate_spiral.model, source_spiral.model, temp_c, load,
                        ls, lg)
     return InputNetwork(cgs, ls, lg, ci, gate_spiral, source_spiral, optimum_impedance(correlation), seen, zs,
-                        equation.ls, equation.lg, equation.zs, passes, note)
+                        equation.ls, equation.lg, equation.zs, passes, note, floor)
 
 
 # enable bound, stage 2 and the output match
@@ -834,18 +896,28 @@ def stage_2_parts(table, corner, factor, ratio, density_2, n3, n4):
 
 def whole(intent, table, corner, factor, ratio, densities, counts, network, output, pad, rb1, caps):
     """S21, S11 and NF at 24 GHz of the two stages between 50 ohm ports, by the two-port algebra."""
-    omega, frequency, temp_c = intent.omega, intent.frequency, corner.temp
+    temp_c = corner.temp
     n1, n2, n3, n4 = counts
     parts = upstream_parts(intent, table, corner, factor, ratio, densities[0], n1, n2, network, pad, rb1, caps)
     stage_2, _, _ = stage_2_parts(table, corner, factor, ratio, densities[1], n3, n4)
-    parts += [spiral_shunt(output.ld1.model, frequency, temp_c), capacitor(omega, output.cc * caps, temp_c),
-              *stage_2, spiral_shunt(output.ld2.model, frequency, temp_c),
-              capacitor(omega, output.cout * caps, temp_c)]
+    return whole_of(parts + output_parts(intent, output, stage_2, caps, temp_c), corner.name, pad.view)
+
+
+def output_parts(intent, output, stage_2, caps, temp_c):
+    """LD1, CC into stage 2, LD2 and COUT, as two-ports from M2's drain to the output."""
+    omega, frequency = intent.omega, intent.frequency
+    return [spiral_shunt(output.ld1.model, frequency, temp_c), capacitor(omega, output.cc * caps, temp_c),
+            *stage_2, spiral_shunt(output.ld2.model, frequency, temp_c),
+            capacitor(omega, output.cout * caps, temp_c)]
+
+
+def whole_of(parts, corner, view):
+    """S21, S11 and NF of a cascade of two-ports between 50 ohm ports."""
     chain, correlation = noise.cascade(*parts)
     a, b, c, d = chain[0, 0], chain[0, 1], chain[1, 0], chain[1, 1]
     z0 = REFERENCE_OHM
     s21 = 2 / (a + b / z0 + c * z0 + d)
-    return Whole(corner.name, pad.view, db(s21), float(equations.reflection_db(input_impedance(chain, z0), z0)),
+    return Whole(corner, view, db(s21), float(equations.reflection_db(input_impedance(chain, z0), z0)),
                  10 * math.log10(noise.factor_from_chain(correlation, z0)))
 
 
@@ -883,8 +955,8 @@ def two_stage_deck(table, corner, factor, ratio, densities, counts, network, out
     return spice.fill(TWO_STAGE.read_text(), values)
 
 
-def simulate_both(deck, corner, view, run_root, timeout_s):
-    found = spice.run(deck, run_root, timeout_s, TWO_STAGE_FIGURES, name=f"two-stage-{corner.name}-{view}")
+def simulate_both(deck, corner, view, run_root, timeout_s, name="two-stage"):
+    found = spice.run(deck, run_root, timeout_s, TWO_STAGE_FIGURES, name=f"{name}-{corner.name}-{view}")
     z0 = REFERENCE_OHM
     impedance = complex(found["z_real"], found["z_imag"])
     return Whole(corner.name, view, db(complex(found["s21_real"], found["s21_imag"])),
@@ -901,6 +973,27 @@ def misses(predictions, limits, allowance):
         if limits.nf_db - item.nf_db < allowance["nf_db"]:
             found.append(f"NF {item.nf_db:.2f} dB of the input stage at {item.corner} ({item.view} view) clears the "
                          f"{limits.nf_db:g} dB limit by less than the {allowance['nf_db']:g} dB layout allowance")
+    return found
+
+
+def whole_margins(wholes, limits, allowance):
+    """Both stages as simulated against the rows: NF and S11 that clear their limit by less than the layout
+    allowance, and S21 below its limit."""
+    found = []
+    for item in wholes:
+        where = f"at {item.corner} ({item.view} view)"
+        for name, value, limit, unit in (("S11", item.s11_db, limits.s11_db, "s11_db"),
+                                         ("NF", item.nf_db, limits.nf_db, "nf_db")):
+            margin = limit - value
+            if margin < 0:
+                found.append(f"{name} {value:.2f} dB of both stages {where} misses the {limit:g} dB limit by "
+                             f"{-margin:.2f} dB")
+            elif margin < allowance[unit]:
+                found.append(f"{name} {value:.2f} dB of both stages {where} clears the {limit:g} dB limit by "
+                             f"{margin:.2f} dB, less than the {allowance[unit]:g} dB layout allowance")
+        if item.s21_db < limits.s21_db:
+            found.append(f"S21 {item.s21_db:.2f} dB of both stages {where} misses the {limits.s21_db:g} dB limit by "
+                         f"{limits.s21_db - item.s21_db:.2f} dB")
     return found
 
 
@@ -949,8 +1042,16 @@ def density_grid(table, corners, factors, count=61):
     return [float(value) for value in np.geomspace(low, high, count)]
 
 
+class Worst:
+    """The worst corner and view of the builds' simulated whole-block figures."""
+
+    def worst(self, figure, low=True):
+        pick = min if low else max
+        return pick(self.wholes, key=lambda item: (getattr(item, figure), item.corner, item.view))
+
+
 @dataclass(frozen=True)
-class Build:
+class Build(Worst):
     share_1: float
     share_2: float
     currents: tuple
@@ -965,10 +1066,6 @@ class Build:
     wholes: tuple
     estimates: tuple
     runs: int
-
-    def worst(self, figure, low=True):
-        pick = min if low else max
-        return pick(self.wholes, key=lambda item: (getattr(item, figure), item.corner, item.view))
 
 
 def build(intent, limits, table, density, views, share_1, share_2, run_root, timeout_s, workers):
@@ -1253,10 +1350,8 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log=None, sets=None
         "both_stages": [asdict(item) for item in chosen.wholes],
         "both_stages_algebra": [asdict(item) for item in chosen.estimates],
         "steps": log.steps,
+        "margins": misses(chosen.predictions, limits, intent.allowance),
     }
-    found = misses(chosen.predictions, limits, intent.allowance)
-    if found:
-        raise SizingError("the predictions miss:\n  " + "\n  ".join(found))
     return design
 
 
@@ -1265,7 +1360,7 @@ def vgs_values(sweep):
     return [round(sweep["vgs_start_v"] + index * sweep["vgs_step_v"], 9) for index in range(count + 1)]
 
 
-def run(spec, output, workers, timeout_s, table_path=None, log=None):
+def run(spec, output, workers, timeout_s, table_path=None, log=None, pad_target=None):
     """Size from the design intent and write design.json; a stale design.json is removed first, so a
     failed run leaves none."""
     output = Path(output)
@@ -1289,7 +1384,22 @@ def run(spec, output, workers, timeout_s, table_path=None, log=None):
                                     intent.device["length_um"], intent.frequency, output / "runs", workers,
                                     timeout_s, generated=f"plumb-guard size {spec}")
             table.save(output / "operating.json")
-        design = size(intent, limits, table, diodes, output / "runs", timeout_s, log, sets, workers)
+        if intent.topology == "folded":
+            log = log or Log()
+            stacked = size(intent, limits, table, diodes, output / "runs", timeout_s, Log(write=lambda line: None),
+                           sets, workers)
+            log.step("1. operating points")
+            log(f"the stacked cascode is sized first, as the middle-node study's design, in "
+                f"{stacked['runs']} ngspice runs with the operating points")
+            from . import fold
+            target = intent.input["pad_target_ohm"] if pad_target is None else pad_target
+            design = fold.size(intent, limits, table, diodes, output / "runs", timeout_s, log, workers, target)
+            design.update({"frequency_hz": intent.frequency, "design_corner": intent.input["design_corner"],
+                           "unit": stacked["unit"], "pad": stacked["pad"],
+                           "steps": log.steps, "stacked": stacked})
+            design["runs"] += stacked["runs"]
+        else:
+            design = size(intent, limits, table, diodes, output / "runs", timeout_s, log, sets, workers)
     except (operating.OperatingError, gate.GateError, noise.NoiseError, spice.SpiceError) as failure:
         raise SizingError(str(failure)) from None
     output.mkdir(parents=True, exist_ok=True)

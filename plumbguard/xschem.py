@@ -1,5 +1,9 @@
+import os
 import re
+import subprocess
 from pathlib import Path
+
+from .kit import KitError, kit_root
 
 SYMBOLS = Path(__file__).resolve().parent.parent / "xschem"
 PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)")
@@ -134,3 +138,32 @@ def cell(symbol, name, x, y, nets):
 
 def iopin(index, x, y, net):
     return [f"C {{iopin.sym}} {x} {y} 0 0 {{name=p{index} lab={net}}}"]
+
+
+def netlist(schematic, folder, timeout_s, top_is_subckt=1, home=None, library=SYMBOLS):
+    """Netlists a schematic into folder as the Makefile does, and returns the netlist's path. xschem wants
+    ~/.xschem, and the kit's xschemrc reads PDK, which names another kit on this machine."""
+    home = Path(home or os.environ.get("HOME") or Path.cwd())
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    try:
+        rcfile = kit_root() / "libs.tech" / "xschem" / "xschemrc"
+    except KitError as error:
+        raise XschemError(str(error)) from None
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2", XSCHEM_USER_LIBRARY_PATH=str(library))
+    name = f"{Path(schematic).stem}.spice"
+    try:
+        subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
+                        "--tcl", f"set top_is_subckt {top_is_subckt}; set undo_type memory; set lvs_netlist 0",
+                        "-o", str(Path(folder).resolve()), "--netlist_filename", name, str(Path(schematic).resolve())],
+                       cwd=SYMBOLS.parent, env=environment, check=True, timeout=timeout_s, capture_output=True)
+    except FileNotFoundError:
+        raise XschemError("xschem is not on PATH") from None
+    except subprocess.CalledProcessError as error:
+        raise XschemError(f"xschem exited with {error.returncode} on {schematic}") from None
+    except subprocess.TimeoutExpired:
+        raise XschemError(f"xschem did not finish {schematic} within {timeout_s:g} s") from None
+    path = Path(folder) / name
+    if not path.is_file():
+        raise XschemError(f"xschem wrote no netlist for {schematic}")
+    return path

@@ -57,12 +57,32 @@ def test_schematic_says_it_is_generated_and_by_which_command():
 def test_xschem_netlists_the_schematic_as_the_studys_subcircuit(tmp_path):
     path = netlist_with_xschem("xschem/bias.sch", tmp_path, tmp_path, 1, TIMEOUT_S)
     text = path.read_text()
-    assert re.search(r"^\.subckt bias VDD VSS EN BIAS1 BIAS3 CASC1 CASC2$", text, re.MULTILINE)
+    assert re.search(r"^\.subckt bias VDD VSS EN ENB BIAS1 BIAS3 CASC2$", text, re.MULTILINE)
     assert devices(text) == devices(bias.subcircuit(bias.load(SPEC)))
 
 
 def test_symbol_pins_follow_the_port_order():
     assert [pin for pin, _, _ in xschem.pins("bias")] == list(bias.PORTS)
+
+
+def test_the_ports_feed_the_fold():
+    assert bias.PORTS == ("VDD", "VSS", "EN", "ENB", "BIAS1", "BIAS3", "CASC2")
+    text = bias.subcircuit(bias.load(SPEC))
+    assert "CASC1" not in text and "feed1" not in text
+
+
+def test_every_symbol_pin_is_inout():
+    boxes = [line for line in open("xschem/bias.sym").read().splitlines() if line.startswith("B 5 ")]
+    assert len(boxes) == len(bias.PORTS)
+    assert all(line.endswith("dir=inout}") for line in boxes)
+
+
+def test_enb_is_the_inverter_output_and_the_switches_gate():
+    design = bias.load(SPEC)
+    enable = {element.name: element for element in bias.devices(design)["enable"]}
+    assert (enable["MIP"].drain, enable["MIN"].drain) == ("ENB", "ENB")
+    assert (enable["MIP"].gate, enable["MIN"].gate) == ("EN", "EN")
+    assert {enable[name].gate for name in ("MH", "MS2")} == {"ENB"}
 
 
 def test_only_the_kits_four_devices_and_no_multiplier():
@@ -73,22 +93,50 @@ def test_only_the_kits_four_devices_and_no_multiplier():
         assert "m=1" in words and not any(word.startswith("m=") and word != "m=1" for word in words), line
 
 
-def test_mirror_devices_are_m1s_unit_under_rfmode():
+def test_mirror_devices_are_m1s_finger_under_rfmode():
+    design = bias.load(SPEC)
+    groups = bias.devices(design)
+    found = {element.name: element for element in groups["mirror"] + groups["stage 2"]}
+    for name in ("MBD", "MBK", "MBC3", "MBD3"):
+        device = found[name]
+        assert device.rfmode and device.count == 1
+        assert (device.size.finger_width_um, device.size.length_um) == (2.0, 0.13)
+
+
+def test_the_replica_drain_is_held_by_the_keeper_and_m2s_gate_shares_bias1():
     design = bias.load(SPEC)
     mirror = {element.name: element for element in bias.devices(design)["mirror"]}
-    for name in ("MBC", "MBD"):
-        device = mirror[name]
-        assert device.rfmode and device.count == 1
-        assert (device.size.finger_width_um, device.size.fingers, device.size.length_um) == (2.0, 3, 0.13)
+    assert (mirror["MBD"].drain, mirror["MBD"].gate) == ("replica", "BIAS1")
+    assert (mirror["MP3"].drain, mirror["MF"].source, mirror["MF"].drain) == ("replica", "replica", "BIAS1")
+    assert mirror["MF"].gate == mirror["MQ"].drain == mirror["MQ"].gate == "keep"
+    assert (mirror["MBK"].drain, mirror["MBK"].gate) == ("BIAS1", "BIAS1")
+    assert (mirror["MCK"].gate, mirror["MCK"].drain, mirror["MCK"].source) == ("keep", "VSS", "VSS")
+
+
+def test_stage_2_has_its_own_leg_under_casc2():
+    design = bias.load(SPEC)
+    stage_2 = {element.name: element for element in bias.devices(design)["stage 2"]}
+    assert stage_2["MP4"].drain == stage_2["MBC3"].drain == stage_2["MBD3"].gate == "BIAS3"
+    assert stage_2["MBC3"].gate == "CASC2"
+    assert not any(isinstance(element, bias.Resistor) and "BIAS3" in element.nets()
+                   for element in bias.elements(design))
+
+
+def test_the_legs_are_fingers_of_the_reference_pmos():
+    design = bias.load(SPEC)
+    for leg in (design.stage_1_pmos, design.stage_2_pmos, design.sink_pmos):
+        assert (leg.model, leg.finger_width_um, leg.length_um) == (design.pmos.model, design.pmos.finger_width_um,
+                                                                   design.pmos.length_um)
 
 
 def test_every_internal_net_of_the_reference_and_mirror_has_a_pulldown():
     design = bias.load(SPEC)
     pulled = {element.drain for element in bias.devices(design)["enable"] if element.name.startswith("MD")}
-    # the cascode feeds and the resistors' inner nets reach a pulled net through rppd alone
-    reached = {"feed1", "feed2"}
+    # the cascode feed and the resistors' inner nets reach a pulled net through rppd alone
+    reached = {"feed2"}
     assert set(bias.internal_nets(design)) - reached <= pulled
-    assert {"BIAS1", "BIAS3", "CASC1", "CASC2"} <= pulled
+    assert {"BIAS1", "BIAS3", "CASC2", "replica", "keep", "sink", "cascode"} <= pulled
+    assert "ENB" not in pulled
 
 
 @pytest.mark.parametrize("kind, gate", [("vgs_r", "rtop"), ("constant_gm", "ngate")])
@@ -102,9 +150,10 @@ def test_mn1_gate_sets_the_kind_of_reference(kind, gate):
 def test_repeated_devices_are_repeated_instances():
     design = bias.load(SPEC)
     text = bias.subcircuit(design)
-    assert len(re.findall(r"^xmp3_\d ", text, re.MULTILINE)) == design.outputs
     assert len(re.findall(r"^xmn2(_\d)? ", text, re.MULTILINE)) == design.reference.ratio
-    assert f"MP3[{design.outputs - 1}:0]" in bias.schematic(design)
+    assert f"MN2[{design.reference.ratio - 1}:0]" in bias.schematic(design)
+    assert re.search(rf"^xmp3 replica pgate supply supply sg13_lv_pmos .* ng={design.stage_1_pmos.fingers} ", text,
+                     re.MULTILINE)
 
 
 def test_rppd_against_the_sheet_and_end_terms():
@@ -117,7 +166,10 @@ def test_rppd_against_the_sheet_and_end_terms():
     ("length_um", "0.12", "pmos", "below the least 0.13 um"),
     ("finger_width_um", "10.5", "nmos", "above the model's 10 um finger"),
     ("segments", "0", "resistor", "must be above zero"),
-    ("outputs", "2.5", "pmos", "must be a whole number"),
+    ("stage_1_pmos_fingers", "2.5", "mirror", "must be a whole number"),
+    ("stage_2_pmos_fingers", "0", "mirror", "must be above zero"),
+    ("gate_length_um", "0.1", "keeper", "below the least 0.13 um"),
+    ("sink_pmos_fingers", "true", "keeper", "must be a finite number"),
     ("ratio", "true", "nmos", "must be a finite number"),
     ("reference", '"bandgap"', None, "reference must be one of vgs_r, constant_gm"),
     ("cell", '"bias cell"', None, "cell must be a plain name"),
@@ -148,7 +200,7 @@ def test_a_missing_key_fails(tmp_path):
 
 def test_an_unknown_key_fails(tmp_path):
     path = tmp_path / "bias.toml"
-    path.write_text(open(SPEC).read().replace("[link]\n", "[link]\nspacing_um = 1.0\n"))
+    path.write_text(open(SPEC).read().replace("[keeper]\n", "[keeper]\nspacing_um = 1.0\n"))
     with pytest.raises(BiasError, match="unknown keys spacing_um"):
         bias.load(path)
 
@@ -180,3 +232,19 @@ def test_the_command_writes_the_committed_schematic(tmp_path):
     output = tmp_path / "bias.sch"
     assert cli.main(["bias-schematic", SPEC, "-o", str(output)]) == 0
     assert output.read_text() == open("xschem/bias.sch").read()
+
+
+def test_a_spec_with_the_stacked_link_fails(tmp_path):
+    path = tmp_path / "bias.toml"
+    path.write_text(open(SPEC).read() + "\n[link]\nwidth_um = 0.5\nsegment_length_um = 2.0\nsegments = 1\n")
+    with pytest.raises(BiasError, match="unknown keys link"):
+        bias.load(path)
+
+
+def test_a_spec_without_the_keeper_fails(tmp_path):
+    text = open(SPEC).read()
+    start = text.index("[keeper]")
+    path = tmp_path / "bias.toml"
+    path.write_text(text[:start] + text[text.index("[startup]"):])
+    with pytest.raises(BiasError, match="missing keeper"):
+        bias.load(path)

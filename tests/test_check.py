@@ -146,3 +146,125 @@ def test_corner_with_an_unknown_passive_corner_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(CheckError, match="names the res corner 'nominal'"):
         check.corners(path)
+
+
+# the robustness case
+
+CELLS = """.subckt esd_dp RFIN VDD
+d1 RFIN VDD dpantenna
+.ends
+.subckt lna_a RFIN EN RFOUT VDD VSS
+XM1 drain1 gate1 source1 VSS sg13_lv_nmos w=6u l=0.13u ng=3
+.ends
+"""
+
+
+def test_the_added_capacitor_sits_inside_lna_a():
+    text = check.with_capacitor(CELLS, "drain1", "gate1", 5e-15)
+    blocks = check.subcircuits(text, "here")
+    assert "cadded drain1 gate1 5e-15" in blocks["lna_a"]
+    assert "cadded" not in blocks["esd_dp"]
+
+
+@pytest.mark.parametrize("text, nets, message", [
+    (CELLS, ("drain1", "gate9"), "has no net gate9"),
+    (CELLS.replace(".subckt lna_a", ".subckt lna_b"), ("drain1", "gate1"), "holds .subckt lna_a 0 times"),
+    (CELLS + CELLS[CELLS.index(".subckt lna_a"):], ("drain1", "gate1"), "holds .subckt lna_a 2 times"),
+    (CELLS.rstrip().rsplit("\n", 1)[0], ("drain1", "gate1"), "never closed"),
+])
+def test_a_capacitor_that_cannot_be_placed_fails(text, nets, message):
+    with pytest.raises(CheckError, match=message):
+        check.with_capacitor(text, *nets, 5e-15)
+
+
+# the loop through the sizing
+
+ROWS = [Row("s11_db", "sparam", "s11_db", None, -10.0, None), Row("nf_db", "noise", "nf_db", None, 5.5, None),
+        Row("power_mw", "bias", "power_mw", None, 12.0, 1.2)]
+ALLOWANCE = {"s11_db": 3.0, "nf_db": 0.5}
+
+
+def figure(row, value):
+    return check.Figure(row, "ss_hot", "kit", value, True)
+
+
+@pytest.mark.parametrize("row, value, clear", [("s11_db", -13.0, True), ("s11_db", -12.999, False),
+                                               ("nf_db", 5.0, True), ("nf_db", 5.001, False),
+                                               ("power_mw", 12.0, True), ("power_mw", 12.001, False)])
+def test_a_figure_clears_its_limit_by_the_allowance(row, value, clear):
+    assert check.clears(figure(row, value), ROWS, ALLOWANCE) == clear
+
+
+def decide(simulated, figures=None, target=50.0):
+    predicted = {view: 50.0 + 0j for view in simulated}
+    return check.next_round(1, target, figures or [figure("nf_db", 5.9)], ROWS, ALLOWANCE, simulated, predicted)
+
+
+def test_the_loop_stops_when_every_figure_clears():
+    found = decide({"kit": 80 + 0j, "junction": 20 + 0j}, [figure("nf_db", 4.0)])
+    assert found.next_target is None and "clears" in found.reason
+
+
+@pytest.mark.parametrize("resistance, again", [(55.2, False), (55.3, True)])
+def test_the_loop_goes_round_when_the_pad_reflects_past_the_tolerance(resistance, again):
+    # 55.26 ohm reflects 0.05 against 50 ohm
+    found = decide({"kit": complex(resistance, 0), "junction": complex(resistance, 0)})
+    assert (found.next_target is not None) == again
+    if again:
+        assert found.next_target == pytest.approx(50 - (resistance - 50))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_loop_takes_the_mean_of_the_views_in_either_order(order):
+    views = [("kit", 60 + 10j), ("junction", 50 - 20j)]
+    found = decide(dict(views[::order]), target=47 + 8j)
+    assert found.next_target == pytest.approx(47 + 8j - (55 - 5j - 50))
+
+
+@pytest.mark.parametrize("simulated, predicted, message", [
+    ({"kit": 50 + 0j}, {"junction": 50 + 0j}, "same views"),
+    ({}, {}, "same views"),
+    ({"kit": complex(float("nan"), 0)}, {"kit": 50 + 0j}, "not a passive impedance"),
+    ({"kit": -5 + 0j}, {"kit": 50 + 0j}, "not a passive impedance"),
+])
+def test_a_loop_without_good_impedances_fails(simulated, predicted, message):
+    with pytest.raises(CheckError, match=message):
+        check.next_round(1, 50.0, [figure("nf_db", 5.9)], ROWS, ALLOWANCE, simulated, predicted)
+
+
+# Zs at the pad, by hand
+
+STAND_IN = """.subckt lna_a RFIN EN RFOUT VDD VSS
+rseries RFIN middle 30
+lseries middle VSS 200p
+rout RFOUT VSS 50
+.ends
+"""
+
+
+def stand_in_cells(tmp_path):
+    netlist = tmp_path / "lna_a.spice"
+    netlist.write_text(STAND_IN)
+    for name in check.DIODE_CELLS:
+        (tmp_path / f"{name}.spice").write_text(f".subckt {name} RFIN X\nroff RFIN X 1e15\n.ends\n")
+    return netlist
+
+
+def test_pad_impedance_against_a_series_rl_by_hand(tmp_path):
+    # 30 ohm and 200 pH read 30 + j 30.16 ohm at 24 GHz; a swapped sense or a factor 2 misses by far
+    corner = check.corners(LIMITS)[0]
+    found = check.pad_impedance(stand_in_cells(tmp_path), tmp_path, corner, "kit", 24e9, tmp_path, 60)
+    assert found == pytest.approx(complex(30, 2 * math.pi * 24e9 * 200e-12), rel=1e-6)
+
+
+def test_pad_impedance_of_a_broken_cell_fails(tmp_path):
+    netlist = stand_in_cells(tmp_path)
+    netlist.write_text(STAND_IN.replace("200p", "nosuchmodel"))
+    with pytest.raises(CheckError, match="Zs at tt in the kit view"):
+        check.pad_impedance(netlist, tmp_path, check.corners(LIMITS)[0], "kit", 24e9, tmp_path, 60)
+
+
+def test_pad_impedance_without_its_netlist_fails(tmp_path):
+    stand_in_cells(tmp_path)
+    with pytest.raises(CheckError, match="does not exist"):
+        check.pad_impedance(tmp_path / "missing.spice", tmp_path, check.corners(LIMITS)[0], "kit", 24e9, tmp_path, 60)

@@ -18,6 +18,8 @@ FF_HOT = Corner("ff_hot", "ff", 1.32, 125.0, "bcs")
 # factor of 2 anywhere in the entry is far outside
 AGREEMENT = 0.03
 
+FOLD = ROOT / "tests" / "cases" / "design_fold.json"
+
 HAND_DECK = """hand check: a two-high stack of {fingers} fingers of {finger} um, gates at VSS
 .lib cornerMOSlv.lib mos_ff
 xupper drain 0 middle 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
@@ -39,6 +41,11 @@ def study_with(tmp_path, design=None):
     return replace(study, design=design if design is not None else tmp_path / "design.json")
 
 
+def fallback(study):
+    return clamp_study.core_devices(study.design, study.core_finger_um, study.core_length_um, study.core_widths_um,
+                                    study.core_header)
+
+
 def entry(name, value, counted=True, run="leak-x"):
     return Entry(name, "devices", "held", "source", value, counted, run)
 
@@ -52,8 +59,7 @@ def fake_result(tmp_path, core=None, **changes):
     """A result of made-up figures around the committed specs, for the checks and the tables."""
     study = study_with(tmp_path)
     cell = clamp.load(CLAMP)
-    core = core or clamp_study.core_devices(study.design, study.core_finger_um, study.core_length_um,
-                                            study.core_widths_um)
+    core = core or fallback(study)
     items = clamp_study.budget_entries(study, cell, core)
     entries = [replace(item, leakage_a=50e-9) for item, _, _ in items]
     alternative, _ = clamp_study._alternative(study, cell)
@@ -75,19 +81,107 @@ def fake_result(tmp_path, core=None, **changes):
 
 def test_stack_entry_against_the_hand_calculation(tmp_path):
     study = study_with(tmp_path)
-    core = clamp_study.core_devices(study.design, study.core_finger_um, study.core_length_um, study.core_widths_um)
+    core = fallback(study)
     items = clamp_study.budget_entries(study, clamp.load(CLAMP), core)
-    found, devices, _ = next(item for item in items if item[0].name == "M1 and M2")
+    found, devices, _ = next(item for item in items if item[0].name == "M3 and M4")
     runner = clamp_study.Runner(tmp_path / "runs", TIMEOUT_S, "ihp-sg13g2")
     wide = clamp_study.leakage(runner, FF_HOT, devices, found.run)
 
     fingers, finger = 3, 2.0
     small = spice.run(HAND_DECK.format(fingers=fingers, finger=finger, width=fingers * finger), tmp_path / "runs",
                       TIMEOUT_S, ("current",), name="hand")["current"]
-    width = study.core_widths_um["M1"]
-    assert core.devices["M1"].width_um == width == core.devices["M2"].width_um
+    width = study.core_widths_um["M3"]
+    assert core.devices["M3"].width_um == width == core.devices["M4"].width_um
     expected = small / (fingers * finger) * width
     assert abs(wide - expected) / expected < AGREEMENT
+
+
+# the fold's entries
+
+OFF_DECK = """hand check: {fingers} fingers of {finger} um off with the rail across, gate at VSS
+.lib cornerMOSlv.lib mos_ff
+xm drain 0 0 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
+vdrain drain 0 dc 1.32
+.temp 125
+.control
+op
+let current = -i(vdrain)
+print current
+.endc
+.end
+"""
+
+HEADER_DECK = """hand check: {fingers} NMOS fingers of 2 um under a PMOS header of {header} fingers of 5 um
+.lib cornerMOSlv.lib mos_ff
+vdrain drain 0 dc 1.32
+xp between drain drain drain sg13_lv_pmos w={header_width}u l=0.13u ng={header}
+xn between 0 0 0 sg13_lv_nmos w={width}u l=0.13u ng={fingers}
+.temp 125
+.control
+op
+let current = -i(vdrain)
+let between = v(between)
+print current between
+.endc
+.end
+"""
+
+
+def fold_entries(tmp_path):
+    study = study_with(tmp_path, FOLD)
+    core = clamp_study.core_devices(FOLD, study.core_finger_um, study.core_length_um, {}, None)
+    return core, clamp_study.budget_entries(study, clamp.load(CLAMP), core)
+
+
+def test_the_fold_counts_m1_under_the_header_m2_alone_and_stage_2_as_a_stack(tmp_path):
+    core, items = fold_entries(tmp_path)
+    assert core.topology == "folded" and core.source == "design_fold.json"
+    assert core.header == clamp_study.Mos("sg13_lv_pmos", 5.0, 40, 0.13)
+    names = [entry.name for entry, _, _ in items]
+    assert names[:3] == ["M1 under MH", "M2", "M3 and M4"]
+    assert "M1 and M2" not in names
+    m1, m2, stage_2 = (items[index][0] for index in range(3))
+    assert m1.devices == ("sg13_lv_nmos, 27 x 2 um (54 um), L 0.13 um under the header, sg13_lv_pmos, 40 x 5 um "
+                          "(200 um), L 0.13 um")
+    assert "header's gate at VDD through ENB" in m1.held and "single off device" in m2.held
+    assert m2.devices == "sg13_lv_nmos, 15 x 2 um (30 um), L 0.13 um"
+    assert stage_2.devices == "sg13_lv_nmos, 21 x 2 um (42 um), L 0.13 um, each"
+    assert all(entry.counted and entry.source == "design_fold.json" for entry in (m1, m2, stage_2))
+    header, lower = items[0][1].splitlines()
+    assert header.split()[1:5] == ["middle", "vdd", "vdd", "vdd"] and "sg13_lv_pmos" in header
+    assert lower.split()[1:5] == ["middle", "0", "0", "0"] and "ng=27" in lower
+    assert items[1][1].split()[1:5] == ["vdd", "0", "0", "0"]
+
+
+def test_m2_alone_against_the_hand_calculation(tmp_path):
+    # a single off device leaks in proportion to its fingers, 48.6 nA for one 6 um unit at ff_hot (S17)
+    _, items = fold_entries(tmp_path)
+    found, devices, _ = items[1]
+    runner = clamp_study.Runner(tmp_path / "runs", TIMEOUT_S, "ihp-sg13g2")
+    wide = clamp_study.leakage(runner, FF_HOT, devices, found.run)
+    small = spice.run(OFF_DECK.format(fingers=3, finger=2.0, width=6.0), tmp_path / "runs", TIMEOUT_S, ("current",),
+                      name="hand")["current"]
+    assert small == pytest.approx(48.6e-9, rel=0.02)
+    assert abs(wide - 5 * small) / (5 * small) < AGREEMENT
+
+
+def test_m1_under_the_header_against_a_second_deck(tmp_path):
+    # the header of the stand-in leaks more than M1 when off, so the node between them sits near VDD and the
+    # stack leaks nearly what M1 alone does
+    _, items = fold_entries(tmp_path)
+    found, devices, _ = items[0]
+    runner = clamp_study.Runner(tmp_path / "runs", TIMEOUT_S, "ihp-sg13g2")
+    stack = clamp_study.leakage(runner, FF_HOT, devices, found.run)
+    hand = spice.run(HEADER_DECK.format(fingers=27, width=54.0, header=40, header_width=200.0), tmp_path / "runs",
+                     TIMEOUT_S, ("current", "between"), name="hand")
+    alone = spice.run(OFF_DECK.format(fingers=27, finger=2.0, width=54.0), tmp_path / "runs", TIMEOUT_S,
+                      ("current",), name="alone")["current"]
+    header = spice.run(HEADER_DECK.format(fingers=27, width=54.0, header=40, header_width=200.0).replace(
+        "xn between", "vshort between 0 dc 0\n* xn between"), tmp_path / "runs", TIMEOUT_S, ("current",),
+        name="header")["current"]
+    assert stack == pytest.approx(hand["current"], rel=1e-6)
+    assert hand["between"] > 1.2 and 0.9 * alone < stack < alone
+    assert header > 5 * alone
 
 
 # the share
@@ -232,6 +326,26 @@ def test_the_study_fails_a_block_just_past_the_row(tmp_path):
     assert len(problems) == 1 and "the block leaks" in problems[0]
 
 
+def test_the_study_fails_the_committed_clamp_when_the_block_passes_the_row(tmp_path):
+    result = fake_result(tmp_path)
+    room = result.limit_a - clamp_study.outside(result.entries)
+    message = "with the clamp of specs/clamp.toml the block leaks"
+    inside = replace(result, specified_leakage_a=room * (1 - 1e-9))
+    assert inside.specified_block_a == pytest.approx(2e-6) and not any(message in item for item in inside.problems())
+    problems = replace(result, specified_leakage_a=room * (1 + 1e-9)).problems()
+    assert any(message in item and "above the disabled_ua row's 2000 nA" in item for item in problems)
+    table = clamp_study.leakage_rst(inside)
+    assert "block with the whole clamp of specs/clamp.toml\n     - 2000\n" in table
+
+
+def test_the_candidates_name_the_lesser_of_row_and_share(tmp_path):
+    result = fake_result(tmp_path)
+    assert "most of any candidate within the clamp's row of" in clamp_study.candidates_rst(result)
+    wide = replace(result, allocation_a=result.share_a * 2)
+    assert "within the clamp's share of" in clamp_study.candidates_rst(wide)
+    assert "(its row allows" in clamp_study.candidates_rst(wide)
+
+
 def test_the_command_exits_non_zero_on_a_problem(tmp_path, monkeypatch, capsys):
     result = fake_result(tmp_path, specified_leakage_a=1.5e-6)
     monkeypatch.setattr(clamp_study, "run", lambda *arguments, **keywords: result)
@@ -260,8 +374,11 @@ def test_a_missing_study_file_fails(tmp_path, capsys):
     (("most_fingers = 4000", "most_fingers = 4000.5"), "whole number"),
     (('device = "sg13_lv_pmos"', 'device = "sg13_hv_pmos"'), "device must be one of"),
     (("current_fraction = 0.01", "current_fraction = 0.01\nspare = 1"), "unknown keys spare"),
-    (("M4 = 24.0 }", "M4 = 25.0 }"), "no whole count of 2 um fingers"),
+    (("M4 = 36.0 }", "M4 = 35.5 }"), "no whole count of 2 um fingers"),
     (("fingers = 3\n", "fingers = 1.5\n"), "fingers must be a whole number"),
+    (("fingers = 40, length_um", "fingers = 40.5, length_um"), "core.header.fingers must be a whole number"),
+    (("header = { finger_width_um = 5.0,", "header = { finger_width_um = 12.0,"), "above the model's 10 um"),
+    (("fingers = 40, length_um = 0.13 }", "fingers = 40 }"), "core.header: missing length_um"),
 ])
 def test_a_garbled_study_file_fails(tmp_path, change, message):
     text = SPEC.read_text()
@@ -275,23 +392,23 @@ def test_a_garbled_study_file_fails(tmp_path, change, message):
 
 def test_the_committed_study_file_loads():
     study = clamp_study.load(SPEC)
-    assert study.core_widths_um == {"M1": 36.0, "M2": 36.0, "M3": 24.0, "M4": 24.0}
+    assert study.core_widths_um == {"M1": 60.0, "M2": 24.0, "M3": 36.0, "M4": 36.0}
+    assert study.core_header == clamp_study.Mos("sg13_lv_pmos", 5.0, 40, 0.13)
     assert study.pulse_end_s == pytest.approx(110e-9)
     assert study.conduction_corners[0] == "ss_hot"
 
 
 def test_a_missing_design_falls_back_and_the_table_says_so(tmp_path):
     study = study_with(tmp_path)
-    core = clamp_study.core_devices(study.design, study.core_finger_um, study.core_length_um, study.core_widths_um)
-    assert core.source == "plan estimate (design.json not found)"
-    assert core.devices["M1"].width_um == 36.0 and core.devices["M1"].fingers == 18
-    assert core.devices["M3"].width_um == 24.0
+    core = fallback(study)
+    assert core.source == "plan estimate (design.json not found)" and core.topology == "folded"
+    assert core.devices["M1"].width_um == 60.0 and core.devices["M1"].fingers == 30
+    assert core.devices["M2"].width_um == 24.0 and core.devices["M3"].width_um == 36.0
     table = clamp_study.leakage_rst(fake_result(tmp_path, core=core))
     rows = table.split("   * - ")
-    for name in ("M1 and M2", "M3 and M4"):
+    for name, width in (("M1 under MH", "60 um"), ("M2", "24 um"), ("M3 and M4", "36 um")):
         row = next(row for row in rows if row.startswith(name))
-        assert "plan estimate (design.json not found)" in row
-        assert ("36 um" if name == "M1 and M2" else "24 um") in row
+        assert "plan estimate (design.json not found)" in row and width in row
 
 
 def test_widths_come_from_design_json_where_it_exists(tmp_path):
@@ -316,6 +433,16 @@ def test_widths_come_from_design_json_where_it_exists(tmp_path):
      '"length_um": 0.13}}', "unit.ng must be a whole number"),
     ('{"instances": {"M1": 15, "M2": 15, "M3": 10, "M4": 10}, "unit": {"ng": 3, "finger_um": 2.0}}',
      "unit has no length_um"),
+    ('{"topology": "merged", "instances": {"M1": 15, "M2": 15, "M3": 10, "M4": 10}, "unit": {"ng": 3, '
+     '"finger_um": 2.0, "length_um": 0.13}}', "topology must be one of stacked, folded"),
+    ('{"topology": "folded", "instances": {"M1": 10, "M2": 4, "M3": 6, "M4": 6}, "unit": {"ng": 3, '
+     '"finger_um": 2.0, "length_um": 0.13}}', "a folded design needs the table fold.header"),
+    ('{"topology": "folded", "instances": {"M1": 10, "M2": 4, "M3": 6, "M4": 6}, "unit": {"ng": 3, '
+     '"finger_um": 2.0, "length_um": 0.13}, "fold": {"header": {"finger_um": 5.0, "fingers": 40}}}',
+     "fold.header has no length_um"),
+    ('{"topology": "folded", "instances": {"M1": 10, "M2": 4, "M3": 6, "M4": 6}, "unit": {"ng": 3, '
+     '"finger_um": 2.0, "length_um": 0.13}, "fold": {"header": {"finger_um": 5.0, "fingers": 40.5, '
+     '"length_um": 0.13}}}', "fold.header.fingers must be a whole number"),
 ])
 def test_a_garbled_design_fails(tmp_path, text, message):
     path = tmp_path / "design.json"

@@ -22,21 +22,21 @@ OFF = "not the working state"
 STAND_IN = """.subckt lna_a RFIN EN RFOUT VDD VSS
 {body}.ends
 """
-# cascode gates that follow EN
-CASCODES = """bcasc1 CASC1 VSS v = {casc1} * v(EN, VSS)
+# the header's drain and stage 2's cascode gate, which follow EN
+CASCODES = """bheader header VSS v = {header} * v(EN, VSS)
 bcasc2 CASC2 VSS v = {casc2} * v(EN, VSS)
 """
 
 # 1 pF charged from EN through R, and a supply current of idd at the lag node's full swing
 LAG_FARAD = 1e-12
-WORKING_A = 6.8e-3
+WORKING_A = 8.2e-3
 
 
-def lag(tau_s, idd_a=WORKING_A, scale="1", casc1=1.0, casc2=1.0):
+def lag(tau_s, idd_a=WORKING_A, scale="1", header=1.0, casc2=1.0):
     return (f"rlag EN lag {tau_s / LAG_FARAD!r}\n"
             f"clag lag VSS {LAG_FARAD!r}\n"
             f"bload VDD VSS i = {idd_a!r} * v(lag, VSS) / v(VDD, VSS) * {scale}\n"
-            + CASCODES.format(casc1=casc1, casc2=casc2))
+            + CASCODES.format(header=header, casc2=casc2))
 
 
 # series RLC from EN, ringing at a 40 ns period and decaying in 30 ns. The bench's 0.5 ns step
@@ -51,7 +51,7 @@ RINGING = (f"rring EN ring {RING_OHM!r}\n"
            f"lring ring lag {RING_HENRY!r}\n"
            f"clag lag VSS {LAG_FARAD!r}\n"
            f"bload VDD VSS i = {WORKING_A!r} * v(lag, VSS) / v(VDD, VSS)\n"
-           + CASCODES.format(casc1=1.0, casc2=1.0))
+           + CASCODES.format(header=1.0, casc2=1.0))
 
 DISABLED_OHM = 1e6
 
@@ -170,39 +170,39 @@ def test_enable_fails_when_the_operating_point_is_off(decks, tmp_path):
         settle_ns(decks, tmp_path, lag(10e-9, scale="u(time - 1n)"))
 
 
-@pytest.mark.parametrize("idd_a", [3.5e-3, 13.5e-3], ids=["3.5mA", "13.5mA"])
+@pytest.mark.parametrize("idd_a", [4.4e-3, 17.2e-3], ids=["4.4mA", "17.2mA"])
 def test_enable_takes_a_current_between_half_and_twice_the_design(decks, tmp_path, idd_a):
     found = settle_ns(decks, tmp_path, lag(10e-9, idd_a=idd_a))
     assert found == pytest.approx(10 * math.log(50), abs=SETTLE_TOLERANCE_NS)
 
 
-@pytest.mark.parametrize("idd_a", [3.3e-3, 13.7e-3], ids=["3.3mA", "13.7mA"])
+@pytest.mark.parametrize("idd_a", [4.2e-3, 17.4e-3], ids=["4.2mA", "17.4mA"])
 def test_enable_refuses_a_current_beyond_half_or_twice_the_design(decks, tmp_path, idd_a):
     with pytest.raises(spice.SpiceError, match=OFF):
         settle_ns(decks, tmp_path, lag(10e-9, idd_a=idd_a))
 
 
-@pytest.mark.parametrize("casc1, casc2", [(0.91, 1.0), (1.0, 0.91)])
-def test_enable_takes_cascode_gates_above_90_percent_of_vdd(decks, tmp_path, casc1, casc2):
-    found = settle_ns(decks, tmp_path, lag(10e-9, casc1=casc1, casc2=casc2))
+@pytest.mark.parametrize("header, casc2", [(0.91, 1.0), (1.0, 0.91)])
+def test_enable_takes_the_header_and_cascode_gate_above_90_percent_of_vdd(decks, tmp_path, header, casc2):
+    found = settle_ns(decks, tmp_path, lag(10e-9, header=header, casc2=casc2))
     assert found == pytest.approx(10 * math.log(50), abs=SETTLE_TOLERANCE_NS)
 
 
-@pytest.mark.parametrize("casc1, casc2", [(0.89, 1.0), (1.0, 0.89)])
-def test_enable_refuses_a_cascode_gate_below_90_percent_of_vdd(decks, tmp_path, casc1, casc2):
+@pytest.mark.parametrize("header, casc2", [(0.89, 1.0), (1.0, 0.89)])
+def test_enable_refuses_the_header_or_a_cascode_gate_below_90_percent_of_vdd(decks, tmp_path, header, casc2):
     with pytest.raises(spice.SpiceError, match=OFF):
-        settle_ns(decks, tmp_path, lag(10e-9, casc1=casc1, casc2=casc2))
+        settle_ns(decks, tmp_path, lag(10e-9, header=header, casc2=casc2))
 
 
 def test_enable_without_the_cascode_nets_fails(decks, tmp_path):
-    body = lag(10e-9).split("bcasc1")[0]
+    body = lag(10e-9).split("bheader")[0]
     with pytest.raises(spice.SpiceError):
         settle_ns(decks, tmp_path, body)
 
 
 def test_enable_without_a_supply_current_fails(decks, tmp_path):
     with pytest.raises(spice.SpiceError, match=OFF):
-        settle_ns(decks, tmp_path, CASCODES.format(casc1=1.0, casc2=1.0))
+        settle_ns(decks, tmp_path, CASCODES.format(header=1.0, casc2=1.0))
 
 
 # disabled

@@ -103,9 +103,10 @@ def test_every_merged_unit_has_its_own_middle_net_and_its_areas():
     lines = text.splitlines()
     lower = [line for line in lines if line.startswith("xm1_")]
     upper = [line for line in lines if line.startswith("xm2_")]
-    assert len(lower) == len(upper) == 15
+    count = design.instances["M1"]
+    assert len(lower) == len(upper) == count
     middles = [line.split()[1] for line in lower]
-    assert len(set(middles)) == 15 and [line.split()[3] for line in upper] == middles
+    assert len(set(middles)) == count and [line.split()[3] for line in upper] == middles
     assert drain == "middle1_1"
     assert all(line.endswith("as=1.44p ad=0.54p ps=9.44u pd=6.54u") for line in lower)
     assert all(line.endswith("as=0.54p ad=1.44p ps=6.54u pd=9.44u") for line in upper)
@@ -233,11 +234,12 @@ def test_lm_in_a_split_without_lm_fails():
 
 # design.json
 
-def test_the_committed_design_reads():
+def test_the_study_reads_the_stacked_design_that_the_fold_carries():
     design = middle_node.load_design(DESIGN)
-    assert design.instances == {"M1": 15, "M2": 15, "M3": 10, "M4": 10}
+    stacked = json.loads(DESIGN.read_text())["stacked"]
+    assert design.topology == "stacked" and design.instances == stacked["instances"]
     assert design.design_corner == "ss_hot"
-    assert design.spirals["LD1"].w == 7.5
+    assert design.spirals["LD1"].w == stacked["spirals"]["LD1"]["w"]
 
 
 def test_a_missing_design_fails(tmp_path):
@@ -260,7 +262,7 @@ def test_a_garbled_design_fails(tmp_path):
 ])
 def test_a_wrong_design_fails(tmp_path, change, message):
     data = json.loads(DESIGN.read_text())
-    change(data)
+    change(data["stacked"])
     path = tmp_path / "design.json"
     path.write_text(json.dumps(data))
     with pytest.raises(MiddleNodeError, match=message):
@@ -308,10 +310,50 @@ def test_the_plain_option_against_the_sizings_deck(inputs, tmp_path):
     runner = middle_node.Runner(tmp_path, TIMEOUT_S, "ihp-sg13g2")
     corner = inputs.limits.corner("ss_hot")
     found = middle_node.simulate(runner, "plain", inputs, corner, None, None, middle_node.spiral_resistors())
-    sized = next(item for item in json.loads(DESIGN.read_text())["both_stages"]
+    sized = next(item for item in json.loads(DESIGN.read_text())["stacked"]["both_stages"]
                  if item["corner"] == "ss_hot" and item["view"] == "kit")
     # the committed table is coarser than the sizing's, so the gates sit a few mV apart
     assert found.nf_db == pytest.approx(sized["nf_db"], abs=0.05)
     assert found.s21_db == pytest.approx(sized["s21_db"], abs=0.1)
     assert found.split.total == pytest.approx(found.split.factor - 1, rel=1e-4)
     assert found.split.parts["M2"] > found.split.parts["M1"]
+
+
+# the folded stage 1 beside the options
+
+CORNER_NAMES = [SimpleNamespace(name=name) for name in ("tt", "ss_hot", "ff_cold", "ff_hot")]
+
+
+def test_the_fold_is_read_at_every_corner_with_its_split_at_the_design_corner():
+    found = middle_node.folded_figures(DESIGN, CORNER_NAMES)
+    data = json.loads(DESIGN.read_text())
+    assert [item.corner for item in found] == ["tt", "ss_hot", "ff_cold", "ff_hot"]
+    hot = next(item for item in found if item.corner == "ss_hot")
+    kit = next(item for item in data["both_stages"] if item["corner"] == "ss_hot" and item["view"] == "kit")
+    assert hot.nf_db == kit["nf_db"] and hot.split.factor == data["noise_split"]["kit"]["noise_factor"]
+    assert all(item.split is None for item in found if item.corner != "ss_hot")
+
+
+def test_a_stacked_design_has_no_fold_to_show(tmp_path):
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(json.loads(DESIGN.read_text())["stacked"]))
+    assert middle_node.folded_figures(path, CORNER_NAMES) == ()
+
+
+@pytest.mark.parametrize("key", ["noise_split", "m1_points", "both_stages"])
+def test_a_fold_without_its_figures_fails(tmp_path, key):
+    data = json.loads(DESIGN.read_text())
+    data.pop(key)
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(MiddleNodeError, match="the folded design lacks"):
+        middle_node.folded_figures(path, CORNER_NAMES)
+
+
+def test_a_fold_without_the_stacked_design_fails(tmp_path):
+    data = json.loads(DESIGN.read_text())
+    data.pop("stacked")
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(MiddleNodeError, match="carries no stacked design"):
+        middle_node.load_design(path)

@@ -59,6 +59,43 @@ def test_cmim_just_below_the_least_side_fails():
         schematic.cmim_side_um(least * 0.99)
 
 
+def test_wide_rppd_against_the_kit_expression():
+    # the kit's rppd: 260 ohm a square on the width plus 6 nm, and 35 ohm um at each end
+    for ohms in (4.0, 19.0, 120.0):
+        width, length = schematic.wide_rppd_um(ohms)
+        drawn = 260 * length / (width + 0.006) + 2 * 35 / width
+        assert length == 0.5 and drawn == pytest.approx(ohms, rel=5e-3)
+
+
+@pytest.mark.parametrize("ohms, drawn", [(402.0, True), (402.1, False)])
+def test_wide_rppd_just_past_the_least_width_fails(ohms, drawn):
+    if drawn:
+        assert schematic.wide_rppd_um(ohms)[0] >= 0.5
+    else:
+        with pytest.raises(SchematicError, match="narrower than"):
+            schematic.wide_rppd_um(ohms)
+
+
+@pytest.mark.parametrize("value", [0.0, -4.0, math.nan])
+def test_wide_rppd_that_cannot_be_drawn_fails(value):
+    with pytest.raises(SchematicError, match="cannot be drawn"):
+        schematic.wide_rppd_um(value)
+
+
+def test_the_fold_is_drawn_with_its_header_feed_and_gate_feed():
+    text = schematic.lna_a(schematic.load(CASE), SHOWN)
+    for name, nets in (("MH", ("header", "ENB", "VDD")), ("RF", ("header", "feed")), ("CF", ("drain1", "source2")),
+                       ("Lf1", ("feed", "drain1")), ("Lf2", ("source2", "VSS")), ("RB2", ("BIAS1", "gate2")),
+                       ("CB2", ("gate2", "VSS")), ("CFEED", ("feed", "VSS"))):
+        lines = text[text.index(f"{{name={name}\n"):].splitlines()[1:]
+        # the element's stubs run to the next element that is not a label
+        end = next(index for index, line in enumerate(lines)
+                   if line.startswith("C {") and not line.startswith("C {lab_pin.sym}"))
+        labels = set(re.findall(r"lab=(\w+)", "\n".join(lines[:end])))
+        assert set(nets) <= labels, (name, labels)
+    assert "CASC1" not in text
+
+
 def test_rppd_at_its_ends_fails():
     with pytest.raises(SchematicError, match="not above"):
         schematic.rppd_length_um(140.0)

@@ -262,8 +262,8 @@ SIZING_TABLE = ROOT / "tests" / "cases" / "operating_sizing.json"
 DIODE_TABLE = ROOT / "tests" / "cases" / "diode_table.json"
 
 
-def small_intent(tmp_path, text=None):
-    text = text or SPEC.read_text()
+def small_intent(tmp_path, text=None, topology="stacked"):
+    text = (text or SPEC.read_text()).replace('stage_1 = "folded"', f'stage_1 = "{topology}"')
     text = text.replace('table = "build/esd/table.json"', f'table = "{DIODE_TABLE}"')
     text = text.replace("m2_instances = [8, 12, 16, 20]", "m2_instances = [8, 12]")
     (tmp_path / "specs").mkdir(exist_ok=True)

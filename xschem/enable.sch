@@ -26,13 +26,13 @@ Vvdd VDD 0 \{vdd\}
 * op takes the dc value, EN high, while the transient starts from the pwl with EN low
 Ven EN 0 dc \{vdd\} pwl(0 0 10n 0 10.1n \{vdd\})
 .control
-* working state, half to twice the core's 6.8 mA with the cascode gates near VDD
+* working state, half to twice the core's 8.6 mA with the header's drain and stage 2's cascode gate near VDD
 op
 let idd_final = -i(Vvdd)
 let casc_least = 0.9 * v(VDD)
-if idd_final gt 3.4m & idd_final lt 13.6m & v(xdut.casc1) gt casc_least & v(xdut.casc2) gt casc_least
+if idd_final gt 4.3m & idd_final lt 17.3m & v(xdut.header) gt casc_least & v(xdut.casc2) gt casc_least
 * the supply current stands for the core's drain current, because device currents are lost when signoff
-* renumbers an extraction. The bias cell's share, about 0.45 mA, settles ahead of the core.
+* renumbers an extraction. The bias cell's share, about 0.6 mA, settles ahead of the core.
 tran 0.5n 310n
 let band_error = abs(-i(Vvdd) / op1.idd_final - 1)
 let en_margin = v(EN) - 0.5 * v(VDD)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan of ``lna_a`` went to reviewers who had only the requirements and the plan. Each finding below has the case that failed, its severity, the fix taken or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet says so, and the part stands in ``signoff/pending``. Findings S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated. S3 to S15 come from probes run after the diode cells were drawn.
+Before any design work, the plan of ``lna_a`` went to reviewers who had only the requirements and the plan. Each finding below has the case that failed, its severity, the fix taken or the reason for none, and the test or run that covers it. A row whose covering test belongs to a part that is not built yet says so, and the part stands in ``signoff/pending``. Findings S1 and S2 come from a second reading of the plan and the specification, in which nothing was simulated. S3 to S15 come from probes run after the diode cells were drawn, S16 to S21 from a probe of the folded stage 1 and its review, and S22 to S24 from the layout budget of the fold.
 
 .. list-table::
    :header-rows: 1
@@ -161,13 +161,13 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - Step 2 fixed M2's width before step 6 chose the middle-node option, and the loop went back to step 4 only.
      - serious
      - Each option is sized from step 2 onward and the loop restarts at step 2.
-     - not built yet: the options of ``make middle-node`` keep the sized design from the density on (``lna_a:spec:*``)
+     - Superseded by the folded stage 1 (S16), which the sizing sizes from the density on. The stacked options stay in ``make middle-node`` on the stacked design that the sizing still writes beside the fold, and they are not re-sized.
 
    * - S10
      - ``out_of_reach`` belongs to a whole row, so an unmet NF at ss_hot leaves the other corners ungated.
      - serious
      - An own row with the same limit holds each binding row at the corners that meet it; a fault's row is one that the clean design meets.
-     - not built yet (``lna_a:spec:*``)
+     - Not needed while no row is called out of reach: in ``make check`` on the working tree of commit 0966294 on 2026-12-22 every binding row holds at every corner in both views (``lna_a`` page). ``signoff/pending`` lists each row of ``lna_a`` by item, so a row met on the schematic fails CI when it is missed. The prediction of ``m1_half_width`` names ``spec:s11_db``, which the clean design meets in the check; the fault is planted with the layout (``plumb:fault_m1_half_width``).
    * - S11
      - TopMetal2 at 125 C lowers a spiral's Q of 20 to 14.6 to 17.1.
      - serious
@@ -193,3 +193,48 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - serious
      - The extraction merge writes the ``inductor`` device with explicit capacitors for the leads and the body from kpex, and the model takes a parameter that leaves out its own oxide and substrate branch.
      - The parameter is built: ``branch=0`` in ``models/spiral.spice``, which agrees with the Python model in ``tests/test_spiral.py`` (run of 2026-12-21). The merge is not built yet (``plumb:extraction``).
+   * - S16
+     - In the stacked cascode M1 has 98 mV above VDSAT at ss_hot, and M2 and stage 2 carry about 70 % of F - 1.
+     - serious
+     - The sizing sizes a folded stage 1 (Lf1 and a damped feed, CF, Lf2) from the density on, and keeps the stacked cascode, Lm and the merged cascode as rows of the middle-node study.
+     - ``make size`` (``plumbguard/fold.py``, sizing page) and ``make check`` on the folded schematic on the working tree of commit 0966294 on 2026-12-22 (``lna_a`` page). Every binding row holds at every corner in both views, NF at ss_hot at 5.25 dB in the kit view and 5.35 dB in the junction view.
+   * - S17
+     - With EN low M1 and M2 are single off devices across the rail.
+     - serious
+     - An EN-gated PMOS header MH (200 um) sits in M1's feed, the leakage table counts the fold as drawn, and the clamp is re-sized from what the fold leaves.
+     - The clamp study (clamp page) finds that MH, leaking 2.5 uA by itself when off, holds the node above M1 near VDD, so M1 still leaks as a single device. A narrower header stacks but cannot carry M1's current (40 um reads 219 ohm at 4.5 mA at ss_hot). The clamp was therefore re-sized to the study's choice, a two-high stack of 301 fingers within a ``clamp_leak_ua`` row tightened to 0.54 uA, and ``disabled_ua`` holds at ff_hot, 1.384 uA in ``make check`` on the working tree of commit 0966294 on 2026-12-22 (``lna_a`` page).
+   * - S18
+     - Behind the DC blocks mu reads 1/\|S22\|, so mu at 1 is no margin, and loops behind CI and COUT are not seen by the ports.
+     - serious
+     - The feed is the least candidate whose low corner holds mu at least 1 from 1 to 50 GHz in both views at every corner with 5 fF from M1's drain to its gate; the check repeats that case in its own decks, and a kick bench strikes drain1, source2, gate2 and feed.
+     - The sizing's step 4 and the check's robustness and kick tables of ``make check`` on the working tree of commit 0966294 on 2026-12-22 (``lna_a`` page). ``tests/test_kick.py`` holds the decay rule on a Q of 2 tank (passes), a Q of 200 tank and a cancelled tank (fail) and an RC (no ringing). The feed's least candidate, 4 ohm, already holds, so mu stays a weak test of margin, as the finding says.
+   * - S19
+     - The NF margin at ss_hot is a few tenths of a dB and was measured with M1 above its mirror ratio.
+     - serious
+     - The margin is held against the junction view, and the sizing names each row that clears its limit by less than the allowance.
+     - The sizing's printout and ``design.json`` list the margins, and the check prints both views. In ``make check`` on the working tree of commit 0966294 on 2026-12-22 NF at ss_hot clears its limit by 0.15 dB in the junction view, less than the allowance, and the ``lna_a`` page says so.
+   * - S20
+     - RB2 of 9 kohm with 2 pF puts M2's gate past the enable allocation.
+     - serious
+     - RB2 is 2 kohm with 2 pF (4 ns).
+     - ``enable_ns`` at the four corners in ``make check`` on the working tree of commit 0966294 on 2026-12-22, 94.1 ns at worst, and in ``signoff run`` on the schematic (``lna_a`` page).
+   * - S21
+     - The replicas cannot reach the fold's drain voltages, which leaves M1 and M2 off their ratio.
+     - serious
+     - The replica's drain is held near VDD less the mirror's saturation voltage by a keeper, and the bias study prints each stage's current against its ratio at every corner and the power at ff_cold.
+     - ``make bias-study`` on the working tree of commit 0966294 on 2026-12-22 (bias page): every ratio within 0.8 to 1.2 (0.831 to 1.114) and the power row held at ff_cold (11.51 mW).
+   * - S22
+     - A compact layout of the fold loses the NF margin unless it keeps to a budget of gate resistance and node capacitance.
+     - serious
+     - The layout keeps the budget of the plan, and the sizing loops on the extraction of its own layout.
+     - not built yet: ``lna_a`` is not drawn (``plumb:extraction``, ``plumb:guard_ring_check``)
+   * - S23
+     - The diode cells put about 110 fF of wiring at the pad, which costs tenths of a dB of NF.
+     - serious
+     - The cells are redrawn for the least wiring that keeps the ESD path, and the sizing chooses the finger count by NF among cells of at least 2 kV.
+     - not built yet (the issue of the diode cells' wiring)
+   * - S24
+     - Six spirals couple, and no extractor sees it.
+     - serious
+     - Spirals of different stages keep 50 um apart, and the check runs the drawn top with the computed mutual inductances.
+     - not built yet: the top of ``lna_a`` is not drawn

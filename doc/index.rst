@@ -5,6 +5,7 @@ plumb-guard
    :maxdepth: 1
 
    lna_a
+   bias
    esd
    clamp
    spiral

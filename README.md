@@ -1,6 +1,6 @@
 # plumb-guard
 
-plumb-guard sizes inductively degenerated cascode LNAs on IHP SG13G2 whose input ESD diodes are part of the input match, and proves the method by drawing and signing off real blocks. The first block is `lna_a`, a 24 GHz LNA with a dual-diode input (JV_T from RFIN to VDD, JV_B from VSS to RFIN), an RC-triggered power clamp and an enable. The diode cells `esd_dp` and `esd_dn` and the supply clamp `clamp` are drawn and pass signoff's drc, lvs and pex, and the clamp holds its own rows at the four corners (described in `doc/clamp.rst`). `plumb-guard guard-rings` checks that every MOS and diode of a drawn cell sits in a closed guard ring tied to its supply. The spirals of the block are the kit's `inductor2` PCell, simulated with the project's own lumped model (`models/spiral.spice`, described in `doc/spiral.rst`), and `plumb-guard spiral-invert` turns an inductance into PCell parameters. `plumb-guard size specs/lna_a.toml` (`make size`) runs the sizing order of the input stage from the design intent, the locked limits and the diode table, on operating points and noise parameters that it sweeps in ngspice, and writes `build/lna_a/design.json` (described in `doc/sizing.rst`). The rest of `lna_a` stands in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN until the block is built.
+plumb-guard sizes inductively degenerated cascode LNAs on IHP SG13G2 whose input ESD diodes are part of the input match, and proves the method by drawing and signing off real blocks. The first block is `lna_a`, a 24 GHz LNA with a dual-diode input (JV_T from RFIN to VDD, JV_B from VSS to RFIN), an RC-triggered power clamp and an enable. The diode cells `esd_dp` and `esd_dn` and the supply clamp `clamp` are drawn and pass signoff's drc, lvs and pex, and the clamp holds its own rows at the four corners (described in `doc/clamp.rst`). `plumb-guard guard-rings` checks that every MOS and diode of a drawn cell sits in a closed guard ring tied to its supply. The spirals of the block are the kit's `inductor2` PCell, simulated with the project's own lumped model (`models/spiral.spice`, described in `doc/spiral.rst`), and `plumb-guard spiral-invert` turns an inductance into PCell parameters. `plumb-guard size specs/lna_a.toml` (`make size`) sizes `lna_a`, a folded stage 1 and a stacked stage 2, from the design intent, the locked limits and the diode table, on operating points and noise parameters that it sweeps in ngspice, and writes `build/lna_a/design.json` and the schematic (described in `doc/sizing.rst`). `plumb-guard check` (`make check`) runs the block's benches on that schematic with the extracted diode cells at the four corners and goes back round the sizing with the simulated Zs at the pad (described in `doc/lna_a.rst`). The layout of `lna_a` and the rest of its rows stand in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN until the block is drawn.
 
 ## Set-up
 
@@ -29,7 +29,7 @@ numpy, scipy, sympy, scikit-rf, klayout and pytest come from PyPI at the version
 
 | Path | Contents |
 |---|---|
-| `plumbguard/` | the tool: diode generator, supply clamp (schematic writer, layout generator, leakage and candidate study), guard-ring check, junction capacitance, diode table, ngspice runner, reference table, spiral model and its inversion, the second methods of the spiral model (Greenhouse sum, filament and capacitance solves), the spiral test cell and its own check, the input-network equations, noise parameters and their fit, swept operating points, gate resistance, and the sizing order |
+| `plumbguard/` | the tool: diode generator, supply clamp (schematic writer, layout generator, leakage and candidate study), guard-ring check, junction capacitance, diode table, ngspice runner, reference table, spiral model and its inversion, the second methods of the spiral model (Greenhouse sum, filament and capacitance solves), the spiral test cell and its own check, the input-network equations, noise parameters and their fit, swept operating points, gate resistance, the sizing order and the folded stage 1, the schematic writer, the bias cell and its study, the middle-node study, and the check of lna_a with its loop, robustness case and kick bench |
 | `specs/` | design intent: `lna_a.toml` for the sizing, `clamp.toml` and `clamp_study.toml` for the supply clamp, diode geometry, the table's finger counts, the spiral test cell and the spiral table's geometries |
 | `xschem/` | schematics, testbenches, the project's spiral symbol and the clamp's symbol |
 | `models/` | `spiral.spice`, the spiral model that the benches and every simulation of `signoff run` read |

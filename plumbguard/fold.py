@@ -103,16 +103,6 @@ def load(section, where):
 
 # current density of M1 in the fold
 
-@dataclass(frozen=True)
-class FoldPoint:
-    corner: str
-    density: float
-    vds1: float
-    vdsat1: float
-    fmin_db: float
-    ft: float
-
-
 def m1_vds(corner, drop_v):
     return corner.vdd - drop_v
 
@@ -128,7 +118,7 @@ def density_points(table, corners, factors, density, frequency, drop_v):
             point = table.point(corner.name, vds, local)
         except operating.OperatingError as error:
             return None, f"outside the sweep at {corner.name} ({error})"
-        found.append(FoldPoint(corner.name, local, vds, point.vdsat, point.noise.fmin_db, point.ft))
+        found.append(sizing.CornerPoint(corner.name, local, vds, point.vdsat, point.noise.fmin_db, point.ft))
     slow = [item for item in found if item.ft < frequency]
     if slow:
         return None, f"fT {slow[0].ft / 1e9:.1f} GHz at {slow[0].corner}, below {frequency / 1e9:g} GHz"

@@ -9,7 +9,7 @@ TOOL := $(PY) -m plumbguard
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := esd_dp esd_dn
-BENCHES := clamp_leak clamp_ramp clamp_pulse sparam noise bias_bench enable disabled
+BENCHES := clamp_leak clamp_ramp clamp_pulse sparam noise bias_bench enable disabled iip3 ramp tlp
 SYMBOLS := $(wildcard xschem/*.sym)
 VARIANTS := esd_dp_n25 esd_dp_n75 esd_dp_comb5 esd_dn_n25 esd_dn_n75 esd_dn_comb5
 SOURCES := $(wildcard plumbguard/*.py)

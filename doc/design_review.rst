@@ -144,7 +144,7 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - Within a 1 uA leakage share a two-high clamp holds the rail at 4 V to about 0.43 A at ss_hot, far from 1.33 A.
      - minor
      - Finger width and stack are swept, and the datasheet states the clamp-limited level beside the diodes' estimate; the 4 V pad rows are expected unmet.
-     - The candidates table of ``make clamp-study`` at commit 8fc43c5: a two-high stack of 612 x 1 um fingers conducts 0.617 A at 3 V at ss_hot within 1.03 uA, against 0.201 A for the best single device, and the stretch row ``clamp_rail_v`` reads 4.2 to 5.2 V under 1.33 A on the extraction. The narrow-finger gain rests on the kit model.
+     - The candidates table of ``make clamp-study`` on the working tree of commit 0966294 on 2026-12-22: on the folded core the two-high stack of 301 x 1 um fingers conducts 0.303 A at 3 V at ss_hot within 0.54 uA, against 0.098 A for the best single device, holds the rail at 4 V to 0.390 A (0.58 kV), and the stretch row ``clamp_rail_v`` reads 5.9 to 6.7 V under 1.33 A on the extraction. The block's own pulse bench (``xschem/tlp.sch``, ESD page) does not finish at 1.33 A on the kit's diode models, and ``plumb-guard tlp-level`` finds the ND level below 5.2 mA on them, set by JV_B's forward resistance on its card rather than by the clamp. The narrow-finger gain rests on the kit model.
    * - S7
      - A two-stage cascode found by a worst-corner search reaches NF 7.0 dB and S21 9.35 dB at ss_hot.
      - serious

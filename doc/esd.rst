@@ -96,9 +96,61 @@ Sign-off
 
 ``signoff run signoff/lna_a.toml`` on 2026-12-21 passed drc, lvs, pex, lock, rebuilt and faults for all eight diode cells, with ``lna_a`` itself open under its pending rows. The planted fault ``esd_dn_finger_deleted`` (``tests/faults/esd_dn_finger_deleted.patch``) draws ``esd_dn`` with 49 fingers against its schematic's 50, and lvs catches it.
 
+Pulse testbench
+---------------
+
+The bench ``xschem/tlp.sch`` forces 1.33 A into RFIN of the unpowered block, rising in 10 ns, flat to 110 ns and falling in 10 ns, with EN at VSS and RFOUT open. It runs four transients. In PS and PD the pulse is positive, and in NS and ND negative. VSS is the return in PS and NS, and VDD in PD and ND. The returning rail sits on ground through 1 mohm, and the floating one through 1 Gohm, which carries 1 uA at 1 kV. Each pad figure is the peak of \|V(RFIN) - V(return)\| from 0 to 120 ns, so the negative modes read as magnitudes. The bench also prints the peaks of M1's \|V(gate1) - V(source1)\| and \|V(gate1) - V(drain1)\| in each mode (``m1_vgs_ps_v`` and so on). Because the pulse is the only source, the corner's supply is not used.
+
+The thin-oxide sg13_lv_nmos is limited to 1.6 V between gate and source, gate and drain, and gate and bulk by the safe-operating-area limits of its cards in the kit's SG13G2_dev MOS model library (PSP 103.6, revision 200310). M1's printed peaks are compared with that figure. The kit's models have no oxide breakdown, so a peak above it is a figure of the model only.
+
+The kit's diode cards are fitted for reverse bias. Their series resistance scales with area (2.19e5 ohm um2 in ``darea``, 1.73e5 ohm um2 in ``dparea``) and their high-injection knee is low, so a 50-finger cell reads about 1.5 kohm in forward conduction. A single ``esd_dp`` on these cards, driven from RFIN with VDD on ground, reads 2031 V at 1.33 A and 16.4 V at 10 mA at tt (a direct ngspice run of the cell's schematic netlist on 2026-12-22). On the whole block at 1.33 A the transient does not finish. The circuit of the tt deck that signoff writes, run directly in ngspice, advanced 0.28 ns of the PS transient in 11.6 minutes, and ``signoff sim signoff/lna_a.toml tlp --schematic --corner tt`` was stopped after 20 minutes without a figure. The bench is therefore not a ``[[bench]]`` of ``signoff/lna_a.toml``, and the four pad rows, stretch rows that gate nothing, read "not measured". The schematic of each diode cell holds only its diodes, without the wiring and contacts of the drawn cell, so these figures are bound to the kit's models twice over.
+
+Clamp-limited level
+-------------------
+
+``plumb-guard tlp-level`` runs the same bench in PS and ND alone at each corner and finds the largest pulse that keeps the pad within the 4 V of the pad rows. It halves from 1.33 A as many times as the clamp study does (8, to 5.2 mA) with the clamp study's own halving. It runs the least pulse first, so a level below it is stated as such and never returned as zero. The HBM estimate is the current times 1.5 kohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ND: largest pulse (A)
+     - ND: HBM estimate (kV)
+     - ND: pad at 5.2 mA (V)
+     - ND: M1's \|VGS\| at 5.2 mA (V)
+     - PS: largest pulse (A)
+   * - tt
+     - below 0.0052
+     - below 0.008
+     - 10.7
+     - 5.68
+     - not found, the least pulse ran 25 minutes unfinished
+   * - ss_hot
+     - below 0.0052
+     - below 0.008
+     - 10.5
+     - 6.00
+     - not found, the least pulse ran 13 minutes unfinished
+   * - ff_cold
+     - below 0.0052
+     - below 0.008
+     - 10.8
+     - 5.27
+     - not run
+   * - ff_hot
+     - below 0.0052
+     - below 0.008
+     - 10.4
+     - 5.27
+     - not run
+
+The ND figures are from ``plumb-guard tlp-level build/benches/tlp.spice --mode nd --output build/tlp_nd --workers 1`` on the schematic netlist of ``lna_a``, with the kit's diode models, on the working tree of commit a9bdde1 on 2026-12-22. Even the least pulse of 5.2 mA takes the pad to 10.4 to 10.8 V at every corner, about 2 kohm, which is the forward resistance of JV_B on the kit's ``dantenna`` cards and not that of the clamp. On the kit's models the block's level in ND therefore lies below 5.2 mA, or 7.8 V as I x 1.5 kohm, and M1's gate already sees 5.3 to 6.0 V against its 1.6 V limit at that current. In PS the run of the least pulse (``--mode ps``, one corner each) was stopped unfinished after 25 minutes at tt and 13 minutes at ss_hot, where each ND run took about 4 s, and ff_cold and ff_hot were not run, so no PS level is stated. PS crosses JV_T on the ``dpantenna`` cards, which read about 1.5 kohm by themselves, so the PS level on these models is expected near the ND one, but that was not measured.
+
+The kit's models leave out what decides the level at these currents. Neither the diode cards nor the MOS cards describe snapback, second breakdown, self-heating or the conductivity modulation that lowers a diode's resistance at high current, and the diode cards' series resistance is a fit to reverse-bias data. The clamp-limited level of the supply path alone is 0.390 A at ss_hot, or 0.58 kV (the clamp page), and the 50-finger diodes' transferred It2 is 1.80 A, or 2.70 kV (the diode table). The datasheet must state both beside the figure above, and say that the block's figure is bound to the kit's diode models.
+
 Not covered
 -----------
 
-- No TLP or HBM pulse is simulated. The kit's diode models are fitted for reverse bias, and the It2 column is the transfer above.
+- No pulse on the block finishes at 1.33 A on the kit's models, and no junction-only view of the diodes under forward conduction is run. The It2 column is the transfer above.
 - The guard ring of each cell is drawn closed, and the project's guard-ring check passes every finger of both cells (described on the clamp page).
 - The current density in the Metal1 strips during a pulse is not computed.

@@ -99,7 +99,7 @@ The cell ``bias`` (bias page) holds a V_GS/R reference on rppd with a start-up d
 Testbenches
 -----------
 
-The benches are xschem testbenches that the Makefile netlists into ``build/benches``, and signoff runs them at the four corners (``[[bench]]`` entries ``sparam``, ``noise``, ``bias``, ``enable`` and ``disabled``).
+The benches are xschem testbenches that the Makefile netlists into ``build/benches``, and signoff runs them at the four corners (``[[bench]]`` entries ``sparam``, ``noise``, ``bias``, ``enable``, ``disabled``, ``iip3`` and ``ramp``).
 
 .. list-table::
    :header-rows: 1
@@ -122,8 +122,23 @@ The benches are xschem testbenches that the Makefile netlists into ``build/bench
    * - ``disabled`` (``xschem/disabled.sch``)
      - operating point, EN at 0 V, 50 ohm at both ports
      - ``idd_ua``
+   * - ``iip3`` (``xschem/iip3.sch``)
+     - a transient with EN high from the start, from the operating point: two tones at 23.9 and 24.1 GHz of equal available power from 50 ohm, into 50 ohm, -50 dBm each until 20 ns and -40 dBm after (``pin_lo_dbm``, ``pin_hi_dbm``); the step at most 0.5 ps, ``reltol=1e-4``; ``linearize`` onto 2.5 ps and a DFT on exact 100 MHz bins over 10 to 20 ns and 25 to 35 ns, whole periods of both tones and of their 200 MHz spacing
+     - ``iip3_dbm``, the lesser of Pin + (Pfund - PIM3) / 2 at the two levels, each from the larger IM3 product and the tone beside it, printed only if the two agree within 1 dB, IM3 rises by 3 dB/dB within 0.3 and stands 20 dB above the floor (the bins at 23.6, 23.8, 24.0, 24.2 and 24.4 GHz, where no odd-order product falls); for the record ``gain_lo_db``, ``gain_hi_db`` (the tones' mean), ``pim3_lo_dbm``, ``pim3_hi_dbm``, ``floor_lo_dbm``, ``floor_hi_dbm``, ``iip3_lo_dbm``, ``iip3_hi_dbm``, ``im3_slope``, ``spread_db`` and ``margin_db``
+   * - ``ramp`` (``xschem/ramp.sch``)
+     - transient with VDD rising linearly from 0 V to the corner's supply in ``rise`` (10 us, or 1 us for power-gated use) and held for 8 us, EN at 0 V or following VDD (``en`` 0 or 1), 50 ohm at both ports
+     - ``peak_ua``, the greatest supply current less the current at the end of the hold, with EN's source counted while EN follows VDD, and ``final_ua``, that final current. No figure is printed when the current moves by more than 0.1 uA in the last microsecond.
+   * - ``tlp`` (``xschem/tlp.sch``), not run by signoff
+     - the block unpowered with EN at VSS; 1.33 A into RFIN, rising in 10 ns, flat to 110 ns and falling in 10 ns, in four transients: PS and PD positive with VSS or VDD as the return, NS and ND negative with VSS or VDD as the return; the returning rail sits on ground through 1 mohm and the floating one through 1 Gohm
+     - ``pad_ps_v``, ``pad_pd_v``, ``pad_ns_v``, ``pad_nd_v``, the peak of \|V(RFIN) - V(return)\| from 0 to 120 ns; ``m1_vgs_*_v`` and ``m1_vgd_*_v``, the peaks of M1's \|V(gate1) - V(source1)\| and \|V(gate1) - V(drain1)\| in each mode
 
 The measurements are tested in ``tests/test_lna_benches.py`` on stand-ins of known figures. A matched 6 dB pad reads S21 -5.99936 dB, S11 -85.69 dB and mu 3.979456 as computed by hand, and its NF reads 6.11171, 7.06888 and 5.30994 dB at 27, 125 and -40 C (F = 1 + (L - 1) T / 290). The same pad with its source left at the circuit temperature reads 6.14876 and 7.37585 dB, which the test refuses. A stage whose least mu of 1/3 lies at 10 or 40 GHz checks the minimum over the grid, and 144 ohm across the supply reads 10.0 mW at 1.2 V. A grid without 24 GHz, an open through path and a negative noise resistor each void the run. ``tests/test_lna_enable.py`` holds the enable bench to tau ln 50 for a supply current that follows EN through one pole, takes the last entry of a ringing current, takes the final value from the operating point rather than from the transient's end, and fails a current that never settles, one that leaves the band, a current just outside 4.3 or 17.3 mA, and an operating point whose header drain or CASC2 sits below 0.9 VDD. The enable bench measures the whole supply current, bias cell included, because device currents cannot be probed on an extraction.
+
+``tests/test_lna_iip3.py`` holds the iip3 bench to memoryless stand-ins, whose reading it computes by numpy's FFT of the bench's own grid. A cubic i = g1 v + g3 v^3 of 0.28 S and -37.33 A/V^3 behind a matched input has A_IIP3^2 = 4/3 abs(g1/g3) = 0.01 V^2 at RFIN, -10 dBm by hand, and reads -9.977 and -9.988 dBm at the two levels (exactly -10.001 and -10.013, the fundamental's own compression included), and the same at -45 and -35 dBm set by parameter. Behind a 100 ohm input the same cubic reads 2.5 dB lower, -12.50 dBm by hand, because IIP3 refers to the source's available power. The 0.5 ps step takes 0.055 dB off IM3 alike at both levels, and it goes as the step squared. A linear stand-in, memoryless or into a tank at 24 GHz, shows IM3 at -261.5 and -254.6 dBm at the two levels, the arithmetic's own floor, 140 and 163 dB under the least IM3 of the block (ss_hot, below), and prints no figure: its levels disagree by about 12 dB and its IM3 rises by less than 1 dB/dB. A tanh compressed by 3.6 dB at the upper level prints none, as does a cubic whose fifth-order term holds IM3 back by as much as the gain falls (4.0 dB), so that the levels agree within 0.06 dB while IM3 rises by 2.59 dB/dB, and one whose fifth-order term sets the levels 1.05 dB apart at a slope of 2.79, while 0.95 dB passes. A gain that follows EN reads in full, a window cut short fails, and a figure that is missing, nan, garbled or printed twice fails the reading.
+
+``tests/test_lna_ramp.py`` holds the ramp bench to C V/t for 10 pF within 0.01 % at 1.08, 1.2 and 1.32 V, at both rise times and in both states of EN. It reads no peak for a resistor, 1.2 uA above 9.02 mA for 133 ohm beside 10 pF, 12 mA for a 100 ohm switch that conducts while VDD rises, and the greater of two switched windows in either order. EN's current is counted only with EN on VDD. A capacitor at 0.99 and 1.01 of the row's limit reads on either side of it, an RC whose current moves by 0.09 uA in the last microsecond reads its hand figures, and one that moves by 0.11 uA prints nothing. A shorted supply, a transient that aborts, a run past its time-out and a stand-in that ngspice cannot read each fail.
+
+The ``tlp`` bench has no supply, so it never uses ``{vdd}``, and the pulse is its only source. It is netlisted with the others but is not a ``[[bench]]`` of ``signoff/lna_a.toml``. At 1.33 A the transient on the kit's diode models does not finish (ESD page), and the four locked pad rows carry no reason for a bench that leaves the corner's supply unused, so signoff accepts the bench only one corner at a time. The pad rows therefore read "not measured". Its measurements are tested in ``tests/test_lna_tlp.py`` on stand-ins netlisted at test time. With resistors from RFIN to each rail, 1.33 A reads 1.33 A times the resistor to the returning rail in each mode (3 and 2 ohm, and the same swapped), and 3.01 ohm reads 4.003 V against 3.99 V for 3 ohm. A diode from RFIN to VDD with a 1 ohm clamp holds PS and PD within the diode's drop of 1.33 V and 0 V while NS and ND read about 1.33 kV through 1 kohm, and a diode from VSS to RFIN gives the mirror image. M1's figures are checked on the same stand-ins. A stand-in without M1's nets, a circuit that cannot be solved and a run cut by its time-out each fail. The clamp-limited level that ``plumb-guard tlp-level`` finds from the bench is on the ESD page.
 
 Results on the schematic
 ------------------------
@@ -180,6 +195,102 @@ signoff runs the binding rows on the schematic while ``lna_a`` has no layout. Th
      - 1.384
 
 S21, mu, power, the enable time and the disabled current hold at every corner, and every mismatch sample at tt holds them too. S11 misses at every corner by about 3 dB, and NF at ss_hot reads 5.61 dB, because the schematic of each diode cell holds only its diodes. At 24 GHz the kit's diode models show about 0.3 fF between them, while the input network was sized for the pad of the extracted cells, 110 fF in the kit view and 154 fF in the junction view, the drawn wiring of both cells included. The schematic therefore shows a pad that the layout will not have, and its S11 and NF are not the figures that the extraction will give. The tool's check below runs the same benches with the extracted diode cells. The least mu reads 1.000 at every corner (1.000003 at ff_cold), at the low end of the grid, where the blocked input reflects almost all of the power.
+
+Two-tone IIP3
+-------------
+
+The stretch row ``iip3_dbm`` (at least -10 dBm) on the schematic, from ``signoff sim signoff/lna_a.toml iip3 --schematic`` on the working tree of commit a9bdde1 with the iip3 bench on 2026-12-22 (``build/signoff/lna_a.sim.iip3/spec/values.csv``). Levels are the available power of each tone; IM3 is the larger product; the floor is the largest of the five bins where no odd-order product falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at -50 dBm (dB)
+     - IM3 at -50 / -40 dBm (dBm)
+     - Floor at -50 / -40 dBm (dBm)
+     - IIP3 at -50 / -40 dBm (dBm)
+     - Slope (dB/dB)
+     - IM3 over the floor (dB)
+     - ``iip3_dbm``
+   * - tt
+     - 16.93
+     - -111.54 / -81.28
+     - -141.13 / -127.62
+     - -10.69 / -10.83
+     - 3.026
+     - 29.6
+     - -10.83
+   * - ss_hot
+     - 11.76
+     - -121.58 / -91.53
+     - -164.38 / -145.57
+     - -8.26 / -8.29
+     - 3.006
+     - 42.8
+     - -8.29
+   * - ff_cold
+     - 19.65
+     - -102.99 / -71.94
+     - -134.34 / -116.95
+     - -13.75 / -14.30
+     - 3.105
+     - 31.3
+     - -14.30
+   * - ff_hot
+     - 13.90
+     - -116.73 / -86.20
+     - -144.23 / -132.70
+     - -9.72 / -10.00
+     - 3.053
+     - 27.5
+     - -10.00
+
+The row holds at ss_hot and ff_hot, at ff_hot by 0.001 dB, and misses at tt by 0.83 dB and at ff_cold by 4.30 dB. It falls as the gain rises: IIP3 plus the gain, the intercept at the output, stays between 3.5 and 6.1 dBm. At ff_cold the levels disagree by 0.55 dB and IM3 rises by 3.10 dB/dB, so the upper level is leaving the weak-signal region, and the figure is the lesser, the upper level's. The gain of the tones at -50 dBm is S21 of the sparam bench (16.97, 11.78, 19.70 and 13.93 dB) within 0.05 dB, so the available power and the 50 ohm load are the ports' own.
+
+The lower level is as low as the floor allows: IM3 stands 27.5 dB over it at worst (ff_hot), and at -60 dBm only 7.6 dB at tt. In trial runs at tt with the deck changed by hand, the lower level's IM3 moved by 0.27 dB at most between windows that start 5 to 20 ns after the tones and by 0.1 dB from 10 ns on, while its floor fell from -133 dBm at 5 ns to -141 dBm at 10 ns. With Newton's default reltol of 1e-3, IM3 moved by up to 0.55 dB and the upper level's floor rose to -110 dBm; reltol 1e-4 takes no more steps. A 0.7 ps step moved the figure by 0.13 dB and a 1 ps step IM3 by up to 0.9 dB. A corner takes 2 min 40 s alone, and the four corners 4 min 41 s on two cores (``taskset -c 0,1``), each a 35 ns transient of 70000 steps.
+
+A second method at tt, which uses no IM3 bin, is the compression of the tones: a cubic takes 3 (A/A_IIP3)^2 off each of two equal tones, so IIP3 = Pin - 10 log10((1 - 10^(-dG/20)) / 3). The bench's gain at -60 dBm, 16.930 dB, and at -35 dBm, 16.828 dB (``--corner tt --at pin_lo_dbm=-60 --at pin_hi_dbm=-30`` and ``--at pin_lo_dbm=-45 --at pin_hi_dbm=-35``), give -10.9 dBm against -10.83 dBm from IM3. At -30 dBm (16.508 dB), where the fifth order is already felt, they give -12.0 dBm, and the same runs read IIP3 -10.77 dBm from IM3 at a third level, -45 dBm, 39.5 dB over its floor.
+
+Supply ramp
+-----------
+
+The figures below are from ``signoff sim signoff/lna_a.toml ramp --schematic`` on the working tree of commit a9bdde1 on 2026-12-22, 16 runs in 2 min 24 s on two cores (about 7 s for a 10 us ramp and 28 s for a 1 us ramp, 39 s for one corner). The row ``ramp_ua`` holds the 10 us figure with EN low and with EN on VDD, and its limit and reason are given with the row in ``signoff/lna_a.toml``. The 1 us figures are the stretch row ``ramp_fast_ua``, which is printed only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - EN low, 10 us (uA)
+     - EN on VDD, 10 us (uA)
+     - EN low, 1 us (uA)
+     - EN on VDD, 1 us (uA)
+     - Final, EN on VDD (mA)
+   * - tt
+     - 0.732
+     - 15.19
+     - 7.31
+     - 154.0
+     - 9.087
+   * - ss_hot
+     - 0.645
+     - 8.04
+     - 6.73
+     - 62.5
+     - 7.949
+   * - ff_cold
+     - 0.777
+     - 16.85
+     - 7.51
+     - 165.1
+     - 9.836
+   * - ff_hot
+     - 1.059
+     - 14.61
+     - 13.01
+     - 149.0
+     - 8.651
+
+With EN low the figure is the charging current of about 6 pF, most of it CSUP, and it grows about tenfold on the 1 us ramp. At ff_hot M1's drain, behind the open header, charges through the header's leakage and reaches its final 1.30 V within about 4 us after the 1 us ramp ends, and the supply current falls to the disabled current of 1.38 uA with it (a copy of that run's deck that also wrote the node voltages). With EN on VDD the peak falls at the end of the ramp, and the figure grows about tenfold on the 1 us ramp (7.8 times at ss_hot). The bias outputs then stand slightly above their final values (BIAS1 and BIAS3 by about 0.2 mV at tt on the 10 us ramp, in a second copy of the deck), so the core's drain currents run about 0.2 % high and come back to within 1 uA of the final current 50 ns after the ramp ends. No run comes near the milliamperes of a clamp that fires. With EN on VDD the 1 us figure misses the 10 us row's limit at tt, ff_cold and ff_hot, which the binding row of power-gated use will have to take into account.
 
 The tool's check
 ----------------
@@ -245,4 +356,5 @@ Not covered yet
 ---------------
 
 - ``lna_a`` is not drawn, so no row is judged on its extraction, and the layout budget of finding S22 is not yet held against a drawn cell.
-- The iip3 and tlp benches of the stretch rows are not built.
+- The tlp bench of the stretch rows ``pad_ps_v`` to ``pad_nd_v`` is not run by signoff (see the ESD page).
+- The 1 us supply ramp of power-gated use has only the stretch row ``ramp_fast_ua``, and its binding row belongs to the next release.

@@ -324,6 +324,32 @@ def clamp_study_command(arguments):
                   "tables and study.json")
 
 
+def tlp_level_command(arguments):
+    import time
+
+    from . import tlp
+
+    start = time.monotonic()
+    generated = (f"{tlp.COMMAND} {arguments.bench} --netlist {arguments.netlist} --limits {arguments.limits} "
+                 f"--spec {arguments.spec}"
+                 + "".join(f" --corner {name}" for name in arguments.corner or [])
+                 + "".join(f" --mode {name}" for name in arguments.mode or [])
+                 + f" --output {arguments.output}")
+    try:
+        levels, runs = tlp.run(arguments.bench, arguments.netlist, arguments.limits, arguments.spec, arguments.output,
+                               arguments.workers, arguments.timeout, arguments.corner,
+                               arguments.mode or tlp.LIMITED)
+    except tlp.TlpError as error:
+        print(f"plumb-guard: {error}", file=sys.stderr)
+        return 1
+    tlp.save(levels, arguments.output, generated)
+    for item in levels:
+        print(item.text())
+    print(f"{runs} ngspice runs on {arguments.workers} workers in {time.monotonic() - start:.1f} s, levels.rst and "
+          f"levels.json written to {arguments.output}")
+    return 0
+
+
 def bias_study_command(arguments):
     from . import bias_study
 
@@ -474,6 +500,18 @@ def main(argv=None):
     command.add_argument("--workers", type=int, required=True, help="ngspice runs at a time")
     command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
     command.set_defaults(run=clamp_study_command)
+    command = commands.add_parser("tlp-level", help="the largest pulse in PS and ND that keeps the pad within its "
+                                  "rows, at each corner")
+    command.add_argument("bench", help="the netlisted pulse bench, such as build/benches/tlp.spice")
+    command.add_argument("--netlist", default="build/netlist/lna_a.spice", help="lna_a and its cells")
+    command.add_argument("--limits", default="signoff/lna_a.limits.toml", help="corners and the pad rows")
+    command.add_argument("--spec", default="specs/clamp_study.toml", help="the clamp study, for its count of halvings")
+    command.add_argument("--corner", action="append", help="a corner to run, all of them when none is given")
+    command.add_argument("--mode", action="append", choices=("ps", "nd"), help="a mode to run, both when none is given")
+    command.add_argument("--output", required=True, help="folder of levels.rst, levels.json and the runs")
+    command.add_argument("--workers", type=int, required=True, help="ngspice runs at a time")
+    command.add_argument("--timeout", type=float, default=600.0, help="seconds allowed to each ngspice run")
+    command.set_defaults(run=tlp_level_command)
     command = commands.add_parser("bias-study", help="the bias cell's two references over the corners, and the choice")
     command.add_argument("spec", help="study inputs, such as specs/bias_study.toml")
     command.add_argument("--output", required=True, help="folder of table.rst, study.json and the runs")

@@ -156,7 +156,7 @@ The printout numbers the steps of the fold as below.
      - for each density, stage-1 share and M2/M1 ratio, the power row's current divided by the largest bias factor is shared out by ``fold.stage_1`` (M1 and M2 together) and the rest of ``fold.stages`` (stage 2). M1 takes I1 / (1 + ratio) at the density in whole instances, M2 the ratio of M1's count, and both run at one density. M3 is sized at stage 2's density and M4 by its ratio. Steps 5 to 7 are run with the least feed, the input stage is predicted and both stages are simulated at every corner in both views. The build kept is the one of least worst-corner NF among those whose worst-corner S21 holds 10 dB, or of highest worst-corner S21 when none does. A tie goes to the lower density, then share, then ratio. A build that cannot be sized is printed with the reason and left out. M1's gate is then split as above.
    * - 4
      - damped feed
-     - each resistance of ``fold.feed_ohm`` from the least, at its low corner and with 5 fF added from M1's drain to its gate, in the stability deck of the build of step 3 (S parameters from 1 to 50 GHz at 50 points) at every corner in both views. The least resistance whose least mu is at least 1 is kept, or the largest, flagged as unmet, when none is. The drop at M1's highest current is printed and flagged when it passes ``fold.drop_v``. The build is then made again with the chosen feed and must keep its instance counts.
+     - each resistance of ``fold.feed_ohm`` from the least, at its low corner and with 5 fF added from M1's drain to its gate, in the stability deck of the build of step 3 (S parameters from 1 to 50 GHz at 50 points) at every corner in both views. The least resistance whose least mu is at least 1 is kept, or the largest, flagged as unmet, when none is. The drop at M1's highest current is printed and flagged when it passes ``fold.drop_v``. When the chosen feed is not the first, on which step 3 built, the build is made again with it and must keep its instance counts; otherwise the build of step 3 stands.
    * - 5
      - CGS, LS, LG, CI at ss_hot
      - against the pad's design view, whose C1 is the midpoint of the kit and junction views. The lossy equations for Zs = 50 ohm give the start, and the device's own Y with the spirals' two-ports matches Zs at the pad to ``input.pad_target_ohm``. CGS sets Re(Zopt) at the gate to the resistance the gate sees (PCSNIM), and it is raised in 5 fF steps when no drawable LS and LG match. Each pass refits only d of the spirals it has, so the settled LS and LG are then inverted afresh. Where a fresh geometry differs and has a higher Q at 125 C, the passes run again from it, and the settling of lower series loss (LS / Q_LS + LG / Q_LG at 125 C) is kept. The first settling is kept at equal loss and when the second does not settle. The load on M1's drain is the impedance into the fold through both stages, and steps 5 to 7 are repeated until that load settles within 5 %, at most eight times.
@@ -210,7 +210,7 @@ The target of the second round, 40.77+8.43j ohm, was then set in ``specs/lna_a.t
 Results
 -------
 
-The figures below are from ``plumb-guard size specs/lna_a.toml --output build/lna_a --workers 6`` on the working tree of commit 0966294 on 2026-12-22, with ``fold.stages`` 0.95 and ``fold.stage_1`` of 0.7 and 0.75, as printed and as written to ``build/lna_a/design.json``. The run took 200 ngspice runs: 48 for the operating-point table, 45 for the rest of the stacked cascode, and 107 for the fold (eleven builds of eight runs, M1's gate split, eight stability runs, the final build's eight runs and two runs of the noise split). The shares were 0.9 and 0.65 and 0.7 in an earlier run of the same working tree, before LS and LG were inverted afresh, and the check on that design read NF 5.517 dB at ss_hot in the junction view, 0.017 dB past the limit. The larger shares hold the power row in the simulations (11.51 mW at ff_cold in the check of the present design).
+The figures below are from ``plumb-guard size specs/lna_a.toml --output build/lna_a --workers 6`` on the working tree of commit 0966294 on 2026-12-22, with ``fold.stages`` 0.95 and ``fold.stage_1`` of 0.7 and 0.75, as printed and as written to ``build/lna_a/design.json``. The run took 200 ngspice runs, eight of them for a final build with the chosen feed that repeated the build of step 3. The same command on the working tree of commit 29a5da2 on 2026-12-22, which keeps the build of step 3 when the first feed holds, wrote the same design and schematic in 192 ngspice runs: 48 for the operating-point table, 45 for the rest of the stacked cascode, and 99 for the fold (eleven builds of eight runs, M1's gate split, eight stability runs and two runs of the noise split). The shares were 0.9 and 0.65 and 0.7 in an earlier run of the same working tree, before LS and LG were inverted afresh, and the check on that design read NF 5.517 dB at ss_hot in the junction view, 0.017 dB past the limit. The larger shares hold the power row in the simulations (11.51 mW at ff_cold in the check of the present design).
 
 The stacked cascode is still sized first and kept in ``design.json`` under ``stacked`` for the study of stage 1's middle node (``lna_a`` page, section "Stage 1's middle node and the noise split"). In this run it reads S21 10.1 dB at ss_hot in both views, and NF 7.71 dB in the kit view and 7.83 dB in the junction view there.
 

@@ -187,8 +187,8 @@ def resonate_fold(intent, back, m2_in, cf, temp_c):
     # that the first inversion chose is no longer the one of highest Q, so the settling is run again from a
     # new inversion at the settled value and the better of the two is kept
     chosen, target = settle(needed, None)
-    fresh = refit_spiral(target, intent, "Lf1 and Lf2", None)
-    if fresh.geometry != chosen.geometry and fresh.q_hot > chosen.q_hot:
+    fresh = sizing.better_inversion(target, intent, "Lf1 and Lf2", chosen)
+    if fresh is not None:
         again, again_target = settle(target, fresh)
         if again.q_hot > chosen.q_hot:
             return again, again_target
@@ -595,9 +595,12 @@ def size(intent, limits, table, diodes, run_root, timeout_s, log, workers=1, tar
             f"unmet")
     if drop > fold.drop_v:
         log(f"the feed drops {drop * 1e3:.0f} mV, past the {fold.drop_v * 1e3:.0f} mV that the density assumed")
-    final = build(intent, limits, table, fold, chosen.density, stage_2, views, chosen.share_1, chosen.share_2,
-                  chosen.m2_ratio, feed_ohm, run_root, timeout_s, workers, target)
-    runs += final.runs
+    # the builds of step 3 ran with the first feed, so the chosen one stands as it is when that feed holds
+    final = chosen
+    if feed_ohm != first_feed:
+        final = build(intent, limits, table, fold, chosen.density, stage_2, views, chosen.share_1, chosen.share_2,
+                      chosen.m2_ratio, feed_ohm, run_root, timeout_s, workers, target)
+        runs += final.runs
     if final.counts != chosen.counts:
         raise SizingError("the build with the chosen feed changed the instance counts")
     chosen = final

@@ -535,6 +535,13 @@ def refit_spiral(inductance, intent, what, previous):
     return invert_spiral(inductance, intent, what).chosen
 
 
+def better_inversion(inductance, intent, what, kept):
+    """A new inversion at the settled inductance when its geometry differs from the kept spiral's and has the
+    higher Q at 125 C, else None; refitting only d keeps the width of a first guess."""
+    fresh = refit_spiral(inductance, intent, what, None)
+    return fresh if fresh.geometry != kept.geometry and fresh.q_hot > kept.q_hot else None
+
+
 # the input network at the design corner
 
 @dataclass(frozen=True)
@@ -637,12 +644,11 @@ def second_input(intent, point, count, pad, temp_c, load, target=REFERENCE_OHM):
     # each pass refits only d of the spiral it has, so the settled LS and LG are inverted afresh, and where a
     # new width gives a higher Q the passes run again from it
     first = settle_input(intent, point, count, pad, temp_c, load, complex(target))
-    gate, source = (refit_spiral(value, intent, what, None) for value, what in ((first.lg, "LG"), (first.ls, "LS")))
-    better_gate = gate.geometry != first.gate_spiral.geometry and gate.q_hot > first.gate_spiral.q_hot
-    better_source = source.geometry != first.source_spiral.geometry and source.q_hot > first.source_spiral.q_hot
-    if not (better_gate or better_source):
+    gate = better_inversion(first.lg, intent, "LG", first.gate_spiral)
+    source = better_inversion(first.ls, intent, "LS", first.source_spiral)
+    if gate is None and source is None:
         return first
-    start = (gate if better_gate else first.gate_spiral, source if better_source else first.source_spiral)
+    start = (gate or first.gate_spiral, source or first.source_spiral)
     try:
         again = settle_input(intent, point, count, pad, temp_c, load, complex(target), first, start)
     except SizingError:

@@ -363,3 +363,11 @@ def test_the_input_keeps_the_first_settling_at_equal_loss(monkeypatch):
     monkeypatch.setattr(sizing, "settle_input", lambda *args: first if len(args) == 7 else again)
     monkeypatch.setattr(sizing, "refit_spiral", lambda value, intent, what, previous: Coil(Shape(what), 30.0))
     assert sizing.second_input(None, None, 7, None, 125.0, None) is first
+
+
+@pytest.mark.parametrize("shape, q_hot, better", [("wide", 16.0, True), ("wide", 8.0, False), ("kept", 16.0, False)])
+def test_a_fresh_inversion_is_taken_only_when_another_width_has_more_q(monkeypatch, shape, q_hot, better):
+    kept = Coil(Shape("kept"), 10.0)
+    fresh = Coil(Shape(shape), q_hot)
+    monkeypatch.setattr(sizing, "refit_spiral", lambda value, intent, what, previous: fresh)
+    assert (sizing.better_inversion(100e-12, None, "LS", kept) is fresh) == better

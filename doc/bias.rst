@@ -86,7 +86,7 @@ The table was made by ``plumb-guard bias-study specs/bias_study.toml --output bu
 
 .. include:: bias_table.rst
 
-The V_GS/R reference is taken again, with a sum of relative spreads of 1.211 against 1.390, and the constant-gm reference would draw 15.60 mW at ff_hot on 1.2 V. With the V_GS/R reference M1 draws 0.997, M2 0.950 and stage 2 1.003 of their design currents at tt. The ratios fall to 0.831 to 0.883 at ss_hot on 1.08 V and rise to 1.072 for M1, 1.020 for M2 and 1.114 for stage 2 at ff_cold on 1.32 V, following the reference's own spread. At ff_cold on 1.2 V the block draws 11.51 mW, within the 12 mW of the ``power_mw`` row. M2's gate shares BIAS1, so its current follows its instance count, and it stays 4 to 5 % below M1's ratio at every point.
+The V_GS/R reference is taken again, with a sum of relative spreads of 1.211 against 1.390, and the constant-gm reference would draw 15.60 mW at ff_hot on 1.2 V. With the V_GS/R reference M1 draws 0.997, M2 0.950 and stage 2 1.003 of their design currents at tt. The ratios fall to 0.831 to 0.883 at ss_hot on 1.08 V and rise to 1.072 for M1, 1.020 for M2 and 1.114 for stage 2 at ff_cold on 1.32 V, following the reference's own spread. At ff_cold on 1.2 V the block draws 11.51 mW, within the 12 mW of the ``power_mw`` row. With ss or tt transistors against res_bcs the reference's current rises and the power row fails. M2's gate shares BIAS1, so its current follows its instance count, and it stays 4 to 5 % below M1's ratio at every point.
 
 At ss_hot on 1.08 V the replica's drain sits at 0.823 V, 74 mV below VDD less MP3's 183 mV, so MP3 keeps 16 mV beyond its saturation voltage after the header's drop. M1's drain sits at 1.005 V and M2's at 1.075 V. At the other corners on their own supplies the replica sits 151 to 170 mV below VDD less the saturation voltage, because the keeper's margin is set by ss_hot, where MF has the least room between the replica's drain and BIAS1.
 

@@ -167,7 +167,7 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - ``out_of_reach`` belongs to a whole row, so an unmet NF at ss_hot leaves the other corners ungated.
      - serious
      - An own row with the same limit holds each binding row at the corners that meet it; a fault's row is one that the clean design meets.
-     - Not needed while no row is called out of reach: in ``make check`` on the working tree of commit 0966294 on 2026-12-22 every binding row holds at every corner in both views (``lna_a`` page). ``signoff/pending`` lists each row of ``lna_a`` by item, so a row met on the schematic fails CI when it is missed. The prediction of ``m1_half_width`` names ``spec:s11_db``, which the clean design meets in the check; the fault is planted with the layout (``plumb:fault_m1_half_width``).
+     - Not needed while no row is called out of reach: in ``make check`` on the working tree of commit 0966294 on 2026-12-22 every binding row holds at the four corners in both views (``lna_a`` page). ``signoff/pending`` lists each row of ``lna_a`` by item, so a row met on the schematic fails CI when it is missed. The prediction of ``m1_half_width`` names ``spec:s11_db``, which the clean design meets in the check; the fault is planted with the layout (``plumb:fault_m1_half_width``).
    * - S11
      - TopMetal2 at 125 C lowers a spiral's Q of 20 to 14.6 to 17.1.
      - serious
@@ -197,7 +197,7 @@ Before any design work, the plan of ``lna_a`` went to reviewers who had only the
      - In the stacked cascode M1 has 98 mV above VDSAT at ss_hot, and M2 and stage 2 carry about 70 % of F - 1.
      - serious
      - The sizing sizes a folded stage 1 (Lf1 and a damped feed, CF, Lf2) from the density on, and keeps the stacked cascode, Lm and the merged cascode as rows of the middle-node study.
-     - ``make size`` (``plumbguard/fold.py``, sizing page) and ``make check`` on the folded schematic on the working tree of commit 0966294 on 2026-12-22 (``lna_a`` page). Every binding row holds at every corner in both views, NF at ss_hot at 5.25 dB in the kit view and 5.35 dB in the junction view.
+     - ``make size`` (``plumbguard/fold.py``, sizing page) and ``make check`` on the folded schematic on the working tree of commit 0966294 on 2026-12-22 (``lna_a`` page). Every binding row holds at the four corners in both views, NF at ss_hot at 5.25 dB in the kit view and 5.35 dB in the junction view.
    * - S17
      - With EN low M1 and M2 are single off devices across the rail.
      - serious

@@ -194,7 +194,7 @@ signoff runs the binding rows on the schematic while ``lna_a`` has no layout. Th
      - 59.2
      - 1.384
 
-S21, mu, power, the enable time and the disabled current hold at every corner, and every mismatch sample at tt holds them too. S11 misses at every corner by about 3 dB, and NF at ss_hot reads 5.61 dB, because the schematic of each diode cell holds only its diodes. At 24 GHz the kit's diode models show about 0.3 fF between them, while the input network was sized for the pad of the extracted cells, 110 fF in the kit view and 154 fF in the junction view, the drawn wiring of both cells included. The schematic therefore shows a pad that the layout will not have, and its S11 and NF are not the figures that the extraction will give. The tool's check below runs the same benches with the extracted diode cells. The least mu reads 1.000 at every corner (1.000003 at ff_cold), at the low end of the grid, where the blocked input reflects almost all of the power.
+S21, mu, power, the enable time and the disabled current hold at the four corners, and every mismatch sample at tt holds them too. At the crossings, power fails at 1.2 V with ss and tt transistors against res_bcs, and the enable time fails at ss, -40 C on 1.08 V. S11 misses at every corner by about 3 dB, and NF at ss_hot reads 5.61 dB, because the schematic of each diode cell holds only its diodes. At 24 GHz the kit's diode models show about 0.3 fF between them, while the input network was sized for the pad of the extracted cells, 110 fF in the kit view and 154 fF in the junction view, the drawn wiring of both cells included. The schematic therefore shows a pad that the layout will not have, and its S11 and NF are not the figures that the extraction will give. The tool's check below runs the same benches with the extracted diode cells. The least mu reads 1.000 at every corner (1.000003 at ff_cold), at the low end of the grid, where the blocked input reflects almost all of the power.
 
 Two-tone IIP3
 -------------
@@ -305,7 +305,7 @@ The table below is from ``make check`` on the working tree of commit 0966294 on 
 
 .. include:: lna_a_check.rst
 
-Every binding row holds at every corner in both views. NF at ss_hot reads 5.25 dB in the kit view and 5.35 dB in the junction view, 0.25 and 0.15 dB under the 5.5 dB limit, which is less than the 0.5 dB that the sizing allows for layout. S21 holds 12.80 dB at worst, S11 -17.8 dB (ff_cold, junction view), power 11.51 mW at ff_cold, the enable time 94.1 ns at ss_hot and the disabled current 1.384 uA at ff_hot, where the header MH holds M1's leakage (finding S17). The loop's first round read a mean Zs of 50.1+2.6j ohm, which reflects 0.026, so it did not size again. In the run before the target of ``specs/lna_a.toml`` was moved to 40.77+8.43j ohm, the target of 47.2+8.2j read 56.4-0.2j ohm (0.060) and the loop sized again.
+Every binding row holds at the four corners in both views. NF at ss_hot reads 5.25 dB in the kit view and 5.35 dB in the junction view, 0.25 and 0.15 dB under the 5.5 dB limit, which is less than the 0.5 dB that the sizing allows for layout. S21 holds 12.80 dB at worst, S11 -17.8 dB (ff_cold, junction view), power 11.51 mW at ff_cold, the enable time 94.1 ns at ss_hot and the disabled current 1.384 uA at ff_hot, where the header MH holds M1's leakage (finding S17). The loop's first round read a mean Zs of 50.1+2.6j ohm, which reflects 0.026, so it did not size again. In the run before the target of ``specs/lna_a.toml`` was moved to 40.77+8.43j ohm, the target of 47.2+8.2j read 56.4-0.2j ohm (0.060) and the loop sized again.
 
 The least mu reads 1.000 at every corner, with and without the added capacitance. It is taken at the low end of the grid, where the blocked input and output reflect almost all of the power, so it shows no margin, and the kick bench is the test of the fold's loops. Every struck node decays below the floor within the late window at every corner in both views.
 
@@ -350,7 +350,7 @@ The stacked cascode of the first sizing missed NF at ss_hot and ff_hot and S21 a
      - 18.52, 13.45, 21.40, 16.61
      - -19.3
 
-The first two attempts keep the stacked design's density, LD1, input match and bias. Neither holds NF at ss_hot or ff_hot, and Lm also takes S11 past its limit at ff_cold. The fold's row is the sizing's own simulation of both stages, without the bias cell, so it reads 0.06 dB less NF at ss_hot than the check. The third attempt is the fold, sized by the tool from the density on with the input match redone on the fold's drain load, and it holds every row at every corner in the check above. In the fold's noise split at ss_hot (kit view, F - 1 = 2.303) M1's channel, induced gate and gate resistance take 38.0 %, M2 17.4 %, stage 2 21.0 %, LG 10.5 %, LS 1.1 % and Lf1 and Lf2 3.1 % together. M1's gate resistance alone is 10.7 %, because the model reads 8.34 ohm for the 7 instances against 0.92 ohm for the drawn gate.
+The first two attempts keep the stacked design's density, LD1, input match and bias. Neither holds NF at ss_hot or ff_hot, and Lm also takes S11 past its limit at ff_cold. The fold's row is the sizing's own simulation of both stages, without the bias cell, so it reads 0.06 dB less NF at ss_hot than the check. The third attempt is the fold, sized by the tool from the density on with the input match redone on the fold's drain load, and it holds every row at the four corners in the check above. In the fold's noise split at ss_hot (kit view, F - 1 = 2.303) M1's channel, induced gate and gate resistance take 38.0 %, M2 17.4 %, stage 2 21.0 %, LG 10.5 %, LS 1.1 % and Lf1 and Lf2 3.1 % together. M1's gate resistance alone is 10.7 %, because the model reads 8.34 ohm for the 7 instances against 0.92 ohm for the drawn gate.
 
 Not covered yet
 ---------------
